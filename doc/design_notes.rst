@@ -1,0 +1,106 @@
+Design notes
+============
+
+Each entry is a failure met while the first transistor-level cut was built, with the bench that showed it,
+its cause and its fix. Figures are from the schematic unless an entry says otherwise.
+
+Switches
+--------
+
+Minimum-length transmission gates are off at slow
+  Seen: a device sweep at slow (ss, 1.08 V, -20 C). A 10/10 um gate at L 0.13 um reached 8.6 kohm at
+  0.55 V, against 716 ohm at typ.
+  Cause: the short-channel thresholds of the NMOS and the PMOS add up to about the supply at that
+  crossing, so neither device has overdrive near mid-rail.
+  Fix: NMOS L 0.5 um and PMOS L 0.2 um (the lowest thresholds at slow), Wp = 2 Wn, widths set for Ron at
+  slow. ``signoff sim signoff/saichop.toml ron_sweep --corner slow`` gives 354 ohm for the input path and
+  237 ohm for a C3 switch.
+
+Summing-node switch read too high
+  Seen: ``ron_sweep`` at typ, first version, 172 ohm against 132 ohm for an input gate of the same size.
+  Cause: the bench took the resistance at C1's bottom plate, where the top-plate parasitic adds R·Cp/C1.
+  Fix: the bench divides the top-plate voltage by the summing-node current (132 ohm).
+
+Sweep loop lost its vectors
+  Seen: ``ron_sweep`` printed ``sum_switch_ohm =`` with no value.
+  Cause: vectors made with ``let`` after the ``dc`` analysis belong to its plot, so the later ``ac`` loop
+  could not see them.
+  Fix: the loop uses ``foreach`` with a ``set`` variable and reads currents from the saved branch.
+
+OTAs
+----
+
+Folded cascode gain too low in the first cut
+  Seen: a DC sweep of OTA1 at typ gave 49 dB.
+  Cause: the kit's lv NMOS has an intrinsic gain of only 20 to 35, and the input devices' output
+  conductance set the folding-node resistance.
+  Fix: an input cascode, folding sources at L 2 um and NMOS cascodes at gm/Id 18. The sweep gives 62.6 dB
+  at zero output and 60.8 dB at +-0.3 V, so the row's 60 dB is met at typ with little room and the plan's
+  63 dB is not (see ``signoff/pending``).
+
+Tail mirror ratio off
+  Seen: 450 uA in the tail instead of 340 uA at typ.
+  Cause: a 2 um single-finger diode mirrored into wide fingers.
+  Fix: equal 2 um fingers on both sides (ng = 34).
+
+Output CM off
+  Seen: 0.434 V with a quarter of the sink under CMFB control.
+  Cause: the fixed half of the sink overpowered the controlled part, and the CM followed the replica.
+  Fix: a 50/50 split of the sink and a trimmed tail replica. The CM still depends on replica matching.
+
+OTA2 dead at slow
+  Seen: ``loops`` at slow, OTA2 output CM 0.04 V, no CM margin measurable.
+  Cause: OTA2's replica uses 0.36 to 0.6 um single-finger devices that do not track the wide main devices,
+  so its CMFB bias level is too high and the fixed sink half overpowers the sources.
+  Fix: not done in this cut. The replica needs the main devices' finger geometry at integer ratios, or a
+  larger CMFB share of the sink.
+
+Benches
+-------
+
+A frozen switched-capacitor phase has no operating point
+  Seen: ``loops`` and ``noise`` with a phase held static, outputs at 1.01 V.
+  Cause: with the switches frozen, the summing nodes and the CMFB control node have no DC path.
+  Fix: the AC benches bias those nodes through 1 MH or larger inductors, open above a few hertz, so they
+  set only the operating point.
+
+Settling read from the last sample
+  Seen: a test of the settling search with a signal that still moved at the end of the window.
+  Cause: the last sample was taken as the final value, so the signal always ended inside its band.
+  Fix: the final value is the mean of the last 2 ns, and a signal that leaves the band inside that tail
+  reads as not settled (``tests/test_measure.py``).
+
+Staircase with the wrong decision phase
+  Seen: ``ota1_gain`` at typ, steps of 0.3 V that clipped at +-1.1 V after four cycles.
+  Cause: the bench's decision sequence was in phase with the chop state, so each transfer added
+  a1 (u + 0.6 V) instead of a1 (u - 0.6 V).
+  Fix: the decision sequence starts one cycle later (``qdelay``). The measurement failed with a clear
+  message on the clipped staircase rather than report a gain.
+
+Operating point lost at reltol 1e-6
+  Seen: ``ota1_gain`` at typ, 'timestep too small' in the operating point.
+  Cause: the tolerance asked for was tighter than the PSP models converge to from gmin stepping.
+  Fix: reltol 1e-5 and vntol 10 nV, which still resolve a summing-node error of a few hundred microvolts.
+
+Noise
+-----
+
+OTA1 noise over its budget
+  Seen: ``noise`` at typ and 110 C, ``ota1_uvrms`` 202 uVrms against the 55 uVrms budget, so
+  ``inband_uvrms`` is 232 uVrms against the row's 150 uVrms.
+  Cause: the sample at the end of S dominates. With only C2 around it, OTA1's noise bandwidth in S is
+  wide, and its weight 2(C2+Cp)/C1 is about as large as the weight of the T sample.
+  Fix: not done in this cut. OTA1 needs a narrower bandwidth in S or a lower input noise density.
+  Note that the bench counts switch and reference noise in each network as OTA noise, so the OTA figure
+  is an upper bound.
+
+Simulation time
+---------------
+
+The whole modulator runs too slowly for its CPU budget
+  Seen: a 2 us slice of the modulator at typ took 203 CPU-seconds at reltol 1e-4, so one 16 us
+  ``dc_transfer`` run would take about 27 CPU-minutes.
+  Cause: about 440 PSP transistors, half of them in the clock generator, with about 170 time points a
+  cycle around the clock edges. Device evaluation is 85% of the time.
+  Fix: ``dc_transfer`` runs at reltol 1e-3 and trtol 20, which more than halves the time. The bench still
+  misses the 8 CPU-minute budget, which stands in ``signoff/pending`` with its measured figure.

@@ -1,0 +1,145 @@
+"""saichop DC transfer on transistors"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import (MeasureError, average_power, crossings, fail, read_columns, run_folder,  # noqa: E402
+                     sample_logic)
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "dc_transfer.sp"
+DECIMATOR = ROOT / "rtl" / "saichop_decimator.sv"
+REPLAY = ROOT / "benches" / "decimator_replay.sv"
+INPUTS = {"minus": -0.5, "zero": 0.0, "plus": 0.5}
+CYCLES = 128
+PERIOD = 100e-9
+VREFP, VREFN = 0.9, 0.3
+FULL_SCALE = 32768
+OUTPUT = 4
+SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                         r"unable to open|undefined parameter", re.I | re.M)
+
+
+def write_deck(folder, xin):
+    """Copy the bench deck with the corner header, the cells and xin."""
+    lines = DECK.read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        if line.startswith(".include "):
+            line = f".include {(DECK.parent / line.split()[1]).resolve()}"
+        elif line.startswith(".param xin="):
+            line = f".param xin={xin}"
+        body.append(line)
+    header = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(lines[0] + "\n" + header + "\n".join(body) + "\n")
+
+
+def check_log(folder):
+    log = (folder / "run.log").read_text(errors="replace")
+    found = SPICE_ERROR.search(log)
+    if found:
+        raise MeasureError(f"ngspice failed in {folder.name}: {found.group(0).strip()}; see {folder / 'run.log'}")
+
+
+def capture(folder, vddd):
+    """Bit and chop at each falling clock edge from the first rise after reset release."""
+    time, clk, rst, bit, chop, *currents = read_columns(folder / "waves.txt", 9)
+    release = crossings(time, rst, vddd / 2, "fall")
+    if len(release) != 1:
+        raise MeasureError(f"{folder.name}: expected one reset release, found {len(release)}")
+    rises = crossings(time, clk, vddd / 2, "rise")
+    rises = rises[rises > release[0]]
+    if len(rises) < CYCLES:
+        raise MeasureError(f"{folder.name}: only {len(rises)} clock rises after reset release")
+    start = rises[0]
+    keep = time >= start
+    edges, (bits, chops) = sample_logic(time[keep], clk[keep], [bit[keep], chop[keep]], vddd, "fall")
+    if len(bits) < CYCLES:
+        raise MeasureError(f"{folder.name}: only {len(bits)} samples after reset release")
+    return start, bits[:CYCLES], chops[:CYCLES], (time, currents)
+
+
+def power_mw(start, waves, vdd, vddd):
+    """Mean power of vdd, vddd and both references over the counted cycles."""
+    time, (i_vdd, i_vddd, i_vrefp, i_vrefn) = waves
+    stop = start + CYCLES * PERIOD
+    total = 0.0
+    for volts, amps in ((vdd, i_vdd), (vddd, i_vddd), (VREFP, i_vrefp), (VREFN, i_vrefn)):
+        # ngspice gives a source's current into its + node, so a source that delivers power reads negative
+        mean = average_power(time, np.full_like(time, volts), -amps, start, stop)
+        total += abs(mean)
+    return total * 1e3
+
+
+def decimate(folder, bits, chops):
+    """Replay the captured stream through the decimator RTL in Icarus; returns its outputs."""
+    folder = folder.resolve()
+    samples = folder / "samples.txt"
+    samples.write_text("".join(f"{b} {c}\n" for b, c in zip(bits, chops)))
+    binary = folder / "replay.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(DECIMATOR), str(REPLAY)],
+                   check=True, cwd=folder)
+    done = subprocess.run(["vvp", "-n", str(binary), f"+samples={samples}", f"+count={len(bits)}"],
+                          capture_output=True, text=True, cwd=folder)
+    (folder / "replay.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise MeasureError(f"{folder.name}: decimator replay failed; see {folder / 'replay.log'}")
+    outputs = [int(word) for word in re.findall(r"^sinc3 output (-?\d+)$", done.stdout, re.M)]
+    if len(outputs) < OUTPUT:
+        raise MeasureError(f"{folder.name}: decimator gave {len(outputs)} outputs, need {OUTPUT}")
+    return outputs
+
+
+def main():
+    base = run_folder()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
+
+    print("dc_transfer: starting three ngspice runs", flush=True)
+    runs = {}
+    for name, xin in INPUTS.items():
+        folder = base / f"dc_{name}"
+        write_deck(folder, xin)
+        log = open(folder / "run.log", "w")
+        runs[name] = (folder, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                                stderr=subprocess.STDOUT), log)
+
+    errors = []
+    for name, (folder, process, log) in runs.items():
+        code = process.wait()
+        log.close()
+        print(f"dc_transfer: run {name} finished with exit code {code}", flush=True)
+        if code != 0:
+            errors.append(f"ngspice exit code {code} in {folder.name}")
+    if errors:
+        fail("; ".join(errors))
+
+    worst = 0.0
+    for name, xin in INPUTS.items():
+        folder = runs[name][0]
+        check_log(folder)
+        start, bits, chops, waves = capture(folder, vddd)
+        outputs = decimate(folder, bits, chops)
+        value = outputs[OUTPUT - 1] / FULL_SCALE
+        error = 100 * abs(value - xin)
+        worst = max(worst, error)
+        print(f"dc_transfer: x {xin:+.2f} sinc3 output {outputs[OUTPUT - 1]} ({value:+.4f} FS), "
+              f"ones {int(np.sum(bits))} of {CYCLES}", flush=True)
+        print(f"sinc3_{name}_fs = {value:.5f}")
+        if name == "zero":
+            print(f"power_mw = {power_mw(start, waves, vdd, vddd):.4f}")
+    print(f"transfer_error_pct_fs = {worst:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, subprocess.CalledProcessError, OSError, KeyError) as error:
+        fail(str(error))

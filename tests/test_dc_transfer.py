@@ -1,0 +1,74 @@
+"""Tests of the dc_transfer capture, power and decimator replay"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import dc_transfer  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+PERIOD = 100e-9
+STEP = 0.5e-9
+
+
+def modulator_run(folder, bits, chops, release_cycle=3, supply_ma=(0.5, 0.02, 0.01, -0.004)):
+    """A waves file as the deck writes it: bit and chop launch 3 ns after each clock rise."""
+    cycles = release_cycle + len(bits) + 2
+    time = np.arange(0, cycles * PERIOD, STEP)
+    clock = np.where((time % PERIOD) < PERIOD / 2, 1.2, 0.0)
+    reset = np.where(time < (release_cycle - 0.25) * PERIOD, 1.2, 0.0)
+    launch = np.floor((time - 3e-9) / PERIOD).astype(int) - release_cycle
+    index = np.clip(launch, 0, len(bits) - 1)
+    bit = np.where(launch < 0, 0.0, 1.2 * np.asarray(bits)[index])
+    chop = np.where(launch < 0, 0.0, 1.2 * np.asarray(chops)[index])
+    currents = [np.full_like(time, -value * 1e-3) for value in supply_ma]
+    rows = np.column_stack([time, clock, reset, bit, chop, *currents])
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "waves.txt").write_text("".join(" ".join(f"{v:.9e}" for v in row) + "\n" for row in rows))
+
+
+def test_capture_pairs_each_bit_with_the_chop_of_the_same_rise(tmp_path):
+    bits = [(k * 7) % 3 == 0 for k in range(dc_transfer.CYCLES)]
+    chops = [k % 2 for k in range(dc_transfer.CYCLES)]
+    modulator_run(tmp_path / "run", [int(b) for b in bits], chops)
+    start, got_bits, got_chops, _ = dc_transfer.capture(tmp_path / "run", 1.2)
+    assert start == pytest.approx(3 * PERIOD, abs=STEP)
+    assert list(got_bits) == [int(b) for b in bits]
+    assert list(got_chops) == chops
+
+
+def test_capture_fails_on_a_short_run(tmp_path):
+    modulator_run(tmp_path / "run", [1] * 40, [0, 1] * 20)
+    with pytest.raises(MeasureError, match="clock rises after reset release"):
+        dc_transfer.capture(tmp_path / "run", 1.2)
+
+
+def test_power_counts_every_source_and_the_sinking_reference(tmp_path):
+    modulator_run(tmp_path / "run", [1] * 128, [0, 1] * 64)
+    start, _, _, waves = dc_transfer.capture(tmp_path / "run", 1.2)
+    expected = 1.2 * 0.5 + 1.2 * 0.02 + 0.9 * 0.01 + 0.3 * 0.004
+    assert dc_transfer.power_mw(start, waves, 1.2, 1.2) == pytest.approx(expected, rel=1e-6)
+
+
+def replay(tmp_path, stream, chops):
+    folder = tmp_path / "replay"
+    folder.mkdir(exist_ok=True)
+    return dc_transfer.decimate(folder, stream, chops)
+
+
+def test_replay_of_full_scale_and_of_a_chopped_half_scale(tmp_path):
+    chops = [k % 2 for k in range(128)]
+    # bits equal to chop read +1 after chop-back, and bits opposite to chop read -1
+    assert replay(tmp_path, chops, chops)[3] == 32768
+    assert replay(tmp_path, [1 - c for c in chops], chops)[3] == -32768
+    # three ones in four samples after chop-back is +0.5
+    half = [c if k % 4 else 1 - c for k, c in enumerate(chops)]
+    assert replay(tmp_path, half, chops)[3] == 16384
+
+
+def test_replay_fails_without_enough_samples(tmp_path):
+    with pytest.raises(MeasureError, match="outputs"):
+        replay(tmp_path, [1] * 64, [0] * 64)

@@ -1,0 +1,91 @@
+"""Tests of the OTA gain staircase measurement"""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+SCRIPTS = Path(__file__).resolve().parent.parent / "scripts"
+sys.path.insert(0, str(SCRIPTS))
+import ota_gain  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+PERIOD = 100e-9
+
+
+def staircase(count=11, step=0.05):
+    """Alternating outputs of growing size, as the resonator makes them."""
+    return np.array([(-1) ** k * step * (k + 1) for k in range(count)])
+
+
+def error_for(output, gain_of):
+    """Summing-node error of an amplifier whose incremental gain depends on the output."""
+    grid = np.linspace(-0.7, 0.7, 14001)
+    slope = -1 / gain_of(grid)
+    error = np.concatenate([[0], np.cumsum((slope[1:] + slope[:-1]) / 2 * np.diff(grid))])
+    error -= np.interp(0.0, grid, error)
+    return np.interp(output, grid, error) + 150e-6
+
+
+def test_a_flat_gain_is_found_exactly():
+    output = staircase()
+    summing = error_for(output, lambda y: np.full_like(y, 2000.0))
+    assert ota_gain.lowest_gain_db(output, summing, 0.3) == pytest.approx(20 * math.log10(2000), abs=0.01)
+
+
+def test_the_lowest_gain_is_taken_whichever_end_is_worse():
+    output = staircase()
+    # gain falls towards the positive end in one amplifier and towards the negative end in the other
+    for sign in (+1, -1):
+        summing = error_for(output, lambda y: 3000.0 - 2000.0 * np.clip(sign * y, 0, None) / 0.5)
+        low = ota_gain.lowest_gain_db(output, summing, 0.3)
+        wide = ota_gain.lowest_gain_db(output, summing, 0.5)
+        assert 20 * math.log10(1700) < low < 20 * math.log10(2100)
+        assert wide < low - 3
+
+
+def test_a_gain_half_as_large_reads_6_db_lower():
+    output = staircase()
+    high = ota_gain.lowest_gain_db(output, error_for(output, lambda y: np.full_like(y, 2000.0)), 0.3)
+    low = ota_gain.lowest_gain_db(output, error_for(output, lambda y: np.full_like(y, 1000.0)), 0.3)
+    assert high - low == pytest.approx(6.02, abs=0.01)
+
+
+def test_a_summing_node_of_the_wrong_sign_fails():
+    output = staircase()
+    with pytest.raises(MeasureError, match="does not fall"):
+        ota_gain.lowest_gain_db(output, -error_for(output, lambda y: np.full_like(y, 2000.0)), 0.3)
+
+
+def test_a_staircase_too_short_fails():
+    output = staircase(count=4)
+    with pytest.raises(MeasureError):
+        ota_gain.lowest_gain_db(output, error_for(output, lambda y: np.full_like(y, 2000.0)), 0.3)
+
+
+def test_bench_output_end_to_end(tmp_path):
+    output = staircase()
+    summing = error_for(output, lambda y: np.full_like(y, 1500.0))
+    time = np.arange(0, (len(output) + 2.9) * PERIOD, 0.5e-9)
+    clock = np.where((time % PERIOD) < PERIOD / 2, 1.2, 0.0)
+    reset = np.where(time < 1.75 * PERIOD, 1.2, 0.0)
+    # the state set in the transfer phase of cycle k is held until that phase ends at the rise of cycle k+1
+    cycle = np.floor((time - 2.5 * PERIOD) / PERIOD).astype(int)
+    index = np.clip(cycle, 0, len(output) - 1)
+    y = np.where(cycle < 0, 0.0, output[index])
+    v = np.where(cycle < 0, 0.0, summing[index])
+    rows = np.column_stack([time, clock, reset, y, v])
+    (tmp_path / "staircase.txt").write_text("".join(" ".join(f"{x:.9e}" for x in row) + "\n" for row in rows))
+    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDDD": "1.2", "PATH": "/usr/bin:/bin"}
+    done = subprocess.run([sys.executable, str(SCRIPTS / "ota_gain.py")], env=env, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert f"min_db = {20 * math.log10(1500):.3f}" in done.stdout
+
+
+def test_missing_input_fails(tmp_path):
+    env = {"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}
+    done = subprocess.run([sys.executable, str(SCRIPTS / "ota_gain.py")], env=env, capture_output=True, text=True)
+    assert done.returncode != 0 and "missing" in done.stderr
