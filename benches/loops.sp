@@ -8,21 +8,50 @@ rrefp vrefp_drive vrefp 100
 vrefn_source vrefn_drive 0 0.3
 rrefn vrefn_drive vrefn 100
 
+* input lines at their common mode
+vinput_cm input_cm 0 0.6
+rinput_p input_cm vinp 400
+rinput_n input_cm vinn 400
+
 * bias cell feeding both OTAs
 xbias vdd 0 vrefp vrefn vcm ib1 ib2 saichop_bias
 
-* clocks held in T through the driver impedance
-rt vddd t 50
-rtb tb 0 50
-rs s 0 50
-rsb vddd sb 50
+* gate levels held in T
+rdrive_t vddd t 50
+rdrive_tb tb 0 50
+rdrive_td vddd td 50
+rdrive_tdb tdb 0 50
+rdrive_s s 0 50
+rdrive_sb vddd sb 50
+rdrive_sd sd 0 50
+rdrive_sdb vddd sdb 50
+rdrive_dp vddd dp 50
+rdrive_dpb dpb 0 50
+rdrive_dn dn 0 50
+rdrive_dnb vddd dnb 50
+rdrive_ich ich 0 50
+rdrive_ichb vddd ichb 50
+rdrive_icx icx 0 50
+rdrive_icxb vddd icxb 50
+rdrive_rs rs 0 50
+rdrive_rsb vddd rsb 50
+rdrive_strobe strobe 0 50
 
-* OTAs
+* stage 1
+xfrontend vdd 0 vinp vinn vrefp vrefn c1lp c1ln ich ichb icx icxb dp dpb dn dnb saichop_frontend
+xsc1 vdd 0 c1lp c1ln sum1p sum1n out1p out1n vrefp s sb sd sdb t tb td tdb rs rsb saichop_sc1
 xota1 vdd 0 in1p in1n out1p out1n ib1 vrefp vrefn s sb t tb saichop_ota1
+
+* stage 2, its input crossed from stage 1
+xsc2 vdd 0 out1n out1p sum2p sum2n out2p out2n vrefp vcm vrefp vrefn s sb sd sdb t tb td tdb
++ dp dpb dn dnb rs rsb saichop_sc2
 xota2 vdd 0 in2p in2n out2p out2n ib2 vrefp vrefn s sb t tb saichop_ota2
 
+* comparator load, crossed and held in reset
+xcomparator vddd 0 out2n out2p strobe q qb saichop_comparator
+
 * measurement probes, not part of the circuit
-* Tian probes break each differential loop between the summing network and the OTA gates.
+* Tian probes open each differential loop between the sc cell's summing nodes and the OTA gates.
 vprobe1p in1p sum1p dc 0 ac 0 0
 vprobe1n in1n sum1n dc 0 ac 0 180
 iprobe1p 0 in1p dc 0 ac 0 0
@@ -53,65 +82,6 @@ vcmc1 cmc1_level 0 dc 0.5
 lcmfb1 cmc1_level xota1.cmc 1e6
 vcmc2 cmc2_level 0 dc 0.5
 lcmfb2 cmc2_level xota2.cmc 1e6
-
-* stage 1 in T: C2 across the OTA, C1 to the DAC reference, C3 crossed with its left plates shorted
-xc2p sum1p out1p cap_cmim w=40.77e-6 l=40.77e-6 m=1
-xc2n sum1n out1n cap_cmim w=40.77e-6 l=40.77e-6 m=1
-xc1p c1rp c1lp cap_cmim w=22.31e-6 l=22.31e-6 m=1
-xc1n c1rn c1ln cap_cmim w=22.31e-6 l=22.31e-6 m=1
-xc3p c3rp c3lp cap_cmim w=57.7e-6 l=57.7e-6 m=1
-xc3n c3rn c3ln cap_cmim w=57.7e-6 l=57.7e-6 m=1
-
-* stage 1 switch resistances at their budget: C1 path 800 ohm with the reference source, C3 300 ohm
-xr1tp c1rp sum1p 0 rppd w=2e-6 l=1.3e-6 m=1 b=0
-xr1tn c1rn sum1n 0 rppd w=2e-6 l=1.3e-6 m=1 b=0
-xr1dp c1lp vrefp 0 rppd w=2e-6 l=3.6e-6 m=1 b=0
-xr1dn c1ln vrefn 0 rppd w=2e-6 l=3.6e-6 m=1 b=0
-xr3tp c3rp sum1n 0 rppd w=2e-6 l=2.1e-6 m=1 b=0
-xr3tn c3rn sum1p 0 rppd w=2e-6 l=2.1e-6 m=1 b=0
-xr3s c3lp c3ln 0 rppd w=2e-6 l=2.1e-6 m=1 b=0
-
-* stage 1 wire loads, bottom plates at 5 %, off switches at the output
-xw1 sum1p 0 cparasitic C=20f
-xw2 sum1n 0 cparasitic C=20f
-xw3 out1p 0 cparasitic C=155f
-xw4 out1n 0 cparasitic C=155f
-xw5 c1lp 0 cparasitic C=38f
-xw6 c1ln 0 cparasitic C=38f
-xw7 c3lp 0 cparasitic C=250f
-xw8 c3ln 0 cparasitic C=250f
-
-* stage 2 in T: C2b across the OTA, C1b shorted in pairs, Cdb to the references, C3b crossed
-xc2bp sum2p out2p cap_cmim w=14.09e-6 l=14.09e-6 m=1
-xc2bn sum2n out2n cap_cmim w=14.09e-6 l=14.09e-6 m=1
-xc1bp b1rp b1lp cap_cmim w=9.08e-6 l=9.08e-6 m=1
-xc1bn b1rn b1ln cap_cmim w=9.08e-6 l=9.08e-6 m=1
-xcdbp b1rp bdlp cap_cmim w=7.02e-6 l=7.02e-6 m=1
-xcdbn b1rn bdln cap_cmim w=7.02e-6 l=7.02e-6 m=1
-xc3bp c3brp c3blp cap_cmim w=19.95e-6 l=19.95e-6 m=1
-xc3bn c3brn c3bln cap_cmim w=19.95e-6 l=19.95e-6 m=1
-
-* stage 2 switch resistances, 1 kohm each
-xr2tp b1rp sum2p 0 rppd w=1e-6 l=3.7e-6 m=1 b=0
-xr2tn b1rn sum2n 0 rppd w=1e-6 l=3.7e-6 m=1 b=0
-xr2s b1lp b1ln 0 rppd w=1e-6 l=3.7e-6 m=1 b=0
-xr2dp bdlp vrefp 0 rppd w=1e-6 l=3.7e-6 m=1 b=0
-xr2dn bdln vrefn 0 rppd w=1e-6 l=3.7e-6 m=1 b=0
-xr4tp c3brp sum2n 0 rppd w=1e-6 l=3.7e-6 m=1 b=0
-xr4tn c3brn sum2p 0 rppd w=1e-6 l=3.7e-6 m=1 b=0
-xr4s c3blp c3bln 0 rppd w=1e-6 l=3.7e-6 m=1 b=0
-
-* stage 2 wire loads and the comparator input
-xw9 sum2p 0 cparasitic C=10f
-xw10 sum2n 0 cparasitic C=10f
-xw11 out2p 0 cparasitic C=40f
-xw12 out2n 0 cparasitic C=40f
-xw13 b1lp 0 cparasitic C=6f
-xw14 b1ln 0 cparasitic C=6f
-xw15 bdlp 0 cparasitic C=4f
-xw16 bdln 0 cparasitic C=4f
-xw17 c3blp 0 cparasitic C=30f
-xw18 c3bln 0 cparasitic C=30f
 
 .control
 set wr_singlescale

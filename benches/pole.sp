@@ -2,7 +2,7 @@ saichop resonator pole error of both stages
 .include ../spice/saichop_stage2.spice
 .param tclk=100n
 .param tdelay=10n
-.param trelease={tdelay + 4*tclk + 3*tclk/4}
+.param trelease={tdelay + 2*tclk + 3*tclk/4}
 .param tcm={trelease + 1.5*tclk + 10n}
 * At typ, reltol 1e-3 moved either pole error by 0.02% against 1e-4. 3e-4 is used because 1e-3 stalled in longer modulator runs.
 .options reltol=3e-4 trtol=20 abstol=1e-10 vntol=1e-5
@@ -68,7 +68,7 @@ xcomparator vddd 0 y2n y2p strobe qtest qbtest saichop_comparator
 
 .control
 save v(clk) v(rst) v(y1p) v(y1n) v(y2p) v(y2n)
-tran 1n 2u 0 5n
+tran 1n 1.65u 0 5n
 set wr_singlescale
 wrdata ring.txt v(clk) v(rst) v(y1p,y1n) v(y2p,y2n)
 .endc

@@ -102,5 +102,16 @@ The whole modulator runs too slowly for its CPU budget
   ``dc_transfer`` run would take about 27 CPU-minutes.
   Cause: about 440 PSP transistors, half of them in the clock generator, with about 170 time points a
   cycle around the clock edges. Device evaluation is 85% of the time.
-  Fix: ``dc_transfer`` runs at reltol 1e-3 and trtol 20, which more than halves the time. The bench still
-  misses the 8 CPU-minute budget, which stands in ``signoff/pending`` with its measured figure.
+  Fix: ``dc_transfer`` runs at reltol 3e-4 and trtol 20 with a relaxed abstol and vntol (next entry), and
+  saves only the nodes that its measures read. The bench still misses the 8 CPU-minute budget, which stands
+  in ``signoff/pending`` with its measured figure.
+
+Newton stalls at vdd in long runs
+  Seen: ``dc_transfer`` at typ with reltol 1e-3, 'Timestep too small ... trouble with node vdd' at times
+  from 0.7 to 10 us, in different runs at different times, with 0.5 ohm or 1 mohm of supply resistance
+  and with or without 1 nF of board decoupling.
+  Cause: not isolated. In the same runs some clock-generator nodes overshoot the rails by up to 0.29 V
+  (weak delay stages kicked by the gates that they drive), which forward-biases junctions.
+  Fix: reltol 3e-4 with abstol 100 pA and vntol 10 uV ran through every test run (4 us slices with one line
+  held at each end, and the three 16 us runs at typ). The first complete sinc3 outputs are then -0.4973,
+  0 and +0.4973 FS, 0.27% FS worst (``signoff sim signoff/saichop.toml dc_transfer --corner typ``).

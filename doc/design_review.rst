@@ -110,3 +110,14 @@ shows them.
        causal, not a race.
      - ``clock_order`` rows ``phase_nonoverlap``, ``plate_phase_gap`` and ``chop_state_order`` at every
        corner in CI. The crossings are not run yet.
+   * - DR-12
+     - Only C1 sets stage 1's summing-node CM, so it follows the input CM (about 1.5 V minus the input CM).
+       With one sense line moving alone the OTA1 input CM moves with the signal, and at slow its tail can
+       be starved. Every bench holds the input CM at 0.6 V.
+     - serious
+     - Not fixed yet. At typ, with one line held at 0.6 V and the other at 0.9 V or 0.3 V, the summing-node
+       CM ranged over 0.76 to 0.90 V and 0.85 to 1.05 V, and the first complete sinc3 outputs read +0.4966
+       and -0.4991 (0.34% FS worst), so the modulator still works at typ. The input CM range and a CM
+       cancellation for stage 1 are open.
+     - Scratch runs of the ``dc_transfer`` deck at typ with one line held. The row at the input CM ends and
+       the slow corner is not built yet (``input_cm_range`` in ``signoff/pending``).

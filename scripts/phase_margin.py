@@ -5,6 +5,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import MeasureError, read_columns  # noqa: E402
+
 LOOPS = ("ota1_diff", "ota1_cm", "ota2_diff", "ota2_cm")
 
 
@@ -14,29 +17,13 @@ class LoopError(Exception):
 
 def read_loop(path):
     """Return frequency and complex loop gain from a wrdata file (frequency, real, imaginary)."""
-    if not os.path.isfile(path):
-        raise LoopError(f"{path}: missing")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 3:
-                raise LoopError(f"{path}:{number}: expected 3 columns, found {len(fields)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise LoopError(f"{path}:{number}: not a number: {line.strip()!r}") from None
-    if len(rows) < 2:
-        raise LoopError(f"{path}: fewer than 2 points")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise LoopError(f"{path}: non-finite value")
-    frequency = data[:, 0]
+    try:
+        frequency, real, imaginary = read_columns(path, 3)
+    except MeasureError as error:
+        raise LoopError(str(error)) from None
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise LoopError(f"{path}: frequency must be positive and rising")
-    return frequency, data[:, 1] + 1j * data[:, 2]
+    return frequency, real + 1j * imaginary
 
 
 def phase_margin(frequency, loop):
