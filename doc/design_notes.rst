@@ -70,6 +70,13 @@ Settling read from the last sample
   Fix: the final value is the mean of the last 2 ns, and a signal that leaves the band inside that tail
   reads as not settled (``tests/test_measure.py``).
 
+Loop gain read on a lumped network
+  Seen: ``loops`` at typ gave 112 degrees for OTA1's differential loop with lumped capacitors and rppd
+  resistors standing in for the switches, and 89 degrees with the real stage cells.
+  Cause: the resistors in series with C1 and C3 made a zero that added phase lead, and the real cells
+  load the outputs and summing nodes more.
+  Fix: the bench uses the real frontend, capacitor arrays, OTAs and comparator with the gates held for T.
+
 Staircase with the wrong decision phase
   Seen: ``ota1_gain`` at typ, steps of 0.3 V that clipped at +-1.1 V after four cycles.
   Cause: the bench's decision sequence was in phase with the chop state, so each transfer added
@@ -115,3 +122,12 @@ Newton stalls at vdd in long runs
   Fix: reltol 3e-4 with abstol 100 pA and vntol 10 uV ran through every test run (4 us slices with one line
   held at each end, and the three 16 us runs at typ). The first complete sinc3 outputs are then -0.4973,
   0 and +0.4973 FS, 0.27% FS worst (``signoff sim signoff/saichop.toml dc_transfer --corner typ``).
+
+Operating point lost in some runs
+  Seen: the CI run of ``signoff run signoff/saichop.toml`` with the second clock generator: 8 of 30 pole
+  samples at typ stopped with 'Timestep too small' at node vdd, most pole samples and two of the three
+  ``dc_transfer`` runs at slow failed their operating point, and ``ota1_gain`` and ``clock_order`` needed
+  ngspice's transient fallback for theirs. A scratch operating point of one failing pole sample converged
+  directly with the first clock generator and needed the fallback with the second one.
+  Cause: not isolated.
+  Fix: not done in this cut. The affected rows stand in ``signoff/pending`` under ``convergence``.

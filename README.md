@@ -23,11 +23,32 @@ and rppd. The stages and the modulator are SPICE in `spice/`, and the decimator 
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet) and come from the CI run of `signoff run
-signoff/saichop.toml` at the commit that carries this table, unless a row names another run. Limits are the
-specification's.
+All figures are from the schematic, since no block is drawn yet. They come from one run of `.ci/run` (the
+whole `signoff run signoff/saichop.toml`) in a clean clone on the development machine on 2026-12-20, with
+the design of this commit. The limits are the specification's, and the rows marked as the project's own
+are checks that the project added.
 
-RESULTS_TABLE
+| row | limit | typ | slow | fast | status |
+|---|---|---|---|---|---|
+| function_typical: sinc3 error at DC -0.5, 0, +0.5 | at most 1% FS at typ | 0.31% FS | | | met |
+| function: the same at every corner | at most 2% FS | 0.31% FS | not run (operating point) | 1.62% FS | open |
+| power, references included | at most 1.2 mW at typ (stretch 0.8) | 0.87 mW | | | met (stretch missed) |
+| OTA1 DC gain over +-0.3 V, -20 C / 110 C | at least 60 dB | 63.4 / 42.5 dB | no value | 62.2 / 43.1 dB | open |
+| stage 1 settling after 0.4 V, -20 C / 110 C | at most 35 ns | 29.8 / 31.5 ns | 41.9 ns / not settled | 21.3 / 38.1 ns | open |
+| stage 1 pole error, mean + 3 sigma | within +-1% | 1.66% | 1.41% | 3.82% | open |
+| stage 2 pole error, mean + 3 sigma | within +-1% | 1.46% | 8.5% | 4.69% | open |
+| in-band noise at 110 C | at most 150 uVrms | 232 uVrms | 228 uVrms | 254 uVrms | open |
+| OTA1 / OTA2 differential phase margin | at least 60 deg | 88.8 / 87.1 deg | no value | 87.5 / 87.5 deg | open at slow |
+| OTA1 / OTA2 CM phase margin | at least 45 deg | 95.2 / 90.1 deg | no value | 99.6 / 88.0 deg | open at slow |
+| bias start-up, fast and slow ramps | at most 10 us | 0 us | 0 us | 0 us | met |
+| S/T non-overlap (project row) | at least 0.5 ns | 1.67 ns | 2.86 ns | 1.22 ns | met |
+| Sd/Td gap (project row) | at least 0.2 ns | 1.11 ns | 1.95 ns | 0.78 ns | met |
+| chop state margin to the input gates (project row) | at least 0.1 ns | 0.33 ns | 0.64 ns | 0.20 ns | met |
+| stage 2 summing-node CM after 30 cycles (project row) | within 50 mV of 0.9 V | 6.5 mV | 34 mV | 0.06 mV | met |
+| model SNDR, agreement, decimator bench, reset and flow | | | | | not built |
+
+Pole errors are taken over the mismatch samples that ran (22 of 30 at typ and 16 of 30 at slow); the others
+stopped in ngspice. The first complete sinc3 outputs at typ were -0.4969, 0 and +0.4974 FS.
 
 Rows not met, and every part of the specification that is not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
@@ -57,7 +78,10 @@ needs, builds, runs the tests and the whole sign-off, and prints the time of eve
 
 ## Benchmark
 
-BENCHMARK_TEXT
+One `dc_transfer` run (16.15 us of the whole modulator at typ, single thread) took about 13 CPU-minutes:
+`time signoff sim signoff/saichop.toml dc_transfer --corner typ` reported 39.7 user-minutes for its three
+parallel runs, with other simulations sharing the machine. The whole `.ci/run` took 44 minutes of wall time
+(2664 s) on this machine with 8 cores. Both are records, not timed tests.
 
 ## Layout of the repository
 
