@@ -131,3 +131,18 @@ Operating point lost in some runs
   directly with the first clock generator and needed the fallback with the second one.
   Cause: not isolated.
   Fix: not done in this cut. The affected rows stand in ``signoff/pending`` under ``convergence``.
+
+Open limits
+-----------
+
+Rows of the specification that the first cut misses at typ, with each attempt made so far. Rows missed only
+at the slow or fast corner are listed in ``signoff/pending`` and were not chased in this cut.
+
+In-band noise (row 5, at most 150 uVrms at 110 C)
+  Attempt 1: the first-cut OTA1 (gm 3.0 mS, 0.64 mW) with C1 0.75 pF and C3 5 pF gives 232 uVrms at typ and
+  110 C. The kT/C part is 82 uVrms as budgeted; OTA1's part is 202 uVrms, dominated by its sample at the end
+  of S. No second attempt has been made.
+
+OTA1 DC gain (row 1, at least 60 dB over +-0.3 V)
+  Attempt 1: the input-cascoded folded cascode gives 63.4 dB at typ and -20 C but 42.5 dB at typ and 110 C
+  in ``ota1_gain``. No second attempt has been made.
