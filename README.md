@@ -23,9 +23,9 @@ and rppd. The stages and the modulator are SPICE in `spice/`, and the decimator 
 
 ## Results
 
-All figures are from the schematic, since no block is drawn yet. They come from one run of `.ci/run` (the
+All figures are from the schematic, since no block is drawn yet. They come from a run of `.ci/run` (the
 whole `signoff run signoff/saichop.toml`) in a clean clone on the development machine on 2026-12-20, with
-the design of this commit. The limits are the specification's, and the rows marked as the project's own
+the design of this commit, and a second such run gave the same figures. Its verdict was SIGNOFF OPEN. The limits are the specification's, and the rows marked as the project's own
 are checks that the project added.
 
 | row | limit | typ | slow | fast | status |
@@ -80,8 +80,9 @@ needs, builds, runs the tests and the whole sign-off, and prints the time of eve
 
 One `dc_transfer` run (16.15 us of the whole modulator at typ, single thread) took about 13 CPU-minutes:
 `time signoff sim signoff/saichop.toml dc_transfer --corner typ` reported 39.7 user-minutes for its three
-parallel runs, with other simulations sharing the machine. The whole `.ci/run` took 44 minutes of wall time
-(2664 s) on this machine with 8 cores. Both are records, not timed tests.
+parallel runs, with other simulations sharing the machine. The whole `.ci/run` took 41 and 44 minutes of wall
+time (2467 s and 2664 s in two runs of the same design in clean clones) on this machine with 8 cores. Both
+are records, not timed tests.
 
 ## Layout of the repository
 
