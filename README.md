@@ -25,13 +25,13 @@ and rppd. The stages and the modulator are SPICE in `spice/`, and the decimator 
 
 All figures are from the schematic, since no block is drawn yet. They come from a run of `.ci/run` (the
 whole `signoff run signoff/saichop.toml`) in a clean clone on the development machine on 2026-12-20, with
-the design of this commit, and a second such run gave the same figures. Its verdict was SIGNOFF OPEN. The limits are the specification's, and the rows marked as the project's own
-are checks that the project added.
+the design of this commit, and a second such run gave the same figures. Its verdict was SIGNOFF OPEN. The
+limits are the specification's, and the rows marked as project rows are checks that the project added.
 
 | row | limit | typ | slow | fast | status |
 |---|---|---|---|---|---|
 | function_typical: sinc3 error at DC -0.5, 0, +0.5 | at most 1% FS at typ | 0.31% FS | | | met |
-| function: the same at every corner | at most 2% FS | 0.31% FS | not run (operating point) | 1.62% FS | open |
+| function: the same at every corner | at most 2% FS | 0.31% FS | no value (operating point failed) | 1.62% FS | open |
 | power, references included | at most 1.2 mW at typ (stretch 0.8) | 0.87 mW | | | met (stretch missed) |
 | OTA1 DC gain over +-0.3 V, -20 C / 110 C | at least 60 dB | 63.4 / 42.5 dB | no value | 62.2 / 43.1 dB | open |
 | stage 1 settling after 0.4 V, -20 C / 110 C | at most 35 ns | 29.8 / 31.5 ns | 41.9 ns / not settled | 21.3 / 38.1 ns | open |
