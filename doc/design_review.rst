@@ -105,11 +105,11 @@ shows them.
        the crossed input gates turn on beside the straight ones and short vinp to vinn. Which edge wins
        is a race between two gate paths.
      - serious
-     - The divider that holds the chop state is clocked by the last Sd driver stage through three
-       inverters, so the state changes only after both input gate signals have fallen. The order is
-       causal, not a race.
+     - The divider that holds the chop state is clocked from the last Sd driver stage through a delay (a
+       minimum inverter into a MIM capacitor, then two inverters), so the state changes only after both
+       input gate signals have fallen. The order is causal, not a race.
      - ``clock_order`` rows ``phase_nonoverlap``, ``plate_phase_gap`` and ``chop_state_order`` at every
-       corner in CI. The crossings are not run yet.
+       corner in CI (chop margin 0.33, 0.64 and 0.20 ns at typ, slow and fast). The crossings are not run yet.
    * - DR-12
      - Only C1 sets stage 1's summing-node CM, so it follows the input CM (about 1.5 V minus the input CM).
        With one sense line moving alone the OTA1 input CM moves with the signal, and at slow its tail can
