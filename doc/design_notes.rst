@@ -119,9 +119,11 @@ Newton stalls at vdd in long runs
   and with or without 1 nF of board decoupling.
   Cause: not isolated. In the same runs some clock-generator nodes overshoot the rails by up to 0.29 V
   (weak delay stages kicked by the gates that they drive), which forward-biases junctions.
-  Fix: reltol 3e-4 with abstol 100 pA and vntol 10 uV ran through every test run (4 us slices with one line
-  held at each end, and the three 16 us runs at typ). The first complete sinc3 outputs are then -0.4973,
-  0 and +0.4973 FS, 0.27% FS worst (``signoff sim signoff/saichop.toml dc_transfer --corner typ``).
+  Fix: reltol 3e-4 with abstol 100 pA and vntol 10 uV ran through every test run made with the first clock
+  generator (4 us slices with one line held at each end, and the three 16 us runs at typ), which gave
+  -0.4973, 0 and +0.4973 FS, 0.27% FS worst (``signoff sim signoff/saichop.toml dc_transfer --corner typ``).
+  With the second clock generator CI gives -0.4969, 0 and +0.4974 FS, but the stalls came back in other
+  benches (next entry).
 
 Operating point lost in some runs
   Seen: the CI run of ``signoff run signoff/saichop.toml`` with the second clock generator: 8 of 30 pole

@@ -51,7 +51,8 @@ part is not built yet (those items stand in ``signoff/pending``).
      - Switch lengths are chosen for the lowest threshold (NMOS 0.5 um, PMOS 0.2 um) and widths for
        Ron at that crossing.
      - ``ron_sweep`` prints the worst Ron of the input path, the summing-node switch and a C3 switch
-       over 0.3 to 0.9 V at every corner; ``pole`` at slow.
+       over 0.3 to 0.9 V (354, 354 and 237 ohm at slow with ``signoff sim``). No row reads it, so
+       ``signoff run`` does not run it in CI. ``pole`` runs at slow in CI.
    * - DR-6
      - Settling was sized from the OTA alone. With every switch R·C in the T loop the time constant at
        slow is 7.1 ns, so a 0.4 V step takes 51 ns.
