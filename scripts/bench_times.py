@@ -6,10 +6,11 @@ from pathlib import Path
 
 
 def bench_times(spec_folder):
-    """Seconds of every single-thread ngspice run, summed by bench and corner.
+    """Elapsed seconds of every ngspice run, summed by bench and corner.
 
-    A run's time is from the deck's writing to the last write of its log, so it is the run's elapsed
-    time; with one thread a run and no more runs than cores, that is its CPU time."""
+    A run's time is from the deck's writing to the last write of its log. It is wall time, which
+    equals CPU time only while no more runs than cores share the machine, so CI prints the CPU time
+    of the whole run beside it."""
     times = defaultdict(float)
     for log in sorted(Path(spec_folder).rglob("run.log")):
         deck = log.with_name("run.sp")
@@ -30,14 +31,14 @@ def main():
         raise SystemExit("usage: bench_times.py RUN_FOLDER/spec")
     times = bench_times(Path(sys.argv[1]))
     totals = defaultdict(float)
-    print(f"{'bench':<14} {'corner':<24} {'minutes':>8}")
+    print(f"{'bench':<14} {'corner':<24} {'elapsed run-minutes':>20}")
     for (bench, corner), seconds in sorted(times.items()):
         totals[bench] += seconds
-        flag = "  over 8 CPU-minutes" if seconds > 480 else ""
-        print(f"{bench:<14} {corner:<24} {seconds / 60:8.2f}{flag}")
+        flag = "  over 8 minutes" if seconds > 480 else ""
+        print(f"{bench:<14} {corner:<24} {seconds / 60:20.2f}{flag}")
     for bench, seconds in sorted(totals.items()):
-        print(f"{bench:<14} {'all corners':<24} {seconds / 60:8.2f}")
-    print(f"{'all benches':<14} {'':<24} {sum(totals.values()) / 60:8.2f}")
+        print(f"{bench:<14} {'all corners':<24} {seconds / 60:20.2f}")
+    print(f"{'all benches':<14} {'':<24} {sum(totals.values()) / 60:20.2f}")
 
 
 if __name__ == "__main__":
