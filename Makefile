@@ -8,7 +8,10 @@ CONFIG := signoff/saichop.toml
 BENCH ?= dc_transfer
 CORNER ?= typ
 
-.PHONY: all netlists sim signoff test clean
+CROSSINGS := slow_hot fast_cold fast_hot_low fast_wcs_passives slow_bcs_passives
+CROSSING_BENCHES := ron_sweep startup clock_order stage1_step loops
+
+.PHONY: all netlists sim signoff test crossings clean
 
 all: netlists
 
@@ -31,6 +34,21 @@ signoff: netlists
 
 test:
 	python3 -m pytest -q tests
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+# A failing bench is reported and the sweep goes on, so every crossing gets its figures.
+crossings: netlists
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    echo "crossing $$corner: $$bench"; \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner \
+	        > build/crossings/$$bench-$$corner.log 2>&1 || echo "crossing $$corner: $$bench failed"; \
+	    grep -E "^(row |$$bench )" build/crossings/$$bench-$$corner.log || true; \
+	done; done
+	@echo "crossing slow_hot: pole, 5 samples"
+	@signoff sim benches/crossings.toml pole --corner slow_hot --samples 5 --out build/crossings/pole-slow_hot \
+	    > build/crossings/pole-slow_hot.log 2>&1 || echo "crossing slow_hot: pole failed"
+	@grep -E '^(row |pole )' build/crossings/pole-slow_hot.log || true
 
 clean:
 	rm -rf build
