@@ -1,6 +1,8 @@
 # saichop build
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := saichop_sc1
 CELLS := saichop_frontend saichop_ota1 saichop_ota2 saichop_sc1 saichop_sc2 \
          saichop_comparator saichop_clockgen saichop_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -11,9 +13,9 @@ CORNER ?= typ
 CROSSINGS := slow_hot fast_cold fast_hot_low fast_wcs_passives slow_bcs_passives
 CROSSING_BENCHES := ron_sweep startup clock_order stage1_step loops
 
-.PHONY: all netlists sim signoff test crossings clean
+.PHONY: all netlists layout sim signoff test crossings clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -24,6 +26,16 @@ build/xschem/%.spice: xschem/%.sch
 	PDK=ihp-sg13g2 xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) \
 	    -o build/xschem --netlist_filename $*.spice $< > build/xschem/$*.log 2>&1
 	@if grep -q 'IS MISSING' $@; then echo "$@: missing symbols"; rm -f $@; exit 1; fi
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# draw one cell from its Magic script
+# Magic exits 0 when a script stops on an error, so the cell's size line in the log must be there.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && echo 'source $(abspath $<); gds write $*.gds; quit -noprompt' | \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) > $*.log 2>&1
+	@grep -q '^$*: ' build/layout/$*.log || { echo "$@: the script did not finish, see build/layout/$*.log"; rm -f $@; exit 1; }
 
 # one bench at one corner
 sim: netlists

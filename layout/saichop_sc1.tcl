@@ -1,0 +1,259 @@
+# saichop stage 1 capacitor array and switches
+
+# drawing helpers, in microns
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc pin {name layer x y is_port} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    if {$is_port} { port make }
+}
+
+proc via {lower upper cut x y size pad} {
+    set h [expr {$size / 2.0}]
+    set p [expr {$h + $pad}]
+    rect $lower [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    rect $upper [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# stacked vias from metal n up to metal m
+proc stack {from to x y} {
+    set layers {metal1 metal2 metal3 metal4 metal5}
+    set cuts {via1 via2 via3 via4}
+    for {set level $from} {$level < $to} {incr level} {
+        via [lindex $layers [expr {$level - 1}]] [lindex $layers $level] [lindex $cuts [expr {$level - 1}]] \
+            $x $y 0.3 0.15
+    }
+}
+
+# units of 250 fF; C1 3, C2 10 and C3 20 a side, interleaved about the centre
+proc placement {rows cols} {
+    set inner_rows [expr {$rows - 2}]
+    set inner_cols [expr {$cols - 2}]
+    set centre_r [expr {($inner_rows - 1) / 2.0}]
+    set centre_c [expr {($inner_cols - 1) / 2.0}]
+    set positions {}
+    for {set r 0} {$r < $inner_rows / 2} {incr r} {
+        for {set c 0} {$c < $inner_cols} {incr c} {
+            lappend positions [list [expr {hypot($r - $centre_r, ($c - $centre_c) * 0.6)}] $r $c]
+        }
+    }
+    set positions [lsort -real -index 0 $positions]
+
+    # deal the groups out in proportion, so each spreads from the centre outwards
+    set counts {c1 3 c2 10 c3 20}
+    set total [llength $positions]
+    set used {c1 0 c2 0 c3 0}
+    set groups {}
+    for {set k 1} {$k <= $total} {incr k} {
+        set best ""
+        set lag -1
+        foreach {group count} $counts {
+            set want [expr {double($k) * $count / $total - [dict get $used $group]}]
+            if {$want > $lag} { set lag $want; set best $group }
+        }
+        dict incr used $best
+        lappend groups $best
+    }
+
+    # each unit and its point mirror belong to the same group on opposite sides
+    set grid [dict create]
+    foreach position $positions group $groups {
+        lassign $position distance r c
+        set side [expr {($r + $c) % 2 ? "n" : "p"}]
+        set other [expr {$side eq "p" ? "n" : "p"}]
+        dict set grid [expr {$r + 1}],[expr {$c + 1}] $group$side
+        dict set grid [expr {$inner_rows - $r}],[expr {$inner_cols - $c}] $group$other
+    }
+    return $grid
+}
+
+# array geometry: 6 x 11 units in a ring of dummies, a bus channel between rows
+set unit 12.9
+set half 7.05
+set col_pitch 16.1
+set bus_pitch 1.0
+set bus_width 0.5
+set top_base 2.75
+set bottom_base 10.25
+set row_pitch [expr {2 * $half + 17.5}]
+set rows 8
+set cols 13
+set top_nets {c1rp c1rn sump sumn c3rp c3rn vss}
+set bottom_nets {c1lp c1ln outp outn c3lp c3ln vss}
+array set top_of {c1p c1rp c1n c1rn c2p sump c2n sumn c3p c3rp c3n c3rn dummy vss}
+array set bottom_of {c1p c1lp c1n c1ln c2p outp c2n outn c3p c3lp c3n c3ln dummy vss}
+set ports {vdd vss c1lp c1ln sump sumn outp outn vcmi s sb sd sdb t tb td tdb rs rsb}
+
+load saichop_sc1 -force
+set grid [placement $rows $cols]
+set x_left [expr {-$half - 2.0}]
+set x_right [expr {($cols - 1) * $col_pitch + $half + 2.0}]
+
+# place the units and tie each plate to its bus
+for {set r 0} {$r < $rows} {incr r} {
+    for {set c 0} {$c < $cols} {incr c} {
+        set x [expr {$c * $col_pitch}]
+        set y [expr {$r * $row_pitch}]
+        set kind dummy
+        if {[dict exists $grid $r,$c]} { set kind [dict get $grid $r,$c] }
+        box ${x}um ${y}um ${x}um ${y}um
+        magic::gencell sg13g2::cap_cmim unit_${r}_$c w $unit l $unit
+        select cell unit_${r}_$c
+        move to [expr {$x - $half}]um [expr {$y - $half}]um
+        select clear
+
+        # top plate up through TopVia1 to its metal3 bus above
+        set xt [expr {$x + 3.0}]
+        set edge [expr {$y + $half}]
+        rect metal6 [expr {$xt - 1.0}] [expr {$y + 5.0}] [expr {$xt + 1.0}] [expr {$edge + 2.4}]
+        rect metal5 [expr {$xt - 0.8}] [expr {$edge + 0.6}] [expr {$xt + 0.8}] [expr {$edge + 2.4}]
+        rect via5 [expr {$xt - 0.5}] [expr {$edge + 0.9}] [expr {$xt + 0.5}] [expr {$edge + 1.9}]
+        rect metal5 [expr {$xt - 0.5}] [expr {$edge + 0.6}] [expr {$xt + 0.5}] \
+            [expr {$edge + $top_base + 6 * $bus_pitch + 0.4}]
+        set net [lsearch $top_nets $top_of($kind)]
+        stack 3 5 $xt [expr {$edge + $top_base + $net * $bus_pitch}]
+
+        # bottom plate down to its metal4 bus below
+        set xb [expr {$x - 3.0}]
+        set low [expr {$y + $half - $row_pitch}]
+        rect metal5 [expr {$xb - 0.5}] [expr {$low + $bottom_base - 0.4}] [expr {$xb + 0.5}] [expr {$y - $half + 0.5}]
+        set net [lsearch $bottom_nets $bottom_of($kind)]
+        stack 4 5 $xb [expr {$low + $bottom_base + $net * $bus_pitch}]
+    }
+}
+
+# buses in every channel
+for {set r -1} {$r < $rows} {incr r} {
+    set edge [expr {$r * $row_pitch + $half}]
+    for {set net 0} {$net < 7} {incr net} {
+        set y [expr {$edge + $top_base + $net * $bus_pitch}]
+        rect metal3 [expr {$x_left - 8.0}] [expr {$y - $bus_width / 2}] [expr {$x_right - 2.0}] [expr {$y + $bus_width / 2}]
+        set y [expr {$edge + $bottom_base + $net * $bus_pitch}]
+        rect metal4 [expr {$x_left - 8.0}] [expr {$y - $bus_width / 2}] [expr {$x_right + 8.0}] [expr {$y + $bus_width / 2}]
+    }
+}
+
+# switch rows below the array: each transmission gate's NMOS above the channel, its PMOS below
+# name, per-finger width, fingers and nets (one side, other side, gate) of each NMOS and PMOS half
+set switches {
+    1  5.0 6  5.0 12 c1rp vcmi s sb
+    2  5.0 6  5.0 12 c1rn vcmi s sb
+    3  5.0 6  5.0 12 c1rp sump t tb
+    4  5.0 6  5.0 12 c1rn sumn t tb
+    5  5.5 8  5.5 16 c3lp outp sd sdb
+    6  5.5 8  5.5 16 c3ln outn sd sdb
+    7  5.5 8  5.5 16 c3lp c3ln td tdb
+    8  5.5 8  5.5 16 c3rp vcmi s sb
+    9  5.5 8  5.5 16 c3rn vcmi s sb
+    10 5.5 8  5.5 16 c3rp sumn t tb
+    11 5.5 8  5.5 16 c3rn sump t tb
+    12 4.0 1  4.0 2  outp outn rs rsb
+    13 4.0 1  4.0 2  sump sumn rs rsb
+}
+set tracks {s sb sd sdb t tb td tdb rs rsb vcmi c1rp c1rn sump sumn c3rp c3rn c3lp c3ln outp outn vss vdd}
+set track_pitch 0.8
+set n_centre [expr {-$row_pitch + $half - 6.0}]
+set track_top [expr {$n_centre - 7.0}]
+set track_bottom [expr {$track_top - ([llength $tracks] - 1) * $track_pitch}]
+set p_centre [expr {$track_bottom - 7.0}]
+
+proc track_y {net} {
+    global tracks track_top track_pitch
+    return [expr {$track_top - [lsearch $tracks $net] * $track_pitch}]
+}
+
+# one MOS half: straps on its stripes, drops to the channel (direction -1 down, +1 up)
+proc switch_half {name type w l nf x y side_a side_b gate bulk direction} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf conn_gates 1 guard 1
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {$x - ($x2 - $x1) / 2.0}]um [expr {$y - ($y2 - $y1) / 2.0}]um
+    select clear
+
+    set pitch [expr {$l + 0.38}]
+    set ring_x [expr {$nf / 2.0 * $pitch + 0.51}]
+    set ring_y [expr {$w / 2.0 + 0.59}]
+    set reach [expr {max($nf / 2.0 * $pitch, 0.95)}]
+
+    # strap of side a near the channel, side b away from it
+    foreach {parity offset net drop_x} [list 0 [expr {-$direction * ($w / 2.0 - 0.5)}] $side_a [expr {$x - 0.8}] \
+                                             1 [expr {$direction * ($w / 2.0 - 0.5)}] $side_b [expr {$x + 0.8}]] {
+        set ys [expr {$y + $offset}]
+        rect metal3 [expr {$x - $reach - 0.1}] [expr {$ys - 0.2}] [expr {$x + $reach + 0.1}] [expr {$ys + 0.2}]
+        for {set i $parity} {$i <= $nf} {incr i 2} {
+            set xs [expr {$x + ($i - $nf / 2.0) * $pitch}]
+            rect via2 [expr {$xs - 0.1}] [expr {$ys - 0.15}] [expr {$xs + 0.1}] [expr {$ys + 0.15}]
+        }
+        via metal3 metal4 via3 $drop_x $ys 0.3 0.15
+        drop $drop_x $ys $net
+    }
+
+    # gate bar on the channel side; its via keeps to the bar, which ends 0.2 um from the stripes
+    set yg [expr {$y + $direction * ($w / 2.0 + 0.22)}]
+    rect metal2 [expr {$x - 0.3}] [expr {$yg - 0.145}] [expr {$x + 0.3}] [expr {$yg + 0.145}]
+    rect via2 [expr {$x - 0.1}] [expr {$yg - 0.1}] [expr {$x + 0.1}] [expr {$yg + 0.1}]
+    via metal3 metal4 via3 $x $yg 0.3 0.15
+    drop $x $yg $gate
+
+    # guard ring to its supply, outside the ring
+    set yr [expr {$y + $direction * $ring_y}]
+    set xr [expr {$x - $ring_x - 0.6}]
+    rect metal1 [expr {$xr - 0.3}] [expr {$yr - 0.3}] [expr {$x - $ring_x + 0.08}] [expr {$yr + 0.3}]
+    stack 1 4 $xr $yr
+    drop $xr $yr $bulk
+}
+
+# metal4 from a point to its channel track
+proc drop {x y net} {
+    set yt [track_y $net]
+    rect metal4 [expr {$x - 0.15}] [expr {min($y, $yt)}] [expr {$x + 0.15}] [expr {max($y, $yt)}]
+    via metal3 metal4 via3 $x $yt 0.3 0.15
+}
+
+set x 4.0
+foreach {index nw nnf pw pnf side_a side_b gate gate_bar} $switches {
+    set half_width [expr {max($nnf / 2.0 * 0.88, $pnf / 2.0 * 0.58, 0.95) + 2.2}]
+    set x [expr {$x + $half_width}]
+    switch_half n$index nmos $nw 0.5 $nnf $x $n_centre $side_a $side_b $gate vss -1
+    switch_half p$index pmos $pw 0.2 $pnf $x $p_centre $side_a $side_b $gate_bar vdd 1
+    set x [expr {$x + $half_width}]
+}
+
+# channel tracks, joined to the array's trunks
+foreach net $tracks {
+    set y [track_y $net]
+    rect metal3 [expr {$x_left - 8.0}] [expr {$y - 0.2}] [expr {$x_right + 8.0}] [expr {$y + 0.2}]
+    if {[lsearch $ports $net] >= 0 && [lsearch $top_nets $net] < 0 && [lsearch $bottom_nets $net] < 0} {
+        pin $net metal3 [expr {$x_left - 7.8}] $y 1
+    }
+}
+
+# trunks: metal2 on the left for top plates, metal5 on the right for bottom plates
+set y_low [expr {$track_bottom - 0.5}]
+set y_high [expr {($rows - 1) * $row_pitch + $half + $bottom_base + 7}]
+for {set net 0} {$net < 7} {incr net} {
+    set top_net [lindex $top_nets $net]
+    set bottom_net [lindex $bottom_nets $net]
+    set xt [expr {$x_left - 1.0 - $net * $bus_pitch}]
+    set xb [expr {$x_right + 1.0 + $net * $bus_pitch}]
+    rect metal2 [expr {$xt - $bus_width / 2}] $y_low [expr {$xt + $bus_width / 2}] $y_high
+    rect metal5 [expr {$xb - $bus_width / 2}] $y_low [expr {$xb + $bus_width / 2}] $y_high
+    for {set r -1} {$r < $rows} {incr r} {
+        set edge [expr {$r * $row_pitch + $half}]
+        via metal2 metal3 via2 $xt [expr {$edge + $top_base + $net * $bus_pitch}] 0.3 0.1
+        via metal4 metal5 via4 $xb [expr {$edge + $bottom_base + $net * $bus_pitch}] 0.3 0.1
+    }
+    if {[lsearch $tracks $top_net] >= 0} { via metal2 metal3 via2 $xt [track_y $top_net] 0.3 0.1 }
+    if {[lsearch $tracks $bottom_net] >= 0} { stack 3 5 $xb [track_y $bottom_net] }
+    pin $top_net metal2 $xt $y_high [expr {[lsearch $ports $top_net] >= 0}]
+    pin $bottom_net metal5 $xb $y_high [expr {[lsearch $ports $bottom_net] >= 0 && $bottom_net ne "vss"}]
+}
+
+select top cell
+puts "saichop_sc1: [box values]"
