@@ -31,6 +31,8 @@ proc stack {from to x y} {
 }
 
 # units of 250 fF; C1 3, C2 10 and C3 20 a side, interleaved about the centre
+# Every group takes a unit and its point mirror together, so each side's C2 and C3 have their
+# centroids at the centre. C1's odd unit pairs with the other side's at the place nearest the centre.
 proc placement {rows cols} {
     set inner_rows [expr {$rows - 2}]
     set inner_cols [expr {$cols - 2}]
@@ -44,11 +46,11 @@ proc placement {rows cols} {
     }
     set positions [lsort -real -index 0 $positions]
 
-    # deal the groups out in proportion, so each spreads from the centre outwards
-    set counts {c1 3 c2 10 c3 20}
-    set total [llength $positions]
+    # deal the pairs out in proportion, so each group spreads from the centre outwards
+    set counts {c1 2 c2 10 c3 20}
+    set total [expr {[llength $positions] - 1}]
     set used {c1 0 c2 0 c3 0}
-    set groups {}
+    set groups {split}
     for {set k 1} {$k <= $total} {incr k} {
         set best ""
         set lag -1
@@ -60,14 +62,23 @@ proc placement {rows cols} {
         lappend groups $best
     }
 
-    # each unit and its point mirror belong to the same group on opposite sides
+    # sides in a checkerboard where each group's count allows
+    set quota {c1p 1 c1n 1 c2p 5 c2n 5 c3p 10 c3n 10}
     set grid [dict create]
     foreach position $positions group $groups {
         lassign $position distance r c
+        set here [expr {$r + 1}],[expr {$c + 1}]
+        set mirror [expr {$inner_rows - $r}],[expr {$inner_cols - $c}]
+        if {$group eq "split"} {
+            dict set grid $here c1p
+            dict set grid $mirror c1n
+            continue
+        }
         set side [expr {($r + $c) % 2 ? "n" : "p"}]
-        set other [expr {$side eq "p" ? "n" : "p"}]
-        dict set grid [expr {$r + 1}],[expr {$c + 1}] $group$side
-        dict set grid [expr {$inner_rows - $r}],[expr {$inner_cols - $c}] $group$other
+        if {[dict get $quota $group$side] == 0} { set side [expr {$side eq "p" ? "n" : "p"}] }
+        dict incr quota $group$side -1
+        dict set grid $here $group$side
+        dict set grid $mirror $group$side
     }
     return $grid
 }
@@ -155,7 +166,8 @@ set switches {
     12 4.0 1  4.0 2  outp outn rs rsb
     13 4.0 1  4.0 2  sump sumn rs rsb
 }
-set tracks {s sb sd sdb t tb td tdb rs rsb vcmi c1rp c1rn sump sumn c3rp c3rn c3lp c3ln outp outn vss vdd}
+# NMOS drops come from above and PMOS drops from below, so NMOS-only nets lie above PMOS-only nets
+set tracks {vss s sd t td rs vcmi c1rp c1rn sump sumn c3rp c3rn c3lp c3ln outp outn sb sdb tb tdb rsb vdd}
 set track_pitch 0.8
 set n_centre [expr {-$row_pitch + $half - 6.0}]
 set track_top [expr {$n_centre - 7.0}]
@@ -170,7 +182,7 @@ proc track_y {net} {
 # one MOS half: straps on its stripes, drops to the channel (direction -1 down, +1 up)
 proc switch_half {name type w l nf x y side_a side_b gate bulk direction} {
     box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf conn_gates 1 guard 1
+    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf conn_gates 1 guard 1 viadrn 0 viasrc 0
     select cell $name
     lassign [box values] x1 y1 x2 y2
     move to [expr {$x - ($x2 - $x1) / 2.0}]um [expr {$y - ($y2 - $y1) / 2.0}]um
@@ -179,27 +191,31 @@ proc switch_half {name type w l nf x y side_a side_b gate bulk direction} {
     set pitch [expr {$l + 0.38}]
     set ring_x [expr {$nf / 2.0 * $pitch + 0.51}]
     set ring_y [expr {$w / 2.0 + 0.59}]
-    set reach [expr {max($nf / 2.0 * $pitch, 0.95)}]
+    set left [expr {max($nf / 2.0 * $pitch, 1.1)}]
+    set right [expr {max($nf / 2.0 * $pitch, 1.5)}]
 
-    # strap of side a near the channel, side b away from it
+    # metal2 strap of side a near the channel, side b away from it; the stripes are metal1 only
     foreach {parity offset net drop_x} [list 0 [expr {-$direction * ($w / 2.0 - 0.5)}] $side_a [expr {$x - 0.8}] \
-                                             1 [expr {$direction * ($w / 2.0 - 0.5)}] $side_b [expr {$x + 0.8}]] {
+                                             1 [expr {$direction * ($w / 2.0 - 0.5)}] $side_b [expr {$x + 1.2}]] {
         set ys [expr {$y + $offset}]
-        rect metal3 [expr {$x - $reach - 0.1}] [expr {$ys - 0.2}] [expr {$x + $reach + 0.1}] [expr {$ys + 0.2}]
+        rect metal2 [expr {$x - $left - 0.1}] [expr {$ys - 0.2}] [expr {$x + $right + 0.1}] [expr {$ys + 0.2}]
         for {set i $parity} {$i <= $nf} {incr i 2} {
             set xs [expr {$x + ($i - $nf / 2.0) * $pitch}]
-            rect via2 [expr {$xs - 0.1}] [expr {$ys - 0.15}] [expr {$xs + 0.1}] [expr {$ys + 0.15}]
+            rect via1 [expr {$xs - 0.1}] [expr {$ys - 0.15}] [expr {$xs + 0.1}] [expr {$ys + 0.15}]
         }
-        via metal3 metal4 via3 $drop_x $ys 0.3 0.15
+        stack 2 4 $drop_x $ys
         drop $drop_x $ys $net
     }
 
-    # gate bar on the channel side; its via keeps to the bar, which ends 0.2 um from the stripes
-    set yg [expr {$y + $direction * ($w / 2.0 + 0.22)}]
-    rect metal2 [expr {$x - 0.3}] [expr {$yg - 0.145}] [expr {$x + 0.3}] [expr {$yg + 0.145}]
-    rect via2 [expr {$x - 0.1}] [expr {$yg - 0.1}] [expr {$x + 0.1}] [expr {$yg + 0.1}]
-    via metal3 metal4 via3 $x $yg 0.3 0.15
-    drop $x $yg $gate
+    # gate bar on the channel side, 0.2 um tall, so its via sits on a tab outside it, between stripes
+    set xg [expr {$x + ($nf % 2 ? 0 : $pitch / 2.0)}]
+    set inner [expr {$y + $direction * ($w / 2.0 + 0.22)}]
+    set outer [expr {$y + $direction * ($w / 2.0 + 0.62)}]
+    set yg [expr {$y + $direction * ($w / 2.0 + 0.42)}]
+    rect metal2 [expr {$xg - 0.15}] [expr {min($inner, $outer)}] [expr {$xg + 0.15}] [expr {max($inner, $outer)}]
+    rect via2 [expr {$xg - 0.1}] [expr {$yg - 0.1}] [expr {$xg + 0.1}] [expr {$yg + 0.1}]
+    via metal3 metal4 via3 $xg $yg 0.3 0.15
+    drop $xg $yg $gate
 
     # guard ring to its supply, outside the ring
     set yr [expr {$y + $direction * $ring_y}]
