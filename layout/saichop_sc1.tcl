@@ -88,7 +88,7 @@ set unit 12.9
 set half 7.05
 set col_pitch 16.1
 set bus_pitch 1.0
-set bus_width 0.5
+set bus_width 0.3
 set top_base 2.75
 set bottom_base 10.25
 set row_pitch [expr {2 * $half + 17.5}]
@@ -128,6 +128,7 @@ for {set r 0} {$r < $rows} {incr r} {
             [expr {$edge + $top_base + 6 * $bus_pitch + 0.4}]
         set net [lsearch $top_nets $top_of($kind)]
         stack 3 5 $xt [expr {$edge + $top_base + $net * $bus_pitch}]
+        lappend reach(top,$r,$net) $xt
 
         # bottom plate down to its metal4 bus below
         set xb [expr {$x - 3.0}]
@@ -135,17 +136,27 @@ for {set r 0} {$r < $rows} {incr r} {
         rect metal5 [expr {$xb - 0.5}] [expr {$low + $bottom_base - 0.4}] [expr {$xb + 0.5}] [expr {$y - $half + 0.5}]
         set net [lsearch $bottom_nets $bottom_of($kind)]
         stack 4 5 $xb [expr {$low + $bottom_base + $net * $bus_pitch}]
+        lappend reach(bottom,[expr {$r - 1}],$net) $xb
     }
 }
 
-# buses in every channel
+# buses from each trunk to the farthest unit on them, top plates to the left and bottom plates to the right
+# Short buses keep the coupling between the two sides of each pair small.
 for {set r -1} {$r < $rows} {incr r} {
     set edge [expr {$r * $row_pitch + $half}]
     for {set net 0} {$net < 7} {incr net} {
-        set y [expr {$edge + $top_base + $net * $bus_pitch}]
-        rect metal3 [expr {$x_left - 8.0}] [expr {$y - $bus_width / 2}] [expr {$x_right - 2.0}] [expr {$y + $bus_width / 2}]
-        set y [expr {$edge + $bottom_base + $net * $bus_pitch}]
-        rect metal4 [expr {$x_left - 8.0}] [expr {$y - $bus_width / 2}] [expr {$x_right + 8.0}] [expr {$y + $bus_width / 2}]
+        if {[info exists reach(top,$r,$net)]} {
+            set y [expr {$edge + $top_base + $net * $bus_pitch}]
+            set x_end [expr {[tcl::mathfunc::max {*}$reach(top,$r,$net)] + 0.3}]
+            rect metal3 [expr {$x_left - 1.3 - $net * $bus_pitch}] [expr {$y - $bus_width / 2}] $x_end [expr {$y + $bus_width / 2}]
+            via metal2 metal3 via2 [expr {$x_left - 1.0 - $net * $bus_pitch}] $y 0.3 0.1
+        }
+        if {[info exists reach(bottom,$r,$net)]} {
+            set y [expr {$edge + $bottom_base + $net * $bus_pitch}]
+            set x_start [expr {[tcl::mathfunc::min {*}$reach(bottom,$r,$net)] - 0.3}]
+            rect metal4 $x_start [expr {$y - $bus_width / 2}] [expr {$x_right + 1.3 + $net * $bus_pitch}] [expr {$y + $bus_width / 2}]
+            via metal4 metal5 via4 [expr {$x_right + 1.0 + $net * $bus_pitch}] $y 0.3 0.1
+        }
     }
 }
 
@@ -260,11 +271,6 @@ for {set net 0} {$net < 7} {incr net} {
     set xb [expr {$x_right + 1.0 + $net * $bus_pitch}]
     rect metal2 [expr {$xt - $bus_width / 2}] $y_low [expr {$xt + $bus_width / 2}] $y_high
     rect metal5 [expr {$xb - $bus_width / 2}] $y_low [expr {$xb + $bus_width / 2}] $y_high
-    for {set r -1} {$r < $rows} {incr r} {
-        set edge [expr {$r * $row_pitch + $half}]
-        via metal2 metal3 via2 $xt [expr {$edge + $top_base + $net * $bus_pitch}] 0.3 0.1
-        via metal4 metal5 via4 $xb [expr {$edge + $bottom_base + $net * $bus_pitch}] 0.3 0.1
-    }
     if {[lsearch $tracks $top_net] >= 0} { via metal2 metal3 via2 $xt [track_y $top_net] 0.3 0.1 }
     if {[lsearch $tracks $bottom_net] >= 0} { stack 3 5 $xb [track_y $bottom_net] }
     pin $top_net metal2 $xt $y_high [expr {[lsearch $ports $top_net] >= 0}]
