@@ -31,7 +31,7 @@ layout: $(LAYOUTS:%=build/layout/%.gds)
 
 # draw one cell from its Magic script
 # Magic exits 0 when a script stops on an error, so the cell's size line in the log must be there.
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/saichop_draw.tcl
 	@mkdir -p build/layout
 	cd build/layout && echo 'source $(abspath $<); gds write $*.gds; quit -noprompt' | \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) > $*.log 2>&1
