@@ -3,6 +3,7 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := saichop_sc1
+PYTHON_EXE ?= python3
 CELLS := saichop_frontend saichop_ota1 saichop_ota2 saichop_sc1 saichop_sc2 \
          saichop_comparator saichop_clockgen saichop_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -13,7 +14,7 @@ CORNER ?= typ
 CROSSINGS := slow_hot fast_cold fast_hot_low fast_wcs_passives slow_bcs_passives
 CROSSING_BENCHES := ron_sweep startup clock_order stage1_step loops
 
-.PHONY: all netlists layout sim signoff test crossings clean
+.PHONY: all netlists layout plots sim signoff test crossings clean
 
 all: netlists layout
 
@@ -36,6 +37,12 @@ build/layout/%.gds: layout/%.tcl layout/saichop_draw.tcl
 	cd build/layout && echo 'source $(abspath $<); gds write $*.gds; quit -noprompt' | \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) > $*.log 2>&1
 	@grep -q '^$*: ' build/layout/$*.log || { echo "$@: the script did not finish, see build/layout/$*.log"; rm -f $@; exit 1; }
+
+# pictures of the drawn cells for the documents, committed with this rule as their generator
+plots: $(LAYOUTS:%=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 # one bench at one corner
 sim: netlists
