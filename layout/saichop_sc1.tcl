@@ -59,15 +59,18 @@ proc placement {rows cols} {
 set unit 12.9
 set half 7.05
 set col_pitch 16.1
-set bus_pitch 1.0
+set top_pitch 1.6
+set bottom_pitch 1.0
+set trunk_pitch 1.0
 set bus_width 0.3
 set top_base 2.75
-set bottom_base 10.25
-set row_pitch [expr {2 * $half + 17.5}]
+set bottom_base [expr {$top_base + 6 * $top_pitch + 1.5}]
+set row_pitch [expr {2 * $half + $bottom_base + 6 * $bottom_pitch + 1.25}]
 set rows 8
 set cols 13
-set top_nets {c1rp c1rn sump sumn c3rp c3rn vss}
-set bottom_nets {c1lp c1ln outp outn c3lp c3ln vss}
+# the two sides of each pair sit far apart in a channel
+set top_nets {c1rp sump c3rp vss c3rn sumn c1rn}
+set bottom_nets {c1lp outp c3lp vss c3ln outn c1ln}
 array set top_of {c1p c1rp c1n c1rn c2p sump c2n sumn c3p c3rp c3n c3rn dummy vss}
 array set bottom_of {c1p c1lp c1n c1ln c2p outp c2n outn c3p c3lp c3n c3ln dummy vss}
 set ports {vdd vss c1lp c1ln sump sumn outp outn vcmi s sb sd sdb t tb td tdb rs rsb}
@@ -97,9 +100,9 @@ for {set r 0} {$r < $rows} {incr r} {
         rect metal5 [expr {$xt - 0.8}] [expr {$edge + 0.6}] [expr {$xt + 0.8}] [expr {$edge + 2.4}]
         rect via5 [expr {$xt - 0.5}] [expr {$edge + 0.9}] [expr {$xt + 0.5}] [expr {$edge + 1.9}]
         rect metal5 [expr {$xt - 0.5}] [expr {$edge + 0.6}] [expr {$xt + 0.5}] \
-            [expr {$edge + $top_base + 6 * $bus_pitch + 0.4}]
+            [expr {$edge + $top_base + 6 * $top_pitch + 0.4}]
         set net [lsearch $top_nets $top_of($kind)]
-        stack 3 5 $xt [expr {$edge + $top_base + $net * $bus_pitch}]
+        stack 3 5 $xt [expr {$edge + $top_base + $net * $top_pitch}]
         lappend reach(top,$r,$net) $xt
 
         # bottom plate down to its metal4 bus below
@@ -107,7 +110,7 @@ for {set r 0} {$r < $rows} {incr r} {
         set low [expr {$y + $half - $row_pitch}]
         rect metal5 [expr {$xb - 0.5}] [expr {$low + $bottom_base - 0.4}] [expr {$xb + 0.5}] [expr {$y - $half + 0.5}]
         set net [lsearch $bottom_nets $bottom_of($kind)]
-        stack 4 5 $xb [expr {$low + $bottom_base + $net * $bus_pitch}]
+        stack 4 5 $xb [expr {$low + $bottom_base + $net * $bottom_pitch}]
         lappend reach(bottom,[expr {$r - 1}],$net) $xb
     }
 }
@@ -118,16 +121,16 @@ for {set r -1} {$r < $rows} {incr r} {
     set edge [expr {$r * $row_pitch + $half}]
     for {set net 0} {$net < 7} {incr net} {
         if {[info exists reach(top,$r,$net)]} {
-            set y [expr {$edge + $top_base + $net * $bus_pitch}]
+            set y [expr {$edge + $top_base + $net * $top_pitch}]
             set x_end [expr {[tcl::mathfunc::max {*}$reach(top,$r,$net)] + 0.3}]
-            rect metal3 [expr {$x_left - 1.3 - $net * $bus_pitch}] [expr {$y - $bus_width / 2}] $x_end [expr {$y + $bus_width / 2}]
-            via metal2 metal3 via2 [expr {$x_left - 1.0 - $net * $bus_pitch}] $y 0.3 0.1
+            rect metal3 [expr {$x_left - 1.3 - $net * $trunk_pitch}] [expr {$y - $bus_width / 2}] $x_end [expr {$y + $bus_width / 2}]
+            via metal2 metal3 via2 [expr {$x_left - 1.0 - $net * $trunk_pitch}] $y 0.3 0.1
         }
         if {[info exists reach(bottom,$r,$net)]} {
-            set y [expr {$edge + $bottom_base + $net * $bus_pitch}]
+            set y [expr {$edge + $bottom_base + $net * $bottom_pitch}]
             set x_start [expr {[tcl::mathfunc::min {*}$reach(bottom,$r,$net)] - 0.3}]
-            rect metal4 $x_start [expr {$y - $bus_width / 2}] [expr {$x_right + 1.3 + $net * $bus_pitch}] [expr {$y + $bus_width / 2}]
-            via metal4 metal5 via4 [expr {$x_right + 1.0 + $net * $bus_pitch}] $y 0.3 0.1
+            rect metal4 $x_start [expr {$y - $bus_width / 2}] [expr {$x_right + 1.3 + $net * $trunk_pitch}] [expr {$y + $bus_width / 2}]
+            via metal4 metal5 via4 [expr {$x_right + 1.0 + $net * $trunk_pitch}] $y 0.3 0.1
         }
     }
 }
@@ -181,8 +184,8 @@ set y_high [expr {($rows - 1) * $row_pitch + $half + $bottom_base + 7}]
 for {set net 0} {$net < 7} {incr net} {
     set top_net [lindex $top_nets $net]
     set bottom_net [lindex $bottom_nets $net]
-    set xt [expr {$x_left - 1.0 - $net * $bus_pitch}]
-    set xb [expr {$x_right + 1.0 + $net * $bus_pitch}]
+    set xt [expr {$x_left - 1.0 - $net * $trunk_pitch}]
+    set xb [expr {$x_right + 1.0 + $net * $trunk_pitch}]
     rect metal2 [expr {$xt - $bus_width / 2}] $y_low [expr {$xt + $bus_width / 2}] $y_high
     rect metal5 [expr {$xb - $bus_width / 2}] $y_low [expr {$xb + $bus_width / 2}] $y_high
     if {[lsearch $tracks $top_net] >= 0} { via metal2 metal3 via2 $xt [track_y $top_net] 0.3 0.1 }
