@@ -18,24 +18,24 @@ C {ipin.sym} -600 300 0 0 {name=p11 lab=sb}
 C {ipin.sym} -600 330 0 0 {name=p12 lab=t}
 C {ipin.sym} -600 360 0 0 {name=p13 lab=tb}
 T {input pair and tail} 0 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MI1 l=0.5u w=9u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MI1 l=0.5u w=18u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=dinp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {input pair: gm/Id 17 at 21 uA gives 0.35 mS for the stage 2 settling} -20 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MI2 l=0.5u w=9u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair: 4 fingers keep Vds - Vdsat above 40 mV at typ and 110 C} -20 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MI2 l=0.5u w=18u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=dinn}
 C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MIC1 l=0.3u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MIC1 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 30 0 0 {name=l11 sig_type=std_logic lab=dinp}
 C {lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {input cascode, gate on vdd: holds the pair at Vds 0.2 V} 380 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MIC2 l=0.3u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input cascode, gate on vdd: L 0.5 um, two fingers, saturated at slow and -20 C} 380 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MIC2 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l13 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 580 0 0 0 {name=l14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 30 0 0 {name=l15 sig_type=std_logic lab=dinn}
@@ -47,57 +47,57 @@ C {lab_pin.sym} 820 30 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {tail: four 10 uA fingers, 41 uA} 780 50 0 0 0.15 0.15 {}
 T {folding sources and cascodes} 0 280 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPS1 l=2u w=44u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPS1 l=2u w=88u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l21 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} -20 400 0 0 {name=l22 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 370 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 400 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {folding sources: 11 units of 2.5 uA, L 2 um for output resistance} -20 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=MPS2 l=2u w=44u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {folding sources: 11 fingers of I0/4, 8 um wide for Vdsat under 0.2 V at 110 C} -20 450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=MPS2 l=2u w=88u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 430 0 0 {name=l25 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 180 400 0 0 {name=l26 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 220 370 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 400 0 0 {name=l28 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=MPC1 l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=MPC1 l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 430 0 0 {name=l29 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 380 400 0 0 {name=l30 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 420 370 0 0 {name=l31 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 420 400 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {PMOS cascode: 7 uA at gm/Id 13} 380 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=MPC2 l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS cascode: two fingers, weak inversion at the +0.31 V output edge} 380 450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=MPC2 l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 430 0 0 {name=l33 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 580 400 0 0 {name=l34 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 620 370 0 0 {name=l35 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 620 400 0 0 {name=l36 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MNC1 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MNC1 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 370 0 0 {name=l37 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 780 400 0 0 {name=l38 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 820 430 0 0 {name=l39 sig_type=std_logic lab=sinkp}
 C {lab_pin.sym} 820 400 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {NMOS cascode: gm/Id 19 so it stays saturated over the stage 2 swing} 780 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=MNC2 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS cascode: L 1 um, saturated at the -0.31 V output edge at 110 C} 780 450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=MNC2 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=l41 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 980 400 0 0 {name=l42 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1020 430 0 0 {name=l43 sig_type=std_logic lab=sinkn}
 C {lab_pin.sym} 1020 400 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MNS1 l=2u w=3.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MNS1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 0 {name=l45 sig_type=std_logic lab=sinkp}
 C {lab_pin.sym} 1180 400 0 0 {name=l46 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 1220 430 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 400 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {fixed half of the sink, gate on the replica bias vbcm} 1180 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MNS2 l=2u w=3.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fixed third of the sink: one finger at vbcm, I0/4} 1180 450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MNS2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 0 {name=l49 sig_type=std_logic lab=sinkn}
 C {lab_pin.sym} 1380 400 0 0 {name=l50 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 1420 430 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 400 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MNF1 l=2u w=3.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MNF1 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 370 0 0 {name=l53 sig_type=std_logic lab=sinkp}
 C {lab_pin.sym} 1580 400 0 0 {name=l54 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1620 430 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 400 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {CMFB half of the sink, gate on cmc} 1580 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=MNF2 l=2u w=3.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CMFB two thirds of the sink: two fingers on cmc} 1580 450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=MNF2 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 0 {name=l57 sig_type=std_logic lab=sinkn}
 C {lab_pin.sym} 1780 400 0 0 {name=l58 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1820 430 0 0 {name=l59 sig_type=std_logic lab=vss}
@@ -108,77 +108,57 @@ C {lab_pin.sym} 20 770 0 0 {name=l61 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 800 0 0 {name=l62 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 830 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 800 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {ibias diode: 10 uA, 2 um finger, L 1 um; bias branches take a quarter of it} -20 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=MB1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ibias diode: I0 in one 2 um finger, the NMOS unit of every mirror here} -20 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=MB1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 770 0 0 {name=l65 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 180 800 0 0 {name=l66 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 220 830 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 800 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 800 0 0 {name=MB2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 800 0 0 {name=MB2 l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 830 0 0 {name=l69 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 380 800 0 0 {name=l70 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 420 770 0 0 {name=l71 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 800 0 0 {name=l72 sig_type=std_logic lab=vdd}
-T {PMOS 2.5 uA unit diode, one finger of the folding source} 380 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MB3 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {PMOS diode: four folding-source fingers at I0, so one finger carries I0/4} 380 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MB3 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 770 0 0 {name=l73 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 580 800 0 0 {name=l74 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 620 830 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 800 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MB4 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 830 0 0 {name=l77 sig_type=std_logic lab=vcp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MB4 l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 830 0 0 {name=l77 sig_type=std_logic lab=vcpx}
 C {lab_pin.sym} 780 800 0 0 {name=l78 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 820 770 0 0 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 800 0 0 {name=l80 sig_type=std_logic lab=vdd}
-T {vcp diode: Vsg 0.78 V puts the folding nodes near 0.93 V} 780 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=MB5 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {vcp stack top: triode at I0, holds the folding nodes 0.16 to 0.3 V under vdd at every corner} 780 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=MB5 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 830 0 0 {name=l81 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 980 800 0 0 {name=l82 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1020 770 0 0 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 800 0 0 {name=l84 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MB6 l=4u w=0.62u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MB6 l=4u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 0 {name=l85 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1180 800 0 0 {name=l86 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1220 830 0 0 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 800 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {vcn diode: 0.53 V leaves the sinks 0.23 V} 1180 850 0 0 0.15 0.15 {}
-T {CMFB bias replica} 0 1080 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MR1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1230 0 0 {name=l89 sig_type=std_logic lab=rfold}
+T {vcn diode: leaves the sinks 0.15 V at slow and keeps the cascodes saturated at 110 C} 1180 850 0 0 0.15 0.15 {}
+T {CMFB level: one sink finger at I0/4} 0 1080 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MR1 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1230 0 0 {name=l89 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} -20 1200 0 0 {name=l90 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 1170 0 0 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1200 0 0 {name=l92 sig_type=std_logic lab=vdd}
-T {half-circuit replica at 1/11 sets vbcm; MR3 width set for 0.6 V output CM at typ} -20 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=MR7 l=0.3u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 1170 0 0 {name=l93 sig_type=std_logic lab=rfold}
-C {lab_pin.sym} 180 1200 0 0 {name=l94 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 1230 0 0 {name=l95 sig_type=std_logic lab=rdin}
-C {lab_pin.sym} 220 1200 0 0 {name=l96 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MR2 l=0.5u w=0.82u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1170 0 0 {name=l97 sig_type=std_logic lab=rdin}
-C {lab_pin.sym} 380 1200 0 0 {name=l98 sig_type=std_logic lab=vrefp}
-C {lab_pin.sym} 420 1230 0 0 {name=l99 sig_type=std_logic lab=rtail}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MR2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 0 {name=l97 sig_type=std_logic lab=vbcm}
+C {lab_pin.sym} 380 1200 0 0 {name=l98 sig_type=std_logic lab=vbcm}
+C {lab_pin.sym} 420 1230 0 0 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1200 0 0 {name=l100 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=MR3 l=1u w=0.404u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1170 0 0 {name=l101 sig_type=std_logic lab=rtail}
-C {lab_pin.sym} 580 1200 0 0 {name=l102 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 620 1230 0 0 {name=l103 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 1200 0 0 {name=l104 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=MR4 l=0.5u w=0.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1230 0 0 {name=l105 sig_type=std_logic lab=vbcm}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=MB7 l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1230 0 0 {name=l105 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 780 1200 0 0 {name=l106 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 820 1170 0 0 {name=l107 sig_type=std_logic lab=rfold}
+C {lab_pin.sym} 820 1170 0 0 {name=l107 sig_type=std_logic lab=vcpx}
 C {lab_pin.sym} 820 1200 0 0 {name=l108 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=MR5 l=1u w=0.73u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 1170 0 0 {name=l109 sig_type=std_logic lab=vbcm}
-C {lab_pin.sym} 980 1200 0 0 {name=l110 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1020 1230 0 0 {name=l111 sig_type=std_logic lab=rsink}
-C {lab_pin.sym} 1020 1200 0 0 {name=l112 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MR6 l=2u w=0.62u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 0 {name=l113 sig_type=std_logic lab=rsink}
-C {lab_pin.sym} 1180 1200 0 0 {name=l114 sig_type=std_logic lab=vbcm}
-C {lab_pin.sym} 1220 1230 0 0 {name=l115 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 1200 0 0 {name=l116 sig_type=std_logic lab=vss}
+T {vcp diode: one PMOS cascode finger at 4x its density} 780 1250 0 0 0.15 0.15 {}
 T {CMFB sense and reference capacitors} 0 1480 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=CS1 model=cap_cmim w=8.1e-6 l=8.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1570 0 0 {name=l117 sig_type=std_logic lab=cmc}
