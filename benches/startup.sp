@@ -27,7 +27,7 @@ XMds1 d1_s d1_s 0 0 sg13_lv_nmos w=2u l=1u
 XMds2 ib2_s ib2_s 0 0 sg13_lv_nmos w=2u l=1u
 
 .control
-save i(Vif) i(Vis)
+save i(Vif) i(Vis) @n.xfast.xms2.nsg13_lv_nmos[ids] @n.xslow.xms2.nsg13_lv_nmos[ids]
 echo "running both ramps"
 tran 20n 131u uic
 
@@ -74,6 +74,19 @@ end
 let final_s_ua = final_s*1e6
 let settle_s_us = settle_s*1e6
 echo "slow ramp: $&final_s_ua uA, settled $&settle_s_us us after the ramp"
+
+* start-up device current after settling, as a share of the bias current
+meas tran kick_f avg @n.xfast.xms2.nsg13_lv_nmos[ids] from=126u to=131u
+meas tran kick_s avg @n.xslow.xms2.nsg13_lv_nmos[ids] from=126u to=131u
+let leak_f = 100*abs(kick_f)/final_f
+let leak_s = 100*abs(kick_s)/final_s
+echo "fast ramp: start-up device $&leak_f % of the bias current"
+echo "slow ramp: start-up device $&leak_s % of the bias current"
+let leak = leak_f
+if leak_s > leak
+  let leak = leak_s
+end
+echo "startup_leak_pct = $&leak"
 
 * worst of the two
 let worst = settle_f

@@ -95,16 +95,6 @@ C {lab_pin.sym} 380 530 0 0 {name=l53 sig_type=std_logic lab=la_n}
 C {lab_pin.sym} 340 500 0 0 {name=l54 sig_type=std_logic lab=la}
 C {lab_pin.sym} 380 470 0 0 {name=l55 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 380 500 0 0 {name=l56 sig_type=std_logic lab=vddd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 500 0 0 {name=MNI2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 470 0 0 {name=l57 sig_type=std_logic lab=set_n}
-C {lab_pin.sym} 700 500 0 0 {name=l58 sig_type=std_logic lab=la_n}
-C {lab_pin.sym} 740 530 0 0 {name=l59 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 500 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 500 0 0 {name=MPI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 530 0 0 {name=l61 sig_type=std_logic lab=set_n}
-C {lab_pin.sym} 1060 500 0 0 {name=l62 sig_type=std_logic lab=la_n}
-C {lab_pin.sym} 1100 470 0 0 {name=l63 sig_type=std_logic lab=vddd}
-C {lab_pin.sym} 1100 500 0 0 {name=l64 sig_type=std_logic lab=vddd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 500 0 0 {name=MNI3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 470 0 0 {name=l65 sig_type=std_logic lab=lb_n}
 C {lab_pin.sym} 1420 500 0 0 {name=l66 sig_type=std_logic lab=lb}
@@ -115,68 +105,16 @@ C {lab_pin.sym} 1820 530 0 0 {name=l69 sig_type=std_logic lab=lb_n}
 C {lab_pin.sym} 1780 500 0 0 {name=l70 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 1820 470 0 0 {name=l71 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 1820 500 0 0 {name=l72 sig_type=std_logic lab=vddd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 500 0 0 {name=MNI4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2180 470 0 0 {name=l73 sig_type=std_logic lab=reset_n}
-C {lab_pin.sym} 2140 500 0 0 {name=l74 sig_type=std_logic lab=lb_n}
-C {lab_pin.sym} 2180 530 0 0 {name=l75 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2180 500 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 500 0 0 {name=MPI4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2540 530 0 0 {name=l77 sig_type=std_logic lab=reset_n}
-C {lab_pin.sym} 2500 500 0 0 {name=l78 sig_type=std_logic lab=lb_n}
-C {lab_pin.sym} 2540 470 0 0 {name=l79 sig_type=std_logic lab=vddd}
-C {lab_pin.sym} 2540 500 0 0 {name=l80 sig_type=std_logic lab=vddd}
-T {NAND SR latch} 0 640 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MNAL1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 690 0 0 {name=l81 sig_type=std_logic lab=qi}
-C {lab_pin.sym} -20 720 0 0 {name=l82 sig_type=std_logic lab=set_n}
-C {lab_pin.sym} 20 750 0 0 {name=l83 sig_type=std_logic lab=n_L1}
-C {lab_pin.sym} 20 720 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {set by la low, so q is high when inp is above inn} 40 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 720 0 0 {name=MNBL1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 690 0 0 {name=l85 sig_type=std_logic lab=n_L1}
-C {lab_pin.sym} 340 720 0 0 {name=l86 sig_type=std_logic lab=qi_b}
-C {lab_pin.sym} 380 750 0 0 {name=l87 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380 720 0 0 {name=l88 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 720 0 0 {name=MPAL1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 750 0 0 {name=l89 sig_type=std_logic lab=qi}
-C {lab_pin.sym} 700 720 0 0 {name=l90 sig_type=std_logic lab=set_n}
-C {lab_pin.sym} 740 690 0 0 {name=l91 sig_type=std_logic lab=vddd}
-C {lab_pin.sym} 740 720 0 0 {name=l92 sig_type=std_logic lab=vddd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 720 0 0 {name=MPBL1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 750 0 0 {name=l93 sig_type=std_logic lab=qi}
-C {lab_pin.sym} 1060 720 0 0 {name=l94 sig_type=std_logic lab=qi_b}
-C {lab_pin.sym} 1100 690 0 0 {name=l95 sig_type=std_logic lab=vddd}
-C {lab_pin.sym} 1100 720 0 0 {name=l96 sig_type=std_logic lab=vddd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 720 0 0 {name=MNAL2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 690 0 0 {name=l97 sig_type=std_logic lab=qi_b}
-C {lab_pin.sym} 1420 720 0 0 {name=l98 sig_type=std_logic lab=reset_n}
-C {lab_pin.sym} 1460 750 0 0 {name=l99 sig_type=std_logic lab=n_L2}
-C {lab_pin.sym} 1460 720 0 0 {name=l100 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 720 0 0 {name=MNBL2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 690 0 0 {name=l101 sig_type=std_logic lab=n_L2}
-C {lab_pin.sym} 1780 720 0 0 {name=l102 sig_type=std_logic lab=qi}
-C {lab_pin.sym} 1820 750 0 0 {name=l103 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1820 720 0 0 {name=l104 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 720 0 0 {name=MPAL2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2180 750 0 0 {name=l105 sig_type=std_logic lab=qi_b}
-C {lab_pin.sym} 2140 720 0 0 {name=l106 sig_type=std_logic lab=reset_n}
-C {lab_pin.sym} 2180 690 0 0 {name=l107 sig_type=std_logic lab=vddd}
-C {lab_pin.sym} 2180 720 0 0 {name=l108 sig_type=std_logic lab=vddd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 720 0 0 {name=MPBL2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2540 750 0 0 {name=l109 sig_type=std_logic lab=qi_b}
-C {lab_pin.sym} 2500 720 0 0 {name=l110 sig_type=std_logic lab=qi}
-C {lab_pin.sym} 2540 690 0 0 {name=l111 sig_type=std_logic lab=vddd}
-C {lab_pin.sym} 2540 720 0 0 {name=l112 sig_type=std_logic lab=vddd}
 T {output buffers} 0 860 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 940 0 0 {name=MNB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 910 0 0 {name=l113 sig_type=std_logic lab=qn1}
-C {lab_pin.sym} -20 940 0 0 {name=l114 sig_type=std_logic lab=qi}
+C {lab_pin.sym} -20 940 0 0 {name=l114 sig_type=std_logic lab=la_n}
 C {lab_pin.sym} 20 970 0 0 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 940 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {taper for the clock generator gates} 40 980 0 0 0.15 0.15 {}
+T {q is high while la is low, so q rises when inp is above inn; both low in reset} 40 980 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 940 0 0 {name=MPB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 970 0 0 {name=l117 sig_type=std_logic lab=qn1}
-C {lab_pin.sym} 340 940 0 0 {name=l118 sig_type=std_logic lab=qi}
+C {lab_pin.sym} 340 940 0 0 {name=l118 sig_type=std_logic lab=la_n}
 C {lab_pin.sym} 380 910 0 0 {name=l119 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 380 940 0 0 {name=l120 sig_type=std_logic lab=vddd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 940 0 0 {name=MNB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -184,7 +122,7 @@ C {lab_pin.sym} 740 910 0 0 {name=l121 sig_type=std_logic lab=q}
 C {lab_pin.sym} 700 940 0 0 {name=l122 sig_type=std_logic lab=qn1}
 C {lab_pin.sym} 740 970 0 0 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 940 0 0 {name=l124 sig_type=std_logic lab=vss}
-T {drives the bit and DAC gating} 760 980 0 0 0.15 0.15 {}
+T {drives the decision latch in the clock generator} 760 980 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 940 0 0 {name=MPB2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 970 0 0 {name=l125 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1060 940 0 0 {name=l126 sig_type=std_logic lab=qn1}
@@ -192,12 +130,12 @@ C {lab_pin.sym} 1100 910 0 0 {name=l127 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 1100 940 0 0 {name=l128 sig_type=std_logic lab=vddd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 940 0 0 {name=MNB3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 910 0 0 {name=l129 sig_type=std_logic lab=qbn1}
-C {lab_pin.sym} 1420 940 0 0 {name=l130 sig_type=std_logic lab=qi_b}
+C {lab_pin.sym} 1420 940 0 0 {name=l130 sig_type=std_logic lab=lb_n}
 C {lab_pin.sym} 1460 970 0 0 {name=l131 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1460 940 0 0 {name=l132 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 940 0 0 {name=MPB3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 970 0 0 {name=l133 sig_type=std_logic lab=qbn1}
-C {lab_pin.sym} 1780 940 0 0 {name=l134 sig_type=std_logic lab=qi_b}
+C {lab_pin.sym} 1780 940 0 0 {name=l134 sig_type=std_logic lab=lb_n}
 C {lab_pin.sym} 1820 910 0 0 {name=l135 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 1820 940 0 0 {name=l136 sig_type=std_logic lab=vddd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2160 940 0 0 {name=MNB4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
