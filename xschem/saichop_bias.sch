@@ -4,133 +4,156 @@ K {}
 V {}
 S {}
 E {}
-T {saichop bias} 0 -160 0 0 0.5 0.5 {}
-C {iopin.sym} 0 -80 0 0 {name=p1 lab=vdd}
-C {iopin.sym} 80 -80 0 0 {name=p2 lab=vss}
-C {iopin.sym} 160 -80 0 0 {name=p3 lab=vrefp}
-C {iopin.sym} 240 -80 0 0 {name=p4 lab=vrefn}
-C {opin.sym} 320 -80 0 0 {name=p5 lab=vcm}
-C {opin.sym} 400 -80 0 0 {name=p6 lab=ib1}
-C {opin.sym} 480 -80 0 0 {name=p7 lab=ib2}
-T {constant-gm core} 0 -20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=vn}
-C {lab_pin.sym} -20 60 0 0 {name=l2 sig_type=std_logic lab=vn}
-C {lab_pin.sym} 20 90 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 60 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {unit NMOS, L 2 um for output resistance and matching} 40 100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 60 0 0 {name=M2 l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 30 0 0 {name=l5 sig_type=std_logic lab=vpb}
-C {lab_pin.sym} 340 60 0 0 {name=l6 sig_type=std_logic lab=vn}
-C {lab_pin.sym} 380 90 0 0 {name=l7 sig_type=std_logic lab=ns}
-C {lab_pin.sym} 380 60 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {K = 4 against M1, sets the gm of the loop} 400 100 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 720 60 0 0 {name=R1 w=1e-6 l=46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 720 30 0 0 {name=l9 sig_type=std_logic lab=ns}
-C {lab_pin.sym} 720 90 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {rppd 46 um: 10 uA at typ with K = 4} 760 100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 60 0 0 {name=M3 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 90 0 0 {name=l11 sig_type=std_logic lab=vn}
-C {lab_pin.sym} 1060 60 0 0 {name=l12 sig_type=std_logic lab=vpb}
-C {lab_pin.sym} 1100 30 0 0 {name=l13 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1100 60 0 0 {name=l14 sig_type=std_logic lab=vdd}
-T {PMOS mirror, same size as M4, L 2 um} 1120 100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 60 0 0 {name=M4 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1460 90 0 0 {name=l15 sig_type=std_logic lab=vpb}
-C {lab_pin.sym} 1420 60 0 0 {name=l16 sig_type=std_logic lab=vpb}
-C {lab_pin.sym} 1460 30 0 0 {name=l17 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1460 60 0 0 {name=l18 sig_type=std_logic lab=vdd}
-T {PMOS diode, 10 uA at Vsg near 0.7 V} 1480 100 0 0 0.15 0.15 {}
-T {output mirrors} 0 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 280 0 0 {name=M5 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 310 0 0 {name=l19 sig_type=std_logic lab=ib1}
-C {lab_pin.sym} -20 280 0 0 {name=l20 sig_type=std_logic lab=vpb}
-C {lab_pin.sym} 20 250 0 0 {name=l21 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 280 0 0 {name=l22 sig_type=std_logic lab=vdd}
-T {1:1 with M4, sources 10 uA into the OTA1 diode} 40 320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 280 0 0 {name=M6 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 310 0 0 {name=l23 sig_type=std_logic lab=ib2}
-C {lab_pin.sym} 340 280 0 0 {name=l24 sig_type=std_logic lab=vpb}
-C {lab_pin.sym} 380 250 0 0 {name=l25 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 380 280 0 0 {name=l26 sig_type=std_logic lab=vdd}
-T {1:1 with M4, sources 10 uA into the OTA2 diode} 400 320 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 720 280 0 0 {name=CP1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 720 250 0 0 {name=l27 sig_type=std_logic lab=ib1}
-C {lab_pin.sym} 720 310 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {bias line to OTA1} 760 320 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1080 280 0 0 {name=CP2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1080 250 0 0 {name=l29 sig_type=std_logic lab=ib2}
-C {lab_pin.sym} 1080 310 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {bias line to OTA2} 1120 320 0 0 0.15 0.15 {}
-T {start-up} 0 420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MS1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 530 0 0 {name=l31 sig_type=std_logic lab=sense}
-C {lab_pin.sym} -20 500 0 0 {name=l32 sig_type=std_logic lab=vpb}
-C {lab_pin.sym} 20 470 0 0 {name=l33 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 500 0 0 {name=l34 sig_type=std_logic lab=vdd}
-T {copy of M4, its full current overrides MS3} 40 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 500 0 0 {name=MS3 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 470 0 0 {name=l35 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 340 500 0 0 {name=l36 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 380 530 0 0 {name=l37 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380 500 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {holds sense low until the core runs, off afterwards} 400 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 500 0 0 {name=MS4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 530 0 0 {name=l39 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 700 500 0 0 {name=l40 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 740 470 0 0 {name=l41 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 740 500 0 0 {name=l42 sig_type=std_logic lab=vdd}
-T {inverter skewed high so kick follows the supply ramp} 760 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 500 0 0 {name=MS5 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 470 0 0 {name=l43 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 1060 500 0 0 {name=l44 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 1100 530 0 0 {name=l45 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1100 500 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {weak pull-down of the skewed inverter} 1120 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 500 0 0 {name=MS2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 470 0 0 {name=l47 sig_type=std_logic lab=vpb}
-C {lab_pin.sym} 1420 500 0 0 {name=l48 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 1460 530 0 0 {name=l49 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1460 500 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {pulls the PMOS gates low until the core runs} 1480 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 500 0 0 {name=CS1 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 470 0 0 {name=l51 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1800 530 0 0 {name=l52 sig_type=std_logic lab=kick}
-T {about 60 fF: kick rises with the supply, whatever the ramp} 1840 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2160 500 0 0 {name=CS2 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2160 470 0 0 {name=l53 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 2160 530 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {about 60 fF: sense stays low while the supply ramps} 2200 540 0 0 0.15 0.15 {}
-T {vcm divider and decoupling} 0 640 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 720 0 0 {name=R2 w=0.5e-6 l=120e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 690 0 0 {name=l55 sig_type=std_logic lab=vrefp}
-C {lab_pin.sym} 0 750 0 0 {name=l56 sig_type=std_logic lab=vcm}
-T {62 kohm, 124 kohm in all, 5 uA from the references} 40 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 360 720 0 0 {name=R3 w=0.5e-6 l=120e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 360 690 0 0 {name=l57 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 360 750 0 0 {name=l58 sig_type=std_logic lab=vrefn}
-T {matched to R2 for vcm at 0.6 V} 400 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 720 720 0 0 {name=C1 model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 720 690 0 0 {name=l59 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 720 750 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {1.1 pF holds vcm against the Cdb kick} 760 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1080 720 0 0 {name=C2 model=cap_cmim w=55e-6 l=55e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1080 690 0 0 {name=l61 sig_type=std_logic lab=vrefp}
-C {lab_pin.sym} 1080 750 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {3 x 4.5 pF on vrefp} 1120 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1440 720 0 0 {name=C3 model=cap_cmim w=55e-6 l=55e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1440 690 0 0 {name=l63 sig_type=std_logic lab=vrefp}
-C {lab_pin.sym} 1440 750 0 0 {name=l64 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1800 720 0 0 {name=C4 model=cap_cmim w=55e-6 l=55e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 690 0 0 {name=l65 sig_type=std_logic lab=vrefp}
-C {lab_pin.sym} 1800 750 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2160 720 0 0 {name=C5 model=cap_cmim w=55e-6 l=55e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2160 690 0 0 {name=l67 sig_type=std_logic lab=vrefn}
-C {lab_pin.sym} 2160 750 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {3 x 4.5 pF on vrefn} 2200 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2520 720 0 0 {name=C6 model=cap_cmim w=55e-6 l=55e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2520 690 0 0 {name=l69 sig_type=std_logic lab=vrefn}
-C {lab_pin.sym} 2520 750 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 940 0 0 {name=C7 model=cap_cmim w=55e-6 l=55e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 910 0 0 {name=l71 sig_type=std_logic lab=vrefn}
-C {lab_pin.sym} 0 970 0 0 {name=l72 sig_type=std_logic lab=vss}
+T {saichop bias} 0 -460 0 0 0.5 0.5 {}
+C {iopin.sym} 0 -360 0 0 {name=p1 lab=vdd}
+C {iopin.sym} 80 -360 0 0 {name=p2 lab=vss}
+C {iopin.sym} 160 -360 0 0 {name=p3 lab=vrefp}
+C {iopin.sym} 240 -360 0 0 {name=p4 lab=vrefn}
+C {opin.sym} 320 -360 0 0 {name=p5 lab=vcm}
+C {opin.sym} 400 -360 0 0 {name=p6 lab=ib1}
+C {opin.sym} 480 -360 0 0 {name=p7 lab=ib2}
+N -100 -200 2400 -200 {lab=vdd}
+C {lab_pin.sym} -100 -200 0 1 {name=l1 sig_type=std_logic lab=vdd}
+N -100 400 2400 400 {lab=vss}
+C {lab_pin.sym} -100 400 0 1 {name=l2 sig_type=std_logic lab=vss}
+T {constant-gm core} 0 -290 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 1 {name=M3 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=M4 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 1 {name=M1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M2 l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 320 230 0 0 {name=R1 w=1e-6 l=46e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
+N 80 -130 80 -200 {lab=vdd}
+C {lab_pin.sym} 80 -100 0 0 {name=l3 sig_type=std_logic lab=vdd}
+N 320 -130 320 -200 {lab=vdd}
+C {lab_pin.sym} 320 -100 0 0 {name=l4 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 100 0 0 {name=l5 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 100 0 0 {name=l6 sig_type=std_logic lab=vss}
+N 80 -70 80 40 {lab=vn}
+N 80 40 80 70 {lab=vn}
+N 80 40 200 40 {lab=vn}
+N 200 40 200 100 {lab=vn}
+N 120 100 200 100 {lab=vn}
+N 200 100 280 100 {lab=vn}
+N 320 -70 320 -40 {lab=vpb}
+N 320 -40 320 70 {lab=vpb}
+N 320 -40 200 -40 {lab=vpb}
+N 200 -40 200 -100 {lab=vpb}
+N 120 -100 200 -100 {lab=vpb}
+N 200 -100 280 -100 {lab=vpb}
+N 80 130 80 400 {lab=vss}
+C {lab_wire.sym} 200 40 0 0 {name=l7 sig_type=std_logic lab=vn}
+C {lab_wire.sym} 200 -100 0 0 {name=l8 sig_type=std_logic lab=vpb}
+C {lab_wire.sym} 320 200 0 0 {name=l9 sig_type=std_logic lab=ns}
+N 320 130 320 200 {lab=ns}
+N 320 260 320 400 {lab=vss}
+T {M1: unit NMOS, L 2 um for output resistance and matching} -340 160 0 0 0.15 0.15 {}
+T {M2: K = 4 against M1, sets the gm of the loop} 360 60 0 0 0.15 0.15 {}
+T {R1: rppd 46 um, 10 uA at typ with K = 4} 360 220 0 0 0.15 0.15 {}
+T {M3: PMOS mirror, same size as M4} -340 -60 0 0 0.15 0.15 {}
+T {M4: PMOS diode, 10 uA at Vsg near 0.7 V} 360 -60 0 0 0.15 0.15 {}
+T {output mirrors} 560 -290 0 0 0.3 0.3 {}
+N 200 -100 200 -160 {lab=vpb}
+N 200 -160 580 -160 {lab=vpb}
+N 580 -160 780 -160 {lab=vpb}
+N 780 -160 980 -160 {lab=vpb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=M5 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 620 -130 620 -200 {lab=vdd}
+C {lab_pin.sym} 620 -100 0 0 {name=l10 sig_type=std_logic lab=vdd}
+N 580 -160 580 -100 {lab=vpb}
+C {sg13g2_pr/cap_cpara.sym} 620 60 0 0 {name=CP1 model=cparasitic C=20f spiceprefix=X}
+N 620 -70 620 0 {lab=ib1}
+N 620 0 620 30 {lab=ib1}
+N 620 0 680 0 {lab=ib1}
+C {lab_pin.sym} 680 0 0 0 {name=l11 sig_type=std_logic lab=ib1}
+N 620 90 620 400 {lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=M6 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 820 -130 820 -200 {lab=vdd}
+C {lab_pin.sym} 820 -100 0 0 {name=l12 sig_type=std_logic lab=vdd}
+N 780 -160 780 -100 {lab=vpb}
+C {sg13g2_pr/cap_cpara.sym} 820 60 0 0 {name=CP2 model=cparasitic C=20f spiceprefix=X}
+N 820 -70 820 0 {lab=ib2}
+N 820 0 820 30 {lab=ib2}
+N 820 0 880 0 {lab=ib2}
+C {lab_pin.sym} 880 0 0 0 {name=l13 sig_type=std_logic lab=ib2}
+N 820 90 820 400 {lab=vss}
+T {M5, M6: 1:1 with M4, 10 uA into the OTA1 and OTA2 diodes} 560 160 0 0 0.15 0.15 {}
+T {CP1, CP2: bias line wires, 20 fF} 560 190 0 0 0.15 0.15 {}
+T {start-up} 1000 -290 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=MS1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=MS3 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=MS4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=MS5 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 100 0 0 {name=MS2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 -100 0 0 {name=CS1 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 250 0 0 {name=CS2 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+N 980 -160 980 -100 {lab=vpb}
+N 1020 -130 1020 -200 {lab=vdd}
+C {lab_pin.sym} 1020 -100 0 0 {name=l14 sig_type=std_logic lab=vdd}
+N 1220 -130 1220 -200 {lab=vdd}
+C {lab_pin.sym} 1220 -100 0 0 {name=l15 sig_type=std_logic lab=vdd}
+N 1020 130 1020 400 {lab=vss}
+C {lab_pin.sym} 1020 100 0 0 {name=l16 sig_type=std_logic lab=vss}
+N 1220 130 1220 400 {lab=vss}
+C {lab_pin.sym} 1220 100 0 0 {name=l17 sig_type=std_logic lab=vss}
+N 1440 130 1440 400 {lab=vss}
+C {lab_pin.sym} 1440 100 0 0 {name=l18 sig_type=std_logic lab=vss}
+N 1020 -70 1020 0 {lab=sense}
+N 1020 0 1020 70 {lab=sense}
+N 1020 0 1100 0 {lab=sense}
+N 1100 0 1180 0 {lab=sense}
+N 1180 -100 1180 0 {lab=sense}
+N 1180 0 1180 100 {lab=sense}
+N 1100 0 1100 220 {lab=sense}
+N 1100 280 1100 400 {lab=vss}
+N 1220 -70 1220 0 {lab=kick}
+N 1220 0 1220 70 {lab=kick}
+N 1220 0 1300 0 {lab=kick}
+N 1300 0 1400 0 {lab=kick}
+N 1400 0 1400 100 {lab=kick}
+N 1300 -70 1300 0 {lab=kick}
+N 1300 -130 1300 -200 {lab=vdd}
+N 980 100 980 180 {lab=kick}
+N 980 180 1300 180 {lab=kick}
+N 1300 180 1300 0 {lab=kick}
+C {lab_pin.sym} 1440 70 0 0 {name=l19 sig_type=std_logic lab=vpb}
+C {lab_wire.sym} 1020 0 0 0 {name=l20 sig_type=std_logic lab=sense}
+C {lab_wire.sym} 1300 0 0 0 {name=l21 sig_type=std_logic lab=kick}
+T {MS1: copy of the core current, pulls sense up once the core runs} 1040 -260 0 0 0.15 0.15 {}
+T {MS3: 0.3/2 um, weak pull-down of sense while kick is high} 1040 320 0 0 0.15 0.15 {}
+T {MS4, MS5: inverter skewed high, so kick follows the supply ramp} 1240 230 0 0 0.15 0.15 {}
+T {MS2: pulls the PMOS gates low until the core runs, then off with Vgs = 0} 1460 160 0 0 0.15 0.15 {}
+T {CS1: about 60 fF, kick rises with the supply whatever the ramp} 1340 -60 0 0 0.15 0.15 {}
+T {CS2: about 60 fF, sense stays low while the supply ramps} 1140 340 0 0 0.15 0.15 {}
+T {vcm divider and decoupling} 1800 -290 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1800 -50 0 0 {name=R2 w=0.5e-6 l=120e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1800 70 0 0 {name=R3 w=0.5e-6 l=120e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 60 0 0 {name=C1 model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -80 0 0 {name=l22 sig_type=std_logic lab=vrefp}
+C {lab_pin.sym} 1800 100 0 0 {name=l23 sig_type=std_logic lab=vrefn}
+N 1800 -20 1800 10 {lab=vcm}
+N 1800 10 1800 40 {lab=vcm}
+N 1800 10 1900 10 {lab=vcm}
+N 1900 10 1900 30 {lab=vcm}
+C {lab_pin.sym} 1900 10 0 0 {name=l24 sig_type=std_logic lab=vcm}
+N 1900 90 1900 400 {lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2000 60 0 0 {name=C2 model=cap_cmim w=55e-6 l=55e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 30 0 0 {name=l25 sig_type=std_logic lab=vrefp}
+N 2000 90 2000 400 {lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2080 60 0 0 {name=C3 model=cap_cmim w=55e-6 l=55e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2080 30 0 0 {name=l26 sig_type=std_logic lab=vrefp}
+N 2080 90 2080 400 {lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2160 60 0 0 {name=C4 model=cap_cmim w=55e-6 l=55e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2160 30 0 0 {name=l27 sig_type=std_logic lab=vrefp}
+N 2160 90 2160 400 {lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2240 60 0 0 {name=C5 model=cap_cmim w=55e-6 l=55e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2240 30 0 0 {name=l28 sig_type=std_logic lab=vrefn}
+N 2240 90 2240 400 {lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2320 60 0 0 {name=C6 model=cap_cmim w=55e-6 l=55e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2320 30 0 0 {name=l29 sig_type=std_logic lab=vrefn}
+N 2320 90 2320 400 {lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2400 60 0 0 {name=C7 model=cap_cmim w=55e-6 l=55e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 30 0 0 {name=l30 sig_type=std_logic lab=vrefn}
+N 2400 90 2400 400 {lab=vss}
+T {R2, R3: matched rppd, 62 kohm each, 5 uA from the references for vcm at 0.6 V} 1840 180 0 0 0.15 0.15 {}
+T {C1: 1.1 pF holds vcm against the Cdb kick} 1840 210 0 0 0.15 0.15 {}
+T {C2 to C7: 3 x 4.5 pF on each reference} 1840 240 0 0 0.15 0.15 {}
