@@ -49,11 +49,69 @@ Output CM off
   Fix: a 50/50 split of the sink and a trimmed tail replica. The CM still depends on replica matching.
 
 OTA2 dead at slow
-  Seen: ``loops`` at slow, OTA2 output CM 0.04 V, no CM margin measurable.
-  Cause: OTA2's replica uses 0.36 to 0.6 um single-finger devices that do not track the wide main devices,
-  so its CMFB bias level is too high and the fixed sink half overpowers the sources.
-  Fix: not done in this cut. The replica needs the main devices' finger geometry at integer ratios, or a
-  larger CMFB share of the sink.
+  Seen: ``loops`` at slow, OTA2 output CM 0.04 V and no CM margin. The same circuit in a closed-loop DC
+  sweep at slow held its output CM at 0.555 V only with its CMFB control node driven to -0.4 V, so the
+  CMFB half of the sink was off and the loop no longer regulated.
+  Cause: the level vbcm came from a half-circuit replica that passed the difference between a folding
+  current and an input current (2.5 uA less 1.9 uA) into its sink diode. The replica used 0.36 to 0.6 um
+  single fingers against the main devices' wide fingers, so the difference moved by more than half over the
+  corners, and at slow the fixed half of the sink alone took more than the folding sources left.
+  Fix: every mirror in OTA2 now uses one NMOS unit (2/1 um at I0) and one PMOS finger (8/2 um at I0/4).
+  vbcm is the gate of one sink finger at I0/4, one such finger at vbcm forms the fixed third of each sink,
+  and two fingers on cmc form the CMFB two thirds. The fixed part is a quarter of I0 against the
+  three quarters that the output branch needs, so it can never take the whole sink. The folding cascode
+  gate vcp now comes from a PMOS in triode under a cascode finger, which keeps the folding nodes 0.16 to
+  0.3 V under vdd at every corner, against 0.35 V at typ and 110 C before.
+  ``signoff sim signoff/saichop.toml loops --corner slow -j 2`` gives an OTA2 output CM of 0.5999 V at the
+  searched control level, and 85.5 deg differential and 88.7 deg CM margin (schematic).
+
+OTA2 gain falls at 110 C
+  Seen: a closed-loop DC sweep of OTA2 (scratch deck, not a project bench: OTA2 loaded by the stage 2
+  capacitor cell held in T, the summing nodes servoed through 1 MH so that the output moves over
+  +-0.34 V differential, the CM held at 0.6 V) gave 62.6 dB at typ and 27 C but 50.3 dB at typ and 110 C
+  for the gain from 0 to +-0.31 V of output.
+  Cause: at 110 C the bias current rises (about 14 uA at typ against 10 uA at 27 C), so every device
+  needs more Vds. The input cascode, with its gate on vdd, was in triode at every output level, and the
+  PMOS cascode left the saturation region at the +0.31 V edge.
+  Fix: partly done (see the open limit below).
+
+Clock generator and comparator
+------------------------------
+
+Comparator kicked by the C3 switches
+  Seen: the review of the first cut. The strobe and Sd came three gates from the same node, so Sd connected
+  stage 2's C3 (600 fF a side) to y2 within 0.1 ns of the strobe, and the comparator saw 25 to 31% of y2 in
+  its first nanosecond.
+  Cause: the strobe was an inverter on sb, so it rose with S, and Sd rose with S as well.
+  Fix: the strobe is an inverter on td, so the comparator decides at the fall of Td, before S rises. Sd is
+  now S delayed on both edges (it used to be S or delayed S), so it rises about 0.5 ns after S. The
+  latch nodes of the StrongARM cross mid-supply 0.18, 0.20 and 0.30 ns after the strobe at a 2 mV input at
+  fast, typ and slow (scratch deck of the comparator with 1 kohm and 600 fF on each input), and the row
+  ``strobe_before_plates`` holds the strobe at least 0.5 ns ahead of Sd.
+  ``signoff sim signoff/saichop.toml clock_order --corner typ -j 2`` gives ``strobe_margin_ns`` 1.87 ns at
+  typ, 3.32 ns at slow and 1.27 ns at fast (schematic).
+
+Latches solved at their balance point
+  Seen: the review of the first cut. The comparator's NAND SR latch solved its operating point with both
+  outputs at 0.588 V and 228 uA from vddd at typ.
+  Cause: nothing reached the SR latch, the divide-by-2 chop state or the pin registers at t = 0. The
+  comparator has no reset input, and the registers only take rst through their clocked inputs.
+  Fix: the SR latch was moved into the clock generator, where rst is, and the comparator's q and qb now
+  carry the StrongARM's decision (both low in reset). Set is blocked while rst is high and rst clears the
+  latch, so the state in reset is a valid low bit. In the reset register, the chop state and the chop pin
+  register, one inverter of each storage loop is now a NOR with rst, so each loop has one solution while
+  rst is high. The clock_order operating point now draws 28 nA from vddd at typ and 2.4 uA at fast
+  (leakage at 110 C), and converges by gmin stepping at typ and fast (``signoff sim
+  signoff/saichop.toml clock_order --corner typ -j 2``, run.log).
+
+Operating point of clock_order falls back at slow
+  Seen: ``signoff sim signoff/saichop.toml clock_order --corner slow -j 2``, run.log: gmin and source
+  stepping fail and ngspice takes its transient operating point, with every latch now defined.
+  Cause: OTA1's CMFB control node cmc sees only capacitors. In scratch operating points of the same deck,
+  a 1 Gohm tie from OTA1's cmc to ground alone lets gmin stepping converge, and a tie on OTA2's cmc alone
+  does not.
+  Fix: not done here, because OTA1 is being redesigned separately. OTA1's cmc needs a DC level while rst
+  is high.
 
 Benches
 -------
@@ -100,6 +158,26 @@ OTA1 noise over its budget
   Fix: not done in this cut. OTA1 needs a narrower bandwidth in S or a lower input noise density.
   Note that the bench counts switch and reference noise in each network as OTA noise, so the OTA figure
   is an upper bound.
+
+Bias
+----
+
+Start-up device not checked once settled
+  Seen: the review of the first cut. ``startup`` timed the bias current to its own final value, so a
+  start-up device that stayed on would have passed.
+  Fix: the bench prints the drain current of MS2, the device that pulls the PMOS gates low, averaged over
+  the last 5 us, as a share of the bias current (``startup_leak_pct``), and the row ``bias_startup_leak``
+  holds it under 1%. ``signoff sim signoff/saichop.toml startup --corner fast -j 2`` gives 0.115% at fast
+  and 110 C (19.6 nA of subthreshold current at Vgs = 0), 0.0016% at typ and 1.4e-5% at slow (schematic).
+
+Spread of the bias current
+  The constant-gm core gives 10.0 uA at typ, 6.64 uA at slow and 17.0 uA at fast (``startup``, final
+  values), 2.56 times over the corners, and every OTA current is a fixed multiple of it. The low end sets
+  the settling rows at slow (``stage1_settling`` and the unsettled fraction in the pole errors), because gm
+  and slew fall with the current. The high end sets the DC gain rows and the gain term of the pole errors
+  at fast and 110 C (``ota1_dc_gain``, ``stage1_pole_error``, ``stage2_pole_error``), because Vdsat rises
+  with the current and the headroom at the +-0.31 V edges shrinks. The phase margins are set at fast,
+  where the unity-gain frequency is highest against the folding-node poles. Power is stated at typ only.
 
 Simulation time
 ---------------
@@ -148,3 +226,18 @@ In-band noise (row 5, at most 150 uVrms at 110 C)
 OTA1 DC gain (row 1, at least 60 dB over +-0.3 V)
   Attempt 1: the input-cascoded folded cascode gives 63.4 dB at typ and -20 C but 42.5 dB at typ and 110 C
   in ``ota1_gain``. No second attempt has been made.
+
+OTA2 DC gain for the stage 2 pole error (row 3, within +-1%)
+  The gain term of stage 2's pole error is about (1 + (C1b+Cdb+C2b+C3b+Cp)/C2b)/A = 4.7/A, so OTA2 needs
+  about 64 dB over its +-0.31 V output swing at every corner and both temperature ends. The figures are the
+  gain from 0 to +-0.31 V in the scratch sweep described under OTAs (schematic), at -20, 27 and 110 C.
+  Attempt 1: the first-cut OTA2 gives 64.9, 62.6 and 50.3 dB at typ, 62.6 and 50.5 dB at fast (-20 and
+  110 C), and at slow its CM loop does not regulate (71.0 dB at -20 C with the output CM at 0.555 V).
+  Attempt 2: the design of this cut (folding sources 8 um fingers, input pair and cascodes widened to four
+  and two fingers, cascode gate from the triode stack) gives 64.2, 63.3 and 60.0 dB at typ, 63.9, 62.4 and
+  55.0 dB at slow, and 64.6, 63.8 and 60.1 dB at fast. The input cascode, gate on vdd, is still in triode
+  at 110 C (Vds - Vdsat = -44 mV at typ).
+  Attempt 3: folding sources twice as wide again (16 um fingers) give 61.3 to 61.7 dB at 110 C, and wider
+  sink and NMOS cascode fingers change nothing (59.0 to 60.0 dB), so that was not kept. The next step is a
+  gate bias for the input cascode that follows VCMI rather than vdd, from a replica at its own current
+  density.
