@@ -64,6 +64,10 @@ OTA2 dead at slow
   0.3 V under vdd at every corner, against 0.35 V at typ and 110 C before.
   ``signoff sim signoff/saichop.toml loops --corner slow -j 2`` gives an OTA2 output CM of 0.5999 V at the
   searched control level, and 85.5 deg differential and 88.7 deg CM margin (schematic).
+  The CM loop also holds in time. A 3 us scratch run of the modulator at slow (the clock_order deck with the
+  input at DC +0.5 of the reference) puts stage 2's output CM at the end of T at 0.529, 0.557, 0.578 and
+  0.590 V over the first cycles and at 0.601 to 0.603 V from 1 us on, and every decision follows the sign
+  of y2, down to 1.2 mV (schematic).
 
 OTA2 gain falls at 110 C
   Seen: a closed-loop DC sweep of OTA2 (scratch deck, not a project bench: OTA2 loaded by the stage 2
