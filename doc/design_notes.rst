@@ -109,13 +109,24 @@ Latches solved at their balance point
   signoff/saichop.toml clock_order --corner typ -j 2``, run.log).
 
 Operating point of clock_order falls back at slow
-  Seen: ``signoff sim signoff/saichop.toml clock_order --corner slow -j 2``, run.log: gmin and source
-  stepping fail and ngspice takes its transient operating point, with every latch now defined.
-  Cause: OTA1's CMFB control node cmc sees only capacitors. In scratch operating points of the same deck,
-  a 1 Gohm tie from OTA1's cmc to ground alone lets gmin stepping converge, and a tie on OTA2's cmc alone
-  does not.
-  Fix: not done here, because OTA1 is being redesigned separately. OTA1's cmc needs a DC level while rst
-  is high.
+  Seen: ``signoff sim signoff/saichop.toml clock_order --corner slow -j 2``, run.log: with every latch
+  defined, gmin and source stepping still failed and ngspice took its transient operating point.
+  Cause: not fully isolated. In scratch operating points of the same deck a 1 Gohm tie from OTA1's CMFB
+  control node to ground let gmin stepping converge, and a tie on OTA2's alone did not, so the
+  capacitor-only control nodes take part. The strobe was held low only through td, so the StrongARM could
+  pass its balance point while the solver stepped.
+  Fix: the strobe is a NOR of td and rst, so the comparator stays in precharge through the reset. The same
+  command now shows 'Dynamic gmin stepping completed' at slow, as at typ and fast. A DC level for the
+  control node of each OTA while rst is high would remove the other part.
+
+Stalls in the reset of dc_transfer at slow
+  Seen: ``signoff sim signoff/saichop.toml dc_transfer --corner slow -j 2`` with the strobe still running in
+  reset: all three operating points converged, and the run at -0.5 finished (sinc3 output -0.5027 FS), but
+  the runs at 0 and +0.5 stopped with 'Timestep too small ... trouble with node vdd' at 2.91 and 2.31 us,
+  both in the reset and 2.9 ns after a clk rise, which is when a StrongARM strobed on the shorted stage 2
+  outputs resolves.
+  Cause: suspected metastable decisions on an exactly balanced input, once a cycle for 32 cycles.
+  Fix: the strobe is held low in reset (previous entry).
 
 Benches
 -------
