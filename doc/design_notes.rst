@@ -92,8 +92,10 @@ Comparator kicked by the C3 switches
   latch nodes of the StrongARM cross mid-supply 0.18, 0.20 and 0.30 ns after the strobe at a 2 mV input at
   fast, typ and slow (scratch deck of the comparator with 1 kohm and 600 fF on each input), and the row
   ``strobe_before_plates`` holds the strobe at least 0.5 ns ahead of Sd.
-  ``signoff sim signoff/saichop.toml clock_order --corner typ -j 2`` gives ``strobe_margin_ns`` 1.87 ns at
-  typ, 3.32 ns at slow and 1.27 ns at fast (schematic).
+  ``signoff sim signoff/saichop.toml clock_order --corner typ -j 2`` gives ``strobe_margin_ns`` 1.86 ns at
+  typ, 3.33 ns at slow and 1.27 ns at fast (schematic), and the three older clock rows stay met (S/T
+  non-overlap 1.66, 2.84 and 1.21 ns, Sd/Td gap 1.11, 1.97 and 0.78 ns, chop state margin 0.35, 0.66 and
+  0.21 ns).
 
 Latches solved at their balance point
   Seen: the review of the first cut. The comparator's NAND SR latch solved its operating point with both
@@ -106,7 +108,8 @@ Latches solved at their balance point
   register, one inverter of each storage loop is now a NOR with rst, so each loop has one solution while
   rst is high. The clock_order operating point now draws 28 nA from vddd at typ and 2.4 uA at fast
   (leakage at 110 C), and converges by gmin stepping at typ and fast (``signoff sim
-  signoff/saichop.toml clock_order --corner typ -j 2``, run.log).
+  signoff/saichop.toml clock_order --corner typ -j 2``, run.log). Slow needed one more change (next
+  entry).
 
 Operating point of clock_order falls back at slow
   Seen: ``signoff sim signoff/saichop.toml clock_order --corner slow -j 2``, run.log: with every latch
