@@ -88,14 +88,13 @@ Comparator kicked by the C3 switches
   its first nanosecond.
   Cause: the strobe was an inverter on sb, so it rose with S, and Sd rose with S as well.
   Fix: the strobe is taken from td (a NOR of td and rst), so the comparator decides at the fall of Td,
-  before S rises. Sd is now S delayed on both edges (it used to be S or delayed S), so it rises about
-  0.5 ns after S. The latch nodes of the StrongARM cross mid-supply 0.18, 0.20 and 0.30 ns after the strobe at a 2 mV input at
-  fast, typ and slow (scratch deck of the comparator with 1 kohm and 600 fF on each input), and the row
-  ``strobe_before_plates`` holds the strobe at least 0.5 ns ahead of Sd.
-  ``signoff sim signoff/saichop.toml clock_order --corner typ -j 2`` gives ``strobe_margin_ns`` 1.86 ns at
-  typ, 3.33 ns at slow and 1.27 ns at fast (schematic), and the three older clock rows stay met (S/T
-  non-overlap 1.66, 2.84 and 1.21 ns, Sd/Td gap 1.11, 1.97 and 0.78 ns, chop state margin 0.35, 0.66 and
-  0.21 ns).
+  before S rises. Sd is now S delayed on both edges (it used to be S or delayed S), so it rises about 0.5 ns
+  after S. The latch nodes of the StrongARM cross mid-supply 0.18, 0.20 and 0.30 ns after the strobe at a 2
+  mV input at fast, typ and slow (scratch deck of the comparator with 1 kohm and 600 fF on each input), and
+  the row ``strobe_before_plates`` holds the strobe at least 0.5 ns ahead of Sd. ``signoff sim
+  signoff/saichop.toml clock_order --corner typ -j 2`` gives ``strobe_margin_ns`` 1.86 ns at typ, 3.33 ns at
+  slow and 1.27 ns at fast (schematic), and the three older clock rows stay met (S/T non-overlap 1.66, 2.84
+  and 1.21 ns, Sd/Td gap 1.11, 1.97 and 0.78 ns, chop state margin 0.35, 0.66 and 0.21 ns).
 
 Latches solved at their balance point
   Seen: the review of the first cut. The comparator's NAND SR latch solved its operating point with both
