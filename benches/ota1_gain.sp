@@ -3,7 +3,7 @@ saichop OTA1 gain from a charge staircase in stage 1
 .include ../spice/saichop_stage2.spice
 .param tclk=100n
 .param tdelay=10n
-.param trelease={tdelay + 4*tclk + 3*tclk/4}
+.param trelease={tdelay + 2*tclk + 3*tclk/4}
 .param tfirst={trelease + 0.25*tclk}
 * the summing-node error is a few hundred microvolts
 .options reltol=1e-5 vntol=1e-8
@@ -11,18 +11,7 @@ saichop OTA1 gain from a charge staircase in stage 1
 .param xin=0.722
 .param qdelay=100n
 
-* supplies and references from the bench
-vvdd vdd_source 0 {vdd}
-rvdd vdd_source vdd 0.5
-vvddd vddd_source 0 {vddd}
-rvddd vddd_source vddd 0.5
-* board decoupling
-cboardvdd vdd 0 1n
-cboardvddd vddd 0 1n
-vvrefp vrefp_source 0 0.9
-rvrefp vrefp_source vrefp 100
-vvrefn vrefn_source 0 0.3
-rvrefn vrefn_source vrefn 100
+.include bench_sources.inc
 
 * input lines through their source resistance
 vinp vinp_source 0 {0.6 + xin*0.3}
@@ -30,19 +19,11 @@ rinp vinp_source vinp 200
 vinn vinn_source 0 {0.6 - xin*0.3}
 rinn vinn_source vinn 200
 
-* clock 50 ohm 200 ps edges, reset released in a transfer phase, decisions from the bench
-vclk clk_source 0 pulse(0 {vddd} {tdelay} 200p 200p {tclk/2 - 200p} {tclk})
-rclk clk_source clk 50
-vrst rst_source 0 pwl(0 {vddd} {trelease} {vddd} {trelease + 200p} 0)
-rrst rst_source rst 50
+* decisions from the bench, alternating every cycle and changed in the middle of S
 vq q_source 0 pulse(0 {vddd} {tfirst + 0.25*tclk + qdelay} 200p 200p {tclk - 200p} {2*tclk})
-rq q_source q 50
-vqb qb_source 0 pulse({vddd} 0 {tfirst + 0.25*tclk + qdelay} 200p 200p {tclk - 200p} {2*tclk})
-rqb qb_source qb 50
+.include stage_phases.inc
 
 xbias vdd 0 vrefp vrefn vcm ib1 ib2 saichop_bias
-xclockgen vddd 0 clk rst q qb s sb sd sdb t tb td tdb ich ichb icx icxb dp dpb dn dnb rs rsb
-+ strobe bit chop saichop_clockgen
 xstage1 vdd 0 vinp vinn vrefp vrefn ib1 y1p y1n
 + s sb sd sdb t tb td tdb ich ichb icx icxb dp dpb dn dnb rs rsb saichop_stage1
 
@@ -51,9 +32,13 @@ xstage2 vdd 0 y1n y1p vrefp vrefn vcm ib2 y2p y2n
 + s sb sd sdb t tb td tdb dp dpb dn dnb rs rsb saichop_stage2
 xcomparator vddd 0 y2n y2p strobe qload qbload saichop_comparator
 
+* Start outputs and summing nodes at their CM, so the CMFB hold capacitors start with their settled charge.
+.ic v(y1p)=0.5 v(y1n)=0.5 v(xstage1.sump)=0.9 v(xstage1.sumn)=0.9
+.ic v(y2p)=0.6 v(y2n)=0.6 v(xstage2.sump)=0.9 v(xstage2.sumn)=0.9
+
 .control
 save v(clk) v(rst) v(y1p) v(y1n) v(xstage1.sump) v(xstage1.sumn)
-tran 0.1n 1612n 0 0.5n
+tran 0.1n 1412n 0 0.5n
 set wr_singlescale
 wrdata staircase.txt v(clk) v(rst) v(y1p,y1n) v(xstage1.sump,xstage1.sumn)
 .endc

@@ -140,13 +140,18 @@ def worst(values):
 
 
 def resonator_pole(samples):
-    """Pole p of y[n+1] = p y[n] + e fitted by least squares to a ringing sequence."""
+    """Pole p of y[n+1] = p y[n] + e fitted by least squares to a ringing sequence, with the fit's rms
+    residual in percent of the sequence's mean magnitude."""
     y = np.asarray(samples, dtype=float)
     if len(y) < 4:
         raise MeasureError(f"{len(y)} samples are too few to fit a pole")
+    scale = np.mean(np.abs(y))
+    if scale == 0:
+        raise MeasureError("the ringing is all zero")
     design = np.column_stack([y[:-1], np.ones(len(y) - 1)])
-    (pole, _), *_ = np.linalg.lstsq(design, y[1:], rcond=None)
-    return float(pole)
+    fit, *_ = np.linalg.lstsq(design, y[1:], rcond=None)
+    residual = y[1:] - design @ fit
+    return float(fit[0]), float(100 * np.sqrt(np.mean(residual ** 2)) / scale)
 
 
 def edge_margin(time, guard, events, vdd):
