@@ -37,11 +37,11 @@ xfrontend vdd 0 vinp vinn dacp dacn c1lp c1ln ich ichb icx icxb dp dpb dn dnb sa
 xsc1 vdd 0 c1lp c1ln sum1p sum1n y1p y1n vrefp s sb sd sdb t tb td tdb rs rsb saichop_sc1
 xota1 vdd 0 sum1p sum1n y1p y1n ib1 vrefp vrefn s sb t tb saichop_ota1
 
-* stage 1 load: a stage 2 as in the modulator, with a bias of its own
+* stage 1 load: a stage 2 as in the modulator, held in reset, with a bias of its own
 xbiasload vdd 0 vrefp vrefn vcmload ibload1 ibload2 saichop_bias
 xmloaddiode ibload1 ibload1 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 xload vdd 0 y1n y1p vrefp vrefn vcmload ibload2 yl2p yl2n
-+ s sb sd sdb t tb td tdb dp dpb dn dnb rs rsb saichop_stage2
++ s sb sd sdb t tb td tdb dp dpb dn dnb rsload rsbload saichop_stage2
 
 * stage 2 under test, input held at CM, DAC on the bench references, comparator as its load
 xsc2 vdd 0 in2p in2n sum2p sum2n y2p y2n vrefp vcm dacp dacn s sb sd sdb t tb td tdb dp dpb dn dnb rs rsb

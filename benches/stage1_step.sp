@@ -25,9 +25,9 @@ xbias vdd 0 vrefp vrefn vcm ib1 ib2 saichop_bias
 xstage1 vdd 0 vinp vinn vrefp vrefn ib1 y1p y1n
 + s sb sd sdb t tb td tdb ich ichb icx icxb dp dpb dn dnb rs rsb saichop_stage1
 
-* next stage as the load
+* next stage as the load, held in reset
 xstage2 vdd 0 y1n y1p vrefp vrefn vcm ib2 y2p y2n
-+ s sb sd sdb t tb td tdb dp dpb dn dnb rs rsb saichop_stage2
++ s sb sd sdb t tb td tdb dp dpb dn dnb rsload rsbload saichop_stage2
 xcomparator vddd 0 y2n y2p strobe qload qbload saichop_comparator
 
 * Start outputs and summing nodes at their CM, so the CMFB hold capacitors start with their settled charge.

@@ -62,3 +62,10 @@ rdp dp_source dp 50
 rdpb dpb_source dpb 50
 rdn dn_source dn 50
 rdnb dnb_source dnb 50
+
+* Hold a load stage in reset. Its input capacitors still sample the stage under test, but a resonator outside
+* any loop would otherwise grow on the ringing that it is fed, run into its rails and stall the transient.
+vrsload rsload_source 0 {vddd}
+rrsload rsload_source rsload 50
+vrsbload rsbload_source 0 0
+rrsbload rsbload_source rsbload 50

@@ -1,5 +1,6 @@
 """saichop DC transfer on transistors"""
 
+import argparse
 import os
 import re
 import subprocess
@@ -16,9 +17,12 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "dc_transfer.sp"
 DECIMATOR = ROOT / "rtl" / "saichop_decimator.sv"
 REPLAY = ROOT / "benches" / "decimator_replay.sv"
-INPUTS = {"minus": -0.5, "zero": 0.0, "plus": 0.5}
+# name: (x, input CM)
+INPUTS = {"minus": (-0.5, 0.6), "zero": (0.0, 0.6), "plus": (0.5, 0.6)}
 CYCLES = 128
 PERIOD = 100e-9
+DELAY = 10e-9
+RESET_CYCLES = 32
 VREFP, VREFN = 0.9, 0.3
 FULL_SCALE = 32768
 OUTPUT = 4
@@ -26,15 +30,25 @@ SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\
                          r"unable to open|undefined parameter", re.I | re.M)
 
 
-def write_deck(folder, xin):
-    """Copy the bench deck with the corner header, the cells and xin."""
+def stop_time(reset_cycles, skip):
+    """End of the run: reset, the skipped and counted cycles, and 40 ns past the last sampling edge."""
+    return DELAY + (reset_cycles + 1 + skip + CYCLES + 0.4) * PERIOD
+
+
+def write_deck(folder, params, stop):
+    """Copy the bench deck with the corner header, the cells, the given parameters and the stop time."""
     lines = DECK.read_text().splitlines()
     body = []
     for line in lines[1:]:
+        name = line[len(".param "):].split("=")[0] if line.startswith(".param ") else None
         if line.startswith(".include "):
             line = f".include {(DECK.parent / line.split()[1]).resolve()}"
-        elif line.startswith(".param xin="):
-            line = f".param xin={xin}"
+        elif name in params:
+            line = f".param {name}={params[name]}"
+        elif line.startswith("tran "):
+            words = line.split()
+            words[2] = f"{stop * 1e9:.0f}n"
+            line = " ".join(words)
         body.append(line)
     header = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
     folder.mkdir(parents=True, exist_ok=True)
@@ -48,17 +62,18 @@ def check_log(folder):
         raise MeasureError(f"ngspice failed in {folder.name}: {found.group(0).strip()}; see {folder / 'run.log'}")
 
 
-def capture(folder, vddd):
-    """Bit and chop at each falling clock edge from the first rise after reset release."""
+def capture(folder, vddd, skip=0):
+    """Bit and chop at each falling clock edge, counted from the first rise after reset release, or from a
+    later rise when skip cycles are left out."""
     time, clk, rst, bit, chop, *currents = read_columns(folder / "waves.txt", 9)
     release = crossings(time, rst, vddd / 2, "fall")
     if len(release) != 1:
         raise MeasureError(f"{folder.name}: expected one reset release, found {len(release)}")
     rises = crossings(time, clk, vddd / 2, "rise")
     rises = rises[rises > release[0]]
-    if len(rises) < CYCLES:
+    if len(rises) < CYCLES + skip:
         raise MeasureError(f"{folder.name}: only {len(rises)} clock rises after reset release")
-    start = rises[0]
+    start = rises[skip]
     keep = time >= start
     edges, (bits, chops) = sample_logic(time[keep], clk[keep], [bit[keep], chop[keep]], vddd, "fall")
     if len(bits) < CYCLES:
@@ -97,16 +112,18 @@ def decimate(folder, bits, chops):
     return outputs
 
 
-def main():
+def run_cases(cases, reset_cycles=RESET_CYCLES, skip=0, power=True, label="dc_transfer"):
+    """Run the deck once a case, in parallel, and print each sinc3 output; returns the worst error in % FS."""
     base = run_folder()
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
+    stop = stop_time(reset_cycles, skip)
 
-    print("dc_transfer: starting three ngspice runs", flush=True)
+    print(f"{label}: starting {len(cases)} ngspice runs, {reset_cycles} reset cycles", flush=True)
     runs = {}
-    for name, xin in INPUTS.items():
+    for name, (xin, vicm) in cases.items():
         folder = base / f"dc_{name}"
-        write_deck(folder, xin)
+        write_deck(folder, {"xin": xin, "vicm": vicm, "resetcycles": reset_cycles}, stop)
         log = open(folder / "run.log", "w")
         runs[name] = (folder, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                                 stderr=subprocess.STDOUT), log)
@@ -115,26 +132,44 @@ def main():
     for name, (folder, process, log) in runs.items():
         code = process.wait()
         log.close()
-        print(f"dc_transfer: run {name} finished with exit code {code}", flush=True)
+        print(f"{label}: run {name} finished with exit code {code}", flush=True)
         if code != 0:
             errors.append(f"ngspice exit code {code} in {folder.name}")
     if errors:
-        fail("; ".join(errors))
+        raise MeasureError("; ".join(errors))
 
-    worst = 0.0
-    for name, xin in INPUTS.items():
+    values = {}
+    for name, (xin, vicm) in cases.items():
         folder = runs[name][0]
         check_log(folder)
-        start, bits, chops, waves = capture(folder, vddd)
+        start, bits, chops, waves = capture(folder, vddd, skip)
         outputs = decimate(folder, bits, chops)
         value = outputs[OUTPUT - 1] / FULL_SCALE
-        error = 100 * abs(value - xin)
-        worst = max(worst, error)
-        print(f"dc_transfer: x {xin:+.2f} sinc3 output {outputs[OUTPUT - 1]} ({value:+.4f} FS), "
-              f"ones {int(np.sum(bits))} of {CYCLES}", flush=True)
+        values[name] = value
+        print(f"{label}: x {xin:+.2f} at input CM {vicm:.2f} V, sinc3 output {outputs[OUTPUT - 1]} "
+              f"({value:+.4f} FS), ones {int(np.sum(bits))} of {CYCLES}, first chop {chops[0]}", flush=True)
         print(f"sinc3_{name}_fs = {value:.5f}")
-        if name == "zero":
+        if power and name == "zero":
             print(f"power_mw = {power_mw(start, waves, vdd, vddd):.4f}")
+    return worst_error(cases, values)
+
+
+def worst_error(cases, values):
+    """Largest |output - x| over the cases, in % FS."""
+    missing = set(cases) - set(values)
+    if missing:
+        raise MeasureError(f"no sinc3 output for {', '.join(sorted(missing))}")
+    return max(100 * abs(values[name] - xin) for name, (xin, _) in cases.items())
+
+
+def main():
+    parser = argparse.ArgumentParser(description="saichop DC transfer on transistors")
+    parser.add_argument("--reset-cycles", type=int, default=RESET_CYCLES,
+                        help="cycles with rst asserted before the count starts")
+    parser.add_argument("--skip", type=int, default=0,
+                        help="cycles after reset release left out of the count (1 starts on the other chop state)")
+    options = parser.parse_args()
+    worst = run_cases(INPUTS, options.reset_cycles, options.skip)
     print(f"transfer_error_pct_fs = {worst:.4f}")
 
 

@@ -72,3 +72,56 @@ def test_replay_of_full_scale_and_of_a_chopped_half_scale(tmp_path):
 def test_replay_fails_without_enough_samples(tmp_path):
     with pytest.raises(MeasureError, match="outputs"):
         replay(tmp_path, [1] * 64, [0] * 64)
+
+
+def test_capture_can_start_on_the_other_chop_state(tmp_path):
+    chops = [k % 2 for k in range(dc_transfer.CYCLES + 1)]
+    modulator_run(tmp_path / "run", [1] * (dc_transfer.CYCLES + 1), chops)
+    start, _, got_chops, _ = dc_transfer.capture(tmp_path / "run", 1.2, skip=1)
+    assert start == pytest.approx(4 * PERIOD, abs=STEP)
+    assert got_chops[0] == 1 and len(got_chops) == dc_transfer.CYCLES
+
+
+def test_stop_time_covers_the_counted_cycles():
+    assert dc_transfer.stop_time(32, 0) == pytest.approx(16.15e-6, abs=1e-12)
+    assert dc_transfer.stop_time(64, 0) == pytest.approx(19.35e-6, abs=1e-12)
+    assert dc_transfer.stop_time(32, 1) == pytest.approx(16.25e-6, abs=1e-12)
+
+
+def test_deck_copy_sets_the_parameters_and_the_stop_time(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/cells.spice")
+    dc_transfer.write_deck(tmp_path, {"xin": -0.5, "vicm": 0.45, "resetcycles": 64}, 19.35e-6)
+    deck = (tmp_path / "run.sp").read_text()
+    assert ".param xin=-0.5\n" in deck and ".param vicm=0.45\n" in deck and ".param resetcycles=64\n" in deck
+    assert "tran 1n 19350n 0 5n" in deck
+    assert ".include /header.spice" in deck
+    assert "bench_sources.inc" in deck and "../" not in deck
+
+
+def test_input_cm_cases_hold_vinn_at_0p6_v():
+    import input_cm
+    for xin, vicm in input_cm.CASES.values():
+        assert vicm - xin * 0.3 == pytest.approx(0.6)
+    assert sorted(vicm + xin * 0.3 for xin, vicm in input_cm.CASES.values()) == pytest.approx([0.3, 0.9])
+
+
+def test_worst_error_in_both_orders():
+    cases = {"a": (-0.5, 0.6), "b": (0.5, 0.6)}
+    assert dc_transfer.worst_error(cases, {"a": -0.49, "b": 0.497}) == pytest.approx(1.0)
+    assert dc_transfer.worst_error(cases, {"a": -0.497, "b": 0.49}) == pytest.approx(1.0)
+    with pytest.raises(MeasureError, match="no sinc3 output for b"):
+        dc_transfer.worst_error(cases, {"a": -0.5})
+
+
+def test_a_failing_ngspice_run_fails(tmp_path, monkeypatch):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "ngspice").write_text("#!/bin/sh\nexit 1\n")
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
+    for name, value in (("SIGNOFF_DIR", str(tmp_path / "runs")), ("SIGNOFF_VDD", "1.2"),
+                        ("SIGNOFF_HEADER", "/header.spice"), ("SIGNOFF_NETLIST", "/cells.spice")):
+        monkeypatch.setenv(name, value)
+    with pytest.raises(MeasureError, match="exit code 1"):
+        dc_transfer.run_cases({"a": (0.5, 0.6)})
