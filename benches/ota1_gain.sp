@@ -5,6 +5,8 @@ saichop OTA1 gain from a charge staircase in stage 1
 .param tdelay=10n
 .param trelease={tdelay + 2*tclk + 3*tclk/4}
 .param tfirst={trelease + 0.25*tclk}
+* stage 2 is held in reset, so its comparator is a load and is never strobed
+.param tstrobe=1
 * the summing-node error is a few hundred microvolts
 .options reltol=1e-5 vntol=1e-8
 * decisions that alternate with the chop state grow the output by 50 mV a cycle, alternating in sign

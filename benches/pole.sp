@@ -6,6 +6,8 @@ saichop resonator pole error of both stages
 .param trelease={tdelay + resetcycles*tclk + 3*tclk/4}
 * one transfer phase with the full DAC step, the first after reset release
 .param tinject={trelease + tclk/2}
+* strobe the comparator once stage 2 holds the injected state
+.param tstrobe={tinject + tclk/2}
 * At typ, reltol 1e-3 moves either pole error by at most 0.02% against 3e-4 and 5e-4, and saves a third of the time points.
 .options reltol=1e-3 trtol=20 abstol=1e-10 vntol=1e-5
 

@@ -5,6 +5,8 @@ saichop stage 1 settling after a 0.4 V step
 .param tdelay=10n
 .param trelease={tdelay + 2*tclk + 3*tclk/4}
 .param tfirst={trelease + 0.25*tclk}
+* stage 2 is held in reset, so its comparator is a load and is never strobed
+.param tstrobe=1
 * decisions 1, 0, 1 with x = -0.26 step the output by -0.13, +0.40 and -0.67 V
 .param xin=-0.26
 

@@ -1,6 +1,6 @@
 * saichop stage gate phases from bench sources
-* The deck sets tclk, tdelay and trelease, and drives the decision q_source (0 or vddd), before it includes
-* this file. Timing follows the clock generator as clock_order measures it: S and T apart by the fast
+* The deck sets tclk, tdelay, trelease and tstrobe, and drives the decision q_source (0 or vddd), before it
+* includes this file. Timing follows the clock generator as clock_order measures it: S and T apart by the fast
 * corner's non-overlap, Sd and Td falling 0.5 ns after S and T, the chop state moving after Sd falls.
 
 .param tedge=200p
@@ -21,8 +21,12 @@ vtb tb_source 0 pulse(0 {vddd} {tclkrise + tdrive - tedge/2} {tedge} {tedge} {tc
 vtd td_source 0 pulse({vddd} 0 {tclkrise + tdrive + tplate - tedge/2} {tedge} {tedge} {tclk/2 + tnonoverlap - tplate - tedge} {tclk})
 vtdb tdb_source 0 pulse(0 {vddd} {tclkrise + tdrive + tplate - tedge/2} {tedge} {tedge} {tclk/2 + tnonoverlap - tplate - tedge} {tclk})
 
-* comparator strobe with S
-vstrobe strobe_source 0 pulse(0 {vddd} {tclkrise + tdrive + tnonoverlap - tedge/2} {tedge} {tedge} {tclk/2 - tnonoverlap - tedge} {tclk})
+* comparator strobe with S, from the first sample phase after tstrobe
+* The strobe stays low before tstrobe because a StrongARM strobed with a zero input (a stage 2 in reset)
+* resolves from exact balance, and that regeneration stalled the transient at the first strobe after
+* reset release.
+vstrobe strobe_source 0 pulse(0 {vddd} {tclkrise + tclk*ceil((tstrobe - tclkrise)/tclk) + tdrive + tnonoverlap - tedge/2}
++ {tedge} {tedge} {tclk/2 - tnonoverlap - tedge} {tclk})
 
 * reset, taken at the clock rise after rst falls
 vrs rs_source 0 pwl(0 {vddd} {tresetrise + tdrive - tedge/2} {vddd} {tresetrise + tdrive + tedge/2} 0)

@@ -58,6 +58,74 @@ OTA2 dead at slow
 Benches
 -------
 
+The block benches (``pole``, ``stage1_step`` and ``ota1_gain``) take the stage's gate phases from bench
+sources in ``benches/stage_phases.inc`` rather than from the clock generator, which keeps its own rows in
+``clock_order`` and runs whole only in the modulator benches. Each phase is a source with 200 ps edges
+behind 50 ohm, timed as ``clock_order`` measures the clock generator at typ, with the non-overlap of the
+tightest corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Time
+   * - T falls (rs falls when rst has been released)
+     - 0.5 ns after clk rises
+   * - Td falls
+     - 0.5 ns after T falls
+   * - S, Sd and the strobe rise
+     - 1.22 ns after T falls (the S/T non-overlap at fast)
+   * - S and the strobe fall
+     - 0.4 ns after clk falls
+   * - Sd falls
+     - 0.5 ns after S falls
+   * - T and Td rise
+     - 1.22 ns after S falls
+   * - chop state CH
+     - low while rs is asserted, then toggles 1 ns after every Sd fall
+
+The input gates ich and icx are Sd gated by CH and by its complement, and the DAC gates dp and dn are Td
+gated by the deck's decision ``q_source``. Because CH and q only change while the phase that they gate is
+low, every gated phase keeps the edges of its bench source. ``benches/bench_sources.inc`` holds the
+supplies (0.5 ohm and 1 nF of board decoupling), the references (100 ohm), clk and rst, which every deck
+shares. rst is asserted from t = 0, and the decks start every stage output at its CM (0.5 V for stage 1,
+0.6 V for stage 2) and every summing node at 0.9 V with ``.ic``. Note that a stage placed only as a load
+(the stage 2 behind stage 1) has its reset held asserted (next entry).
+
+A load stage ran into its rails and stalled the pole bench
+  Seen: ``pole`` at typ on bench phases, 4 of 30 mismatch samples stopped with 'Timestep too small ...
+  trouble with node "vdd"' between 1.03 and 1.19 us. The first pole bench, which ran the clock
+  generator, lost 8 of 30 the same way.
+  Cause: the stage 2 that loads stage 1 sits outside any loop and is fed stage 1's ringing at fs/2, where
+  its own resonator has its pole. Its output grew by about 0.07 V a cycle (0.20 and 0.90 V single-ended
+  in cycle 11 of one stopped sample, from a scratch rerun that saved every node) until OTA2 left its range,
+  and Newton failed there.
+  Fix: the load stage's rs and rsb are held asserted. Its input capacitors still sample stage 1 in S, so
+  stage 1 sees the same load. ``signoff sim signoff/saichop.toml pole --corner typ --samples 30 -j 3``
+  ran 30 of 30 samples.
+
+Pole fit included the start transient
+  Seen: ``pole`` in CI, one sample at typ held -0.1538, +0.1444, -0.1375, +0.1375 and then decayed by 0.5%
+  a cycle, so stage 1 read 1.05% at typ with no mismatch.
+  Cause: the ringing began 2.75 cycles after reset release, with both CMFB loops and the bias still
+  settling, and the fit took all 13 held states.
+  Fix: the bench starts from the defined state above, injects the full DAC step (dacp 0.9 V, dacn 0.3 V)
+  in the first transfer after one reset cycle, and holds the DAC at CM before and after it. The script
+  checks the sign of the injected state, fits y[n+1] = p y[n] + e to the held states from the third on,
+  and prints the fit's rms residual in percent of the ringing (``stage1_fit_residual_pct``,
+  ``stage2_fit_residual_pct``), so a start transient inside the fit shows. At typ the residual is at most
+  0.033% (stage 1) and 0.056% (stage 2) over 30 samples.
+  Note that the CMFB hold nodes have no DC path, so they start from the operating point's leakage
+  balance, and stage 1's output CM is still 0.54 to 0.64 V at the step against 0.51 V settled. A scratch
+  run with 12 reset cycles and no ``.ic`` gave pole errors within 0.03% of the short run.
+
+cm_restore started from a differential offset
+  Seen: ``cm_restore`` started one summing node at 0.5 V and the other at 1.0 V, a CM start of 0.75 V,
+  not the two CM starts that the row names.
+  Cause: the two ``.ic`` values were chosen per node, not per start.
+  Fix: the deck runs twice, with both nodes at 0.5 V and with both at 1.0 V (``alterparam`` and
+  ``reset``), and prints the worse error as ``stage2_sum_cm_error_v``.
+
 A frozen switched-capacitor phase has no operating point
   Seen: ``loops`` and ``noise`` with a phase held static, outputs at 1.01 V.
   Cause: with the switches frozen, the summing nodes and the CMFB control node have no DC path.
@@ -103,6 +171,40 @@ OTA1 noise over its budget
 
 Simulation time
 ---------------
+
+The whole ``signoff run signoff/saichop.toml`` must stay under 180 CPU-minutes, so that it lands within
+120 minutes on a 2-core machine, and no single ngspice run may take more than 8 CPU-minutes. The table
+gives the CPU time of each bench that these notes changed, as ``/usr/bin/time`` or ``time`` reported it
+for ``signoff sim signoff/saichop.toml BENCH --corner CORNER`` on the shared 8-core development machine
+(load average 6 to 8, so the figures are upper bounds for a quiet machine).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs at a corner
+     - typ
+     - slow
+     - fast
+   * - ``pole`` (bench phases, 2440 time points a sample)
+     - 30 samples
+     - 48 s a sample
+     - 42 s a sample
+     - 44 s a sample
+   * - ``stage1_step``
+     - -20 C and 110 C
+     - 43 s a temperature
+     -
+     -
+
+Block benches ran the clock generator
+  Seen: CI took 2 to 6 minutes a ``pole`` sample and about 13 minutes for ``ota1_gain`` at one corner.
+  Cause: every block bench ran the whole clock generator (about 200 PSP transistors with weak, slow delay
+  stages), and ``pole`` also ran a second stage 2 and two bias cells for 1.65 us.
+  Fix: the block benches take their phases from ``benches/stage_phases.inc``. ``pole`` rings from one reset
+  cycle and one injected transfer (1.545 us) at reltol 1e-3, which moved either pole error by at most 0.02%
+  against 3e-4 and 5e-4 at typ. Most of the remaining time points sit within 2 ns of the bench's phase
+  edges, where every 200 ps edge forces a breakpoint.
 
 The whole modulator runs too slowly for its CPU budget
   Seen: a 2 us slice of the modulator at typ took 203 CPU-seconds at reltol 1e-4, so one 16 us
