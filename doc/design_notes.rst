@@ -125,6 +125,15 @@ cm_restore started from a differential offset
   Cause: the two ``.ic`` values were chosen per node, not per start.
   Fix: the deck runs twice, with both nodes at 0.5 V and with both at 1.0 V (``alterparam`` and
   ``reset``), and prints the worse error as ``stage2_sum_cm_error_v``.
+  ``signoff sim signoff/saichop.toml cm_restore --corner typ`` gives a CM of 0.89356 V from 0.5 V and
+  0.89357 V from 1.0 V after 30 cycles, so 6.4 mV, the steady offset of the restored CM.
+
+Input CM range
+  The sense lines move one at a time, so the modulator sees input CMs from 0.45 to 0.75 V. The ``input_cm``
+  bench runs the ``dc_transfer`` deck with vinn held at 0.6 V and vinp at 0.9 V (x = +0.5, CM 0.75 V) and
+  at 0.3 V (x = -0.5, CM 0.45 V), in two parallel runs, and prints the worse sinc3 error as
+  ``input_cm.transfer_error_pct_fs`` (project row, at most 2% FS at every corner). It shares the run,
+  capture and decimator code of ``scripts/dc_transfer.py``.
 
 A frozen switched-capacitor phase has no operating point
   Seen: ``loops`` and ``noise`` with a phase held static, outputs at 1.01 V.
@@ -188,14 +197,29 @@ for ``signoff sim signoff/saichop.toml BENCH --corner CORNER`` on the shared 8-c
      - fast
    * - ``pole`` (bench phases, 2440 time points a sample)
      - 30 samples
-     - 48 s a sample
+     - 43 s a sample
      - 42 s a sample
      - 44 s a sample
    * - ``stage1_step``
      - -20 C and 110 C
      - 43 s a temperature
-     -
-     -
+     - 61 s a temperature
+     - not run
+   * - ``ota1_gain``
+     - -20 C and 110 C
+     - 2.5 min a temperature
+     - 1.9 min a temperature
+     - not run
+   * - ``cm_restore``
+     - two starts in one run
+     - 7.5 min
+     - not run
+     - not run
+   * - ``dc_transfer`` (reltol 3e-4)
+     - three runs in parallel
+     - 11 to 13 min a run
+     - not run
+     - not run
 
 Block benches ran the clock generator
   Seen: CI took 2 to 6 minutes a ``pole`` sample and about 13 minutes for ``ota1_gain`` at one corner.
@@ -208,33 +232,53 @@ Block benches ran the clock generator
 
 The whole modulator runs too slowly for its CPU budget
   Seen: a 2 us slice of the modulator at typ took 203 CPU-seconds at reltol 1e-4, so one 16 us
-  ``dc_transfer`` run would take about 27 CPU-minutes.
-  Cause: about 440 PSP transistors, half of them in the clock generator, with about 170 time points a
-  cycle around the clock edges. Device evaluation is 85% of the time.
-  Fix: ``dc_transfer`` runs at reltol 3e-4 and trtol 20 with a relaxed abstol and vntol (next entry), and
-  saves only the nodes that its measures read. The bench still misses the 8 CPU-minute budget, which stands
-  in ``signoff/pending`` with its measured figure.
+  ``dc_transfer`` run would take about 27 CPU-minutes. At reltol 3e-4 a run takes about 13 CPU-minutes.
+  Cause: about 440 PSP transistors, half of them in the clock generator. In a 2.5 us slice at typ and
+  reltol 3e-4 (7051 accepted time points, 3.8 Newton iterations each), about 80% of the points fall within 3 ns
+  after a clock edge, where the clock generator's cascade switches.
+  Fix: ``dc_transfer`` runs at reltol 3e-4 and trtol 20 with a relaxed abstol and vntol, and saves only the
+  nodes that its capture reads. Halving the run is still open:
 
-Newton stalls at vdd in long runs
+  Attempt 1: reltol 1e-3. A 2.5 us slice at typ took 105 CPU-seconds against 202 at 3e-4 (3888 points
+  against 7051) with the same 25 decisions, but in the 16 us runs
+  (``signoff sim signoff/saichop.toml dc_transfer --corner typ -j 3``) the x = -0.5 and x = +0.5 runs
+  stopped with 'Timestep too small ... node vdd' at 10.94 and 11.67 us. The x = 0 run ran through and gave
+  0 FS and 0.869 mW.
+
+  Attempt 2: trtol 160 at reltol 3e-4, so that only the truncation-error control is looser. A 2.5 us
+  slice stopped at 0.47 us with the same message, during a large transfer of both stages.
+
+  KLU in place of Sparse 1.3 gave no gain (the slice had not finished in 1.2 times the Sparse time).
+
+Newton stalls at vdd
   Seen: ``dc_transfer`` at typ with reltol 1e-3, 'Timestep too small ... trouble with node vdd' at times
-  from 0.7 to 10 us, in different runs at different times, with 0.5 ohm or 1 mohm of supply resistance
-  and with or without 1 nF of board decoupling.
-  Cause: not isolated. In the same runs some clock-generator nodes overshoot the rails by up to 0.29 V
-  (weak delay stages kicked by the gates that they drive), which forward-biases junctions.
-  Fix: reltol 3e-4 with abstol 100 pA and vntol 10 uV ran through every test run made with the first clock
-  generator (4 us slices with one line held at each end, and the three 16 us runs at typ), which gave
-  -0.4973, 0 and +0.4973 FS, 0.27% FS worst (``signoff sim signoff/saichop.toml dc_transfer --corner typ``).
-  With the second clock generator CI gives -0.4969, 0 and +0.4974 FS, but the stalls came back in other
-  benches (next entry).
+  from 0.7 to 11.7 us. In ``pole`` on bench phases, one sample at fast (sample 13, 212.0 ns) and one at slow
+  (sample 29, 214.3 ns) stopped the same way, 0.2 and 2.5 ns after the first strobe that followed reset
+  release.
+  Cause: two were found in the pole bench. A load stage outside any loop ran into its rails (see Benches).
+  The comparator, strobed while stage 2 was held in reset, resolved from an input of exactly zero, and a
+  scratch rerun of the fast sample that saved every node shows the StrongARM's la and lb regenerating
+  (lb from 0.89 to 0.49 V, lb_n from 0 to 0.65 V) in the last accepted steps. In the running modulator the
+  comparator sees a zero input in every reset cycle and whenever y2 passes near zero, which is consistent
+  with stalls at random times, but that was not shown.
+  Fix: in the block benches the comparator strobe stays low until stage 2 carries a state (``tstrobe``),
+  and ``pole`` at typ then ran 30 of 30 samples. The slow and fast corners were not rerun after this change.
+  In the modulator the strobe comes from the clock generator, so the fix there belongs to that block (a
+  strobe held low while rs is asserted, or a small offset on y2 in reset).
 
 Operating point lost in some runs
-  Seen: the CI run of ``signoff run signoff/saichop.toml`` with the second clock generator: 8 of 30 pole
-  samples at typ stopped with 'Timestep too small' at node vdd, most pole samples and two of the three
-  ``dc_transfer`` runs at slow failed their operating point, and ``ota1_gain`` and ``clock_order`` needed
-  ngspice's transient fallback for theirs. A scratch operating point of one failing pole sample converged
-  directly with the first clock generator and needed the fallback with the second one.
-  Cause: not isolated.
-  Fix: not done in this cut. The affected rows stand in ``signoff/pending`` under ``convergence``.
+  Seen: the CI run of ``signoff run signoff/saichop.toml`` with the second clock generator: most pole samples
+  and two of the three ``dc_transfer`` runs at slow failed their operating point, and ``ota1_gain`` and
+  ``clock_order`` needed ngspice's transient fallback for theirs.
+  Cause: every summing node and every Castello CMFB hold node is reached only through capacitors, so the
+  operating point has no solution for them, and the NAND latches solve at their balance point.
+  Fix: the decks that these notes cover start every stage output and summing node at its CM with ``.ic``.
+  Every ``pole`` sample at typ, slow and fast then found its operating point by gmin stepping, without the
+  transient fallback, and so did ``stage1_step`` and ``ota1_gain`` at slow, which now give figures at both
+  temperatures (``signoff sim signoff/saichop.toml ota1_gain --corner slow``: 56.6 dB at -20 C and
+  38.1 dB at 110 C, against no value in CI). The CMFB hold nodes and the latches inside the comparator and the clock generator are
+  still undefined at t = 0, because giving them an ``.ic`` would tie the benches to the inner nets of those
+  cells.
 
 Open limits
 -----------
