@@ -128,7 +128,8 @@ Stalls in the reset of dc_transfer at slow
   both in the reset and 2.9 ns after a clk rise, which is when a StrongARM strobed on the shorted stage 2
   outputs resolves.
   Cause: suspected metastable decisions on an exactly balanced input, once a cycle for 32 cycles.
-  Fix: the strobe is held low in reset (previous entry).
+  Fix: the strobe is held low in reset (previous entry). The same command then ran all three runs through
+  and gave -0.50287, 0 and +0.50275 FS, 0.287% FS worst, and 0.53 mW at slow (schematic).
 
 Benches
 -------
