@@ -79,13 +79,71 @@ def test_bench_output_end_to_end(tmp_path):
     v = np.where(cycle < 0, 0.0, summing[index])
     rows = np.column_stack([time, clock, reset, y, v])
     (tmp_path / "staircase.txt").write_text("".join(" ".join(f"{x:.9e}" for x in row) + "\n" for row in rows))
+    # margins that follow the output, lowest in the sink at the most negative output
+    sink = 0.05 + 0.2 * y
+    cascode = np.full_like(y, 0.08)
+    lines = ["time margin_mns1 margin_mpc2"] + [f"{a:.9e} {b:.9e} {c:.9e}" for a, b, c in zip(time, sink, cascode)]
+    (tmp_path / "margins.txt").write_text("\n".join(lines) + "\n")
     env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDDD": "1.2", "PATH": "/usr/bin:/bin"}
     done = subprocess.run([sys.executable, str(SCRIPTS / "ota_gain.py")], env=env, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert f"min_db = {20 * math.log10(1500):.3f}" in done.stdout
+    # the staircase reaches -0.30 V exactly, where the sink margin is 0.05 - 0.06 = -10 mV
+    assert "sat_margin_mv = -10.0" in done.stdout
+    assert "in mns1" in done.stdout
 
 
 def test_missing_input_fails(tmp_path):
     env = {"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}
     done = subprocess.run([sys.executable, str(SCRIPTS / "ota_gain.py")], env=env, capture_output=True, text=True)
     assert done.returncode != 0 and "missing" in done.stderr
+
+
+def margin_case(first, second):
+    """Two devices over five settled outputs, with their margins as functions of the output."""
+    output = np.array([-0.35, -0.3, 0.0, 0.3, 0.35])
+    ends = np.arange(5) * PERIOD + 90e-9
+    time = np.arange(0, 6 * PERIOD, 1e-9)
+    held = np.interp(time, ends, output)
+    return ends, output, time, np.array([first(held), second(held)])
+
+
+def test_the_margin_is_read_at_the_edges_not_beyond():
+    ends, output, time, margins = margin_case(lambda y: 0.1 + y, lambda y: np.full_like(y, 0.2))
+    margin, device, edge = ota_gain.saturation_margin(ends, output, ["mnc1", "mpc2"], time, margins)
+    assert margin == pytest.approx(-0.2, abs=1e-9)
+    assert device == "mnc1" and edge == pytest.approx(-0.3)
+
+
+def test_the_worst_device_is_taken_in_either_order():
+    low = lambda y: np.full_like(y, 0.03)
+    high = lambda y: np.full_like(y, 0.09)
+    for first, second, name in ((low, high, "mns1"), (high, low, "mpc2")):
+        ends, output, time, margins = margin_case(first, second)
+        margin, device, _ = ota_gain.saturation_margin(ends, output, ["mns1", "mpc2"], time, margins)
+        assert margin == pytest.approx(0.03) and device == name
+
+
+def test_the_worse_edge_is_taken_in_either_order():
+    for sign, edge in ((+1, 0.3), (-1, -0.3)):
+        ends, output, time, margins = margin_case(lambda y: 0.1 - sign * y, lambda y: np.full_like(y, 0.5))
+        margin, _, found = ota_gain.saturation_margin(ends, output, ["a", "b"], time, margins)
+        assert margin == pytest.approx(-0.2, abs=1e-9) and found == pytest.approx(edge)
+
+
+def test_a_staircase_short_of_the_edges_fails():
+    ends, output, time, margins = margin_case(lambda y: y, lambda y: y)
+    with pytest.raises(MeasureError, match="within"):
+        ota_gain.saturation_margin(ends, output * 0.5, ["a", "b"], time, margins)
+
+
+def test_garbled_margins_fail(tmp_path):
+    path = tmp_path / "margins.txt"
+    path.write_text("time margin_mi1\n0 0.1\n1e-9 x\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        ota_gain.read_margins(path)
+    path.write_text("time margin_mi1\n0 0.1 0.2\n1e-9 0.1 0.2\n")
+    with pytest.raises(MeasureError, match="columns"):
+        ota_gain.read_margins(path)
+    with pytest.raises(MeasureError, match="missing"):
+        ota_gain.read_margins(tmp_path / "none.txt")
