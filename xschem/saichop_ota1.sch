@@ -142,8 +142,8 @@ C {lab_pin.sym} -860 -380 0 1 {name=l42 sig_type=std_logic lab=vbp}
 N -860 -420 -860 -380 {}
 N -860 -110 -860 40 {}
 T {MB2: PMOS unit diode} -840 -470 0 0 0.12 0.12 {}
-C {sg13g2_pr/rppd.sym} -700 -500 0 0 {name=RP w=1e-6 l=18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {RP 18 um: the MPS Vsd above
+C {sg13g2_pr/rppd.sym} -700 -500 0 0 {name=RP w=1e-6 l=75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RP 75 um: the MPS Vsd above
 the MPC replica, tracks the bias} -675 -510 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -720 -380 0 0 {name=MB4 l=1.5u w=75u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -700 -380 0 1 {name=l43 sig_type=std_logic lab=vdd}
@@ -167,8 +167,8 @@ C {lab_pin.sym} -540 -500 0 0 {name=l48 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -500 -500 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -520 -260 0 0 {name=MB6 l=2u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -500 -260 0 1 {name=l50 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} -500 -110 0 0 {name=RN w=1e-6 l=62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {RN 62 um: the MNS Vds
+C {sg13g2_pr/rppd.sym} -500 -110 0 0 {name=RN w=1e-6 l=46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RN 46 um: the MNS Vds
 below the MNC replica} -475 -120 0 0 0.12 0.12 {}
 N -500 -600 -500 -530 {}
 N -500 -470 -500 -320 {}
@@ -186,13 +186,13 @@ T {half-circuit replica at 1/19: vbcm} 1560 -700 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -500 0 0 {name=MR1 l=2u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -500 0 0 {name=l53 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1620 -500 0 1 {name=l54 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -380 0 0 {name=MR4 l=1.5u w=15.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -380 0 0 {name=MR4 l=1.5u w=15.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -380 0 0 {name=l55 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1620 -380 0 1 {name=l56 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -260 0 0 {name=MR5 l=2u w=16.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -260 0 0 {name=MR5 l=2u w=16.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -260 0 0 {name=l57 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1620 -260 0 1 {name=l58 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -140 0 0 {name=MR6 l=4u w=13.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -140 0 0 {name=MR6 l=4u w=13.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -140 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -260 0 0 {name=MR2 l=1.5u w=12.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 -260 0 0 {name=l60 sig_type=std_logic lab=vrefp}
