@@ -39,7 +39,7 @@ C {lab_pin.sym} 420 -140 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 -140 0 0 {name=MNF1 l=4u w=128u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 230 -140 0 0 {name=l11 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 270 -140 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -140 0 0 {name=MI1 l=1.5u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -140 0 0 {name=MI1 l=1u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -140 0 0 {name=l13 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 620 -140 0 1 {name=l14 sig_type=std_logic lab=vss}
 N 420 -600 420 -530 {}
@@ -70,8 +70,8 @@ T {MNC: L 2 um and weak inversion
 so Vdsat fits 0.35 V with MNS at 110 C} -160 -230 0 0 0.12 0.12 {}
 T {MNS, MNF: L 4 um for output resistance;
 half on vbcm, half on the CMFB node cmc} -160 -90 0 0 0.12 0.12 {}
-T {MI: 240u/1.5u, gm/Id 14;
-L 1.5 um since the pair has no cascode} 640 -210 0 0 0.12 0.12 {}
+T {MI: 160u/1u, gm/Id 14 at 150 uA; L 1 um for gain
+without a cascode, 0.75 pF on the summing node} 640 -210 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -500 0 1 {name=MPS2 l=2u w=608u ng=19 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -500 0 1 {name=l19 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 980 -500 0 0 {name=l20 sig_type=std_logic lab=vdd}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 980 -140 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1150 -140 0 1 {name=MNF2 l=4u w=128u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1170 -140 0 1 {name=l27 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1130 -140 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -140 0 1 {name=MI2 l=1.5u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -140 0 1 {name=MI2 l=1u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -140 0 1 {name=l29 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 780 -140 0 0 {name=l30 sig_type=std_logic lab=vss}
 N 980 -600 980 -530 {}
@@ -194,7 +194,7 @@ C {lab_pin.sym} 1580 -260 0 0 {name=l57 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1620 -260 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -140 0 0 {name=MR6 l=4u w=13.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -140 0 1 {name=l59 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -260 0 0 {name=MR2 l=1.5u w=12.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -260 0 0 {name=MR2 l=1u w=8.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 -260 0 0 {name=l60 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 1820 -260 0 1 {name=l61 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -140 0 0 {name=MR3 l=1u w=1.58u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
