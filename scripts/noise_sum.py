@@ -28,6 +28,10 @@ GAIN_DECADES = 2
 TOP_FALL = 0.1
 UPPER_DECADES = 4
 
+# Below this frequency the OTAs' flicker noise rises over the white floor. The chopper moves it out of the
+# band, so the density there is replaced by its value at this frequency.
+WHITE_FROM = 1e6
+
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -145,11 +149,24 @@ def noise_gain(frequency, output_density, input_density, label):
     return gain
 
 
+def white_floor(frequency, density):
+    """The density with its part below WHITE_FROM held at its value there."""
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if not frequency[0] < WHITE_FROM < frequency[-1]:
+        raise MeasureError(f"the noise sweep ({frequency[0]:.3g} to {frequency[-1]:.3g} Hz) does not span "
+                           f"{WHITE_FROM:.3g} Hz")
+    floor = float(np.interp(np.log(WHITE_FROM), np.log(frequency), density))
+    return np.where(frequency < WHITE_FROM, floor, density)
+
+
 def network_noise(path, label):
-    """(output variance V2, noise gain) of one network from its wrdata file."""
+    """(output variance V2, noise gain) of one network from its wrdata file, white floor only."""
     frequency, output_density, input_density = read_columns(path, 3)
-    variance = integrated_noise(frequency, output_density)
     check_converged(frequency, output_density, label)
+    whole = integrated_noise(frequency, output_density)
+    variance = integrated_noise(frequency, white_floor(frequency, output_density))
+    print(f"noise: {label} flicker excess below {WHITE_FROM:.3g} Hz left out, "
+          f"{(1 - variance / whole) * 100:.1f}% of the output power", flush=True)
     return variance, noise_gain(frequency, output_density, input_density, label)
 
 
@@ -161,11 +178,16 @@ def network_noise(path, label):
 
 def ota_inband_vrms2(transfer, sampling, c1, c2, c3, osr):
     """In-band variance at the stage input from the T and S networks, each (variance, gain)."""
+    return sum(ota_phase_vrms2(transfer, sampling, c1, c2, c3, osr))
+
+
+def ota_phase_vrms2(transfer, sampling, c1, c2, c3, osr):
+    """(T part, S part) of the in-band variance at the stage input."""
     (variance_t, gain_t), (variance_s, gain_s) = transfer, sampling
     weight_t = (c1 + c3) / c1
     weight_s = 2 * c2 * gain_s / c1
-    referred = variance_t / gain_t ** 2 * weight_t ** 2 + variance_s / gain_s ** 2 * weight_s ** 2
-    return referred * inband_fraction(osr)
+    share = inband_fraction(osr)
+    return variance_t / gain_t ** 2 * weight_t ** 2 * share, variance_s / gain_s ** 2 * weight_s ** 2 * share
 
 
 def ktc_inband_vrms2(c1, c3, temperature_c, osr, other=0.0):
@@ -233,6 +255,9 @@ def main():
     a1 = stage1["c1"] / stage1["c2"]
     ktc = ktc_inband_vrms2(stage1["c1"], stage1["c3"], temperature_c, OSR)
     ota1 = ota_inband_vrms2(networks[1, "T"], networks[1, "S"], stage1["c1"], stage1["c2"], stage1["c3"], OSR)
+    part_t, part_s = ota_phase_vrms2(networks[1, "T"], networks[1, "S"], stage1["c1"], stage1["c2"], stage1["c3"], OSR)
+    print(f"noise: OTA1 share from the end of T {part_t / ota1 * 100:.0f}%, from the end of S "
+          f"{part_s / ota1 * 100:.0f}%", flush=True)
     ota2_white = ota_inband_vrms2(networks[2, "T"], networks[2, "S"], stage2["c1"], stage2["c2"],
                                   stage2["c3"] + stage2["cd"], 1)
     ota2 = stage2_to_input(ota2_white, a1, OSR)

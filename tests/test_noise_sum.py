@@ -73,6 +73,39 @@ def test_one_pole_integrates_to_kt_over_c():
     noise_sum.check_converged(FREQUENCY, density, "one pole")
 
 
+def test_flicker_below_the_white_floor_is_left_out():
+    # a 3 MHz pole with a 1/f part of 300 kHz corner, in units of the white density squared
+    pole, corner = 3e6, 3e5
+    density = np.sqrt(1 / (1 + (FREQUENCY / pole) ** 2) + corner / FREQUENCY)
+    floored = noise_sum.white_floor(FREQUENCY, density)
+    held = 1 / (1 + (1e6 / pole) ** 2) + corner / 1e6
+    white_above = pole * (math.pi / 2 - math.atan(1e6 / pole) - math.atan(pole / 1e10))
+    flicker_above = corner * math.log(1e10 / 1e6)
+    hand = held * (1e6 - 1e3) + white_above + flicker_above
+    assert noise_sum.integrated_noise(FREQUENCY, floored) == pytest.approx(hand, rel=0.01)
+    # the whole density reads about a quarter higher
+    assert noise_sum.integrated_noise(FREQUENCY, density) > 1.2 * hand
+    above = FREQUENCY > noise_sum.WHITE_FROM
+    assert np.array_equal(floored[above], density[above])
+
+
+def test_a_sweep_that_starts_above_the_floor_fails():
+    frequency = np.logspace(7, 10, 61)
+    with pytest.raises(MeasureError, match="does not span"):
+        noise_sum.white_floor(frequency, one_pole(300.0, 5e-12, 110, frequency))
+
+
+def test_the_phase_parts_add_to_the_whole_and_follow_their_networks():
+    c1, c2, c3 = 0.75e-12, 2.5e-12, 5e-12
+    quiet, loud = (1e-10, 3.0), (4e-10, 1.1)
+    for transfer, sampling in ((quiet, loud), (loud, quiet)):
+        part_t, part_s = noise_sum.ota_phase_vrms2(transfer, sampling, c1, c2, c3, 32)
+        assert part_t + part_s == pytest.approx(noise_sum.ota_inband_vrms2(transfer, sampling, c1, c2, c3, 32))
+        assert part_t / part_s == pytest.approx(
+            (transfer[0] / transfer[1] ** 2 * ((c1 + c3) / c1) ** 2)
+            / (sampling[0] / sampling[1] ** 2 * (2 * c2 * sampling[1] / c1) ** 2))
+
+
 def test_a_density_cut_off_before_its_pole_fails():
     frequency = np.logspace(3, 7, 81)
     with pytest.raises(MeasureError, match="not converged"):
