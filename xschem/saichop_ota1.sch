@@ -167,9 +167,11 @@ C {lab_pin.sym} -540 -500 0 0 {name=l48 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -500 -500 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -520 -260 0 0 {name=MB6 l=2u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -500 -260 0 1 {name=l50 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} -500 -110 0 0 {name=RN w=1e-6 l=46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {RN 46 um: the MNS Vds
-below the MNC replica} -475 -120 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} -500 -150 0 0 {name=RN w=1e-6 l=6.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -500 -60 0 0 {name=RH w=1e-6 l=8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {RN 1.8k rppd and RH 12k rhigh set the MNS Vds below
+the MNC replica: I R rises 1.3 times from -20 to 110 C,
+like the sinks' Vdsat, where rppd alone gives 1.7 times} -475 -70 0 0 0.12 0.12 {}
 N -500 -600 -500 -530 {}
 N -500 -470 -500 -320 {}
 N -500 -320 -500 -290 {}
@@ -178,9 +180,10 @@ N -560 -260 -560 -320 {}
 N -560 -320 -500 -320 {}
 C {lab_pin.sym} -500 -350 0 1 {name=l51 sig_type=std_logic lab=vcn}
 N -500 -350 -500 -320 {}
-N -500 -230 -500 -140 {}
+N -500 -230 -500 -180 {}
 C {lab_wire.sym} -500 -230 0 0 {name=l52 sig_type=std_logic lab=ycn}
-N -500 -80 -500 40 {}
+N -500 -120 -500 -90 {}
+N -500 -30 -500 40 {}
 T {MB6: MNC at its density} -480 -210 0 0 0.12 0.12 {}
 T {half-circuit replica at 1/19: vbcm} 1560 -700 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -500 0 0 {name=MR1 l=2u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
