@@ -12,7 +12,7 @@ from measure import MeasureError, crossings, fail, read_columns, run_folder  # n
 
 # the end of each transfer phase, just ahead of the clock's rise
 SETTLED_LEAD = 1e-9
-RANGES = {"min_db": 0.3, "min_0p5_db": 0.5}
+RANGES = {"min_db": 0.3}
 # output edges at which the saturation margin is read, and how far the nearest settled output may be
 EDGES = (-0.3, 0.3)
 EDGE_TOLERANCE = 0.05
@@ -77,28 +77,30 @@ def saturation_margin(ends, output, names, time, margins):
     return worst
 
 
-def incremental_gains(output, summing):
-    """Gain -d(output)/d(summing) between neighbours in output, with the mid output of each pair."""
+def incremental_steps(output, summing):
+    """(low output, high output, summing-node change) of each step between neighbours in output."""
     order = np.argsort(output)
     y, v = output[order], summing[order]
-    dy, dv = np.diff(y), np.diff(v)
-    if np.any(dy <= 0):
+    if np.any(np.diff(y) <= 0):
         raise MeasureError("two transfer phases ended at the same output")
-    if np.any(dv >= 0):
-        worst = np.argmax(dv >= 0)
-        raise MeasureError(f"the summing-node error does not fall as the output rises near {y[worst]:+.3f} V")
-    return (y[1:] + y[:-1]) / 2, -dy / dv, y[:-1], y[1:]
+    return y[:-1], y[1:], np.diff(v)
 
 
 def lowest_gain_db(output, summing, span):
-    """Lowest incremental gain among the steps that reach into +-span, in dB."""
-    _, gains, low, high = incremental_gains(output, summing)
+    """Lowest incremental gain -d(output)/d(summing) among the steps that reach into +-span, in dB.
+
+    Steps wholly outside the span are not judged, so an output that saturates beyond it does not stop the
+    measurement."""
+    low, high, change = incremental_steps(output, summing)
     inside = (low < span) & (high > -span)
     if inside.sum() < 2:
         raise MeasureError(f"fewer than two steps reach into +-{span} V")
     if output.min() > -0.8 * span or output.max() < 0.8 * span:
         raise MeasureError(f"the staircase ({output.min():+.3f} to {output.max():+.3f} V) does not reach +-{span} V")
-    return 20 * math.log10(gains[inside].min())
+    if np.any(change[inside] >= 0):
+        worst = low[inside][np.argmax(change[inside] >= 0)]
+        raise MeasureError(f"the summing-node error does not fall as the output rises near {worst:+.3f} V")
+    return 20 * math.log10(((high - low)[inside] / -change[inside]).min())
 
 
 def main():

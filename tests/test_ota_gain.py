@@ -147,3 +147,13 @@ def test_garbled_margins_fail(tmp_path):
         ota_gain.read_margins(path)
     with pytest.raises(MeasureError, match="missing"):
         ota_gain.read_margins(tmp_path / "none.txt")
+
+
+def test_an_output_that_saturates_beyond_the_span_is_not_judged():
+    output = staircase()
+    summing = error_for(output, lambda y: np.full_like(y, 2000.0))
+    # the outputs beyond +-0.45 V move no further in error, as a saturated OTA leaves them
+    summing = np.where(np.abs(output) > 0.45, summing[np.argmin(np.abs(output - 0.3))], summing)
+    assert ota_gain.lowest_gain_db(output, summing, 0.3) == pytest.approx(20 * math.log10(2000), abs=0.01)
+    with pytest.raises(MeasureError, match="does not fall"):
+        ota_gain.lowest_gain_db(output, summing, 0.5)
