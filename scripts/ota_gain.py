@@ -111,14 +111,15 @@ def main():
     output, summing = np.interp(ends, time, output), np.interp(ends, time, summing)
     for y, v in zip(output, summing):
         print(f"ota1_gain: output {y:+.4f} V, summing-node error {v * 1e6:+.1f} uV", flush=True)
-    for name, span in RANGES.items():
-        print(f"{name} = {lowest_gain_db(output, summing, span):.3f}")
 
-    # saturation margin at the edges
+    # saturation margin at the edges, printed even when the staircase is broken
     names, margin_time, margins = read_margins(folder / "margins.txt")
     margin, device, edge = saturation_margin(ends, output, names, margin_time, margins)
     print(f"ota1_gain: least Vds - Vdsat {margin * 1e3:+.1f} mV in {device} at output {edge:+.3f} V", flush=True)
-    print(f"sat_margin_mv = {margin * 1e3:.1f}")
+    print(f"sat_margin_mv = {margin * 1e3:.1f}", flush=True)
+
+    for name, span in RANGES.items():
+        print(f"{name} = {lowest_gain_db(output, summing, span):.3f}")
 
 
 if __name__ == "__main__":
