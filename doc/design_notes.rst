@@ -55,6 +55,55 @@ OTA2 dead at slow
   Fix: not done in this cut. The replica needs the main devices' finger geometry at integer ratios, or a
   larger CMFB share of the sink.
 
+OTA1 gain collapses when hot
+  Seen: ``signoff sim signoff/saichop.toml ota1_gain --corner typ`` on the first cut, 63.4 dB at -20 C
+  and 42.5 dB at 110 C.
+  Cause: the input cascode had its gate on vdd, so at 110 C it sat at Vds 0.10 V against a Vdsat of
+  0.20 V, and the NMOS output cascode had 0.163 V against 0.170 V. Both cascode gates came from single
+  small diodes that do not track the devices they bias (vcp fell from 0.43 V to 0.28 V).
+  Fix: the input cascode is gone, and the pair runs at L 1 um instead. Each output cascode gate comes
+  from a replica of that cascode at its own current density (MB4 for MPC, MB6 for MNC) stacked on a
+  resistor that sets the Vds of the device under it. The sinks (L 4 um) and the NMOS cascodes (L 2 um) run
+  in weak inversion so that both fit under a 0.35 V output. The same command then gives 47.0 dB at
+  -20 C and 53.2 dB at 110 C, with the least Vds - Vdsat +23.2 and -7.6 mV at the +-0.3 V edges. The steps
+  that stay inside +-0.3 V give 67 to 72 dB at -20 C. The lowest step is the one that reaches out to
+  -0.40 V (0.30 V on the low output), where the NMOS cascode and sink run out of headroom (see Open
+  limits).
+
+Cascode replica with one wide finger
+  Seen: a DC sweep of OTA1 alone with an ideal bias current (a scratch deck, not a project bench) at
+  typ and 110 C. The bias resistors had been chosen with replicas of 75 um and 80 um in one finger each.
+  With eight fingers, like the main devices, vcp rose by 0.25 V and the folding sources fell 78 mV into
+  triode.
+  Cause: the kit's model does not treat one wide finger like the main devices' 10 um fingers, so the
+  one-finger replica was not at the cascode's current density and the resistor chosen around it was off.
+  Fix: MB4 and MB6 use eight fingers and the CMFB replica devices two, close to the main devices' finger
+  widths, and RP was chosen again (75 um) with them.
+
+Sink bias drop grew faster than Vdsat
+  Seen: ``ota1_gain`` at typ with MNS's Vds set by 46 um of rppd. At -20 C the sinks sat within 6 mV of
+  Vdsat, and at 110 C the NMOS cascode was 45 mV below it at the -0.39 V step.
+  Cause: the drop I R follows the bias current, 1.64 times from -20 to 110 C, while the sinks' Vdsat
+  grows about 1.3 times.
+  Fix: 1.8 kohm of rppd in series with 12 kohm of rhigh, whose -2300 ppm/K brings the drop's rise to
+  about 1.3 times. The sinks then keep +22 mV or more at -20 C.
+
+Bias current spread
+  The OTA1 unit current from ``saichop_bias`` is 6.64 uA at slow and 17.0 uA at fast, 2.56 times. Every
+  current in OTA1 is a ratio of that unit, and both cascode bias drops are I R products of it. The
+  spread therefore sets three rows. Settling (row 2) is set at slow, where the tail and the folding
+  branch have the least current for slewing and gm. The saturation margins behind the gain row (row 1)
+  are set at the temperature ends, the NMOS cascode at fast and 110 C and the sinks at slow and -20 C.
+  Power (row 4) is judged at typ only, so the 1.7 times higher current at fast does not count there.
+
+Summing-node CM range of OTA1
+  The summing-node CM follows 1.5 V minus the input CM, so it moves from 0.75 V to 1.05 V when one input
+  line moves alone from 0.3 to 0.9 V. A DC sweep of OTA1 alone (scratch deck) holds the tail, the
+  cascodes and more than 59 dB of gain at 0.75 V at every corner. At 1.05 V and slow, 110 C, the pair's
+  Vds falls 57 mV below Vdsat and the gain to 51.7 dB, because the tail rises with the input while the
+  folding node cannot rise above vdd less the source's Vsd. The range therefore needs a CM cancellation
+  on C1 in the frontend, which is not built.
+
 Benches
 -------
 
@@ -101,6 +150,17 @@ OTA1 noise over its budget
   Note that the bench counts switch and reference noise in each network as OTA noise, so the OTA figure
   is an upper bound.
 
+Flicker counted as thermal noise
+  Seen: ``noise`` at typ and 110 C on the first cut. Of the power that the bench integrated from 1 kHz
+  to 10 GHz, 24% (S) and 31% (T) lay below 1 MHz, where OTA flicker noise dominates. The chopper moves
+  that part out of the band.
+  Cause: the sum integrated each network's whole output density.
+  Fix: ``scripts/noise_sum.py`` holds the density below 1 MHz at its value at 1 MHz and prints the share
+  it left out and each phase's share of OTA1 noise (``tests/test_noise_sum.py``). The bench itself is
+  unchanged: it still integrates the outputs rather than the sampled voltages across C3 and at the C1
+  and C3 right plates, and its ties still take fixed levels rather than levels from a transient at the
+  end of each phase.
+
 Simulation time
 ---------------
 
@@ -143,8 +203,43 @@ at the slow or fast corner are listed in ``signoff/pending`` and were not chased
 In-band noise (row 5, at most 150 uVrms at 110 C)
   Attempt 1: the first-cut OTA1 (gm 3.0 mS, 0.64 mW) with C1 0.75 pF and C3 5 pF gives 232 uVrms at typ and
   110 C. The kT/C part is 82 uVrms as budgeted; OTA1's part is 202 uVrms, dominated by its sample at the end
-  of S. No second attempt has been made.
+  of S.
+
+  Attempt 2: the rebiased OTA1 (see OTAs) with the density below 1 MHz held at its white floor in the
+  sum. ``signoff sim signoff/saichop.toml noise --corner CORNER -j 1`` at 110 C gives 209.5 uVrms at typ,
+  209.2 uVrms at slow and 213.5 uVrms at fast. OTA1's part is 182 to 184 uVrms, 76% of it from the end
+  of S at typ. The flicker floor removed 22 to 25% of stage 1's output power. The bench still
+  integrates the stage outputs with fixed ties, and none of the noise levers (a hold capacitor on the
+  outputs in S, a lower excess-noise factor, larger capacitors) has been tried yet.
 
 OTA1 DC gain (row 1, at least 60 dB over +-0.3 V)
   Attempt 1: the input-cascoded folded cascode gives 63.4 dB at typ and -20 C but 42.5 dB at typ and 110 C
-  in ``ota1_gain``. No second attempt has been made.
+  in ``ota1_gain``.
+
+  Attempt 2: no input cascode, the pair at 160/1 um, every cascode biased from a replica at its own
+  density, sinks and NMOS cascodes in weak inversion (see OTAs). A DC sweep of OTA1 alone with ideal bias
+  currents (scratch deck) gave 60.8 to 69.1 dB at the +-0.3 V edges over typ, slow and fast at -20 and
+  110 C. The staircase of ``signoff sim signoff/saichop.toml ota1_gain --corner CORNER -j 2`` reads
+  lower, because its lowest step reaches out to +-0.39 V, where the low output sits at 0.30 V:
+
+  ======  ============================  ============================
+  corner  -20 C: min_db, sat_margin_mv  110 C: min_db, sat_margin_mv
+  ======  ============================  ============================
+  typ     47.0 dB, +23.2 mV             53.2 dB, -7.6 mV
+  slow    no value, +9.7 mV             no value, -21.7 mV
+  fast    no value, +17.1 mV             no value, -12.5 mV
+  ======  ============================  ============================
+
+  At slow and -20 C the staircase breaks after the step from +0.25 to -0.31 V: the summing-node error
+  jumps to 24 mV because the folding node on one side collapses while the stage slews (the folding
+  sources carry 19 units against 30 in the tail). At slow and 110 C the error stops falling beyond
+  -0.39 V. At fast the first two settled outputs still carry the start transient (2.4 mV of error), and
+  after them the error holds about 170 uV more on the positive side than on the negative one, so the
+  step across zero does not fall; within each side the slope gives 65 to 67 dB at -20 C. The cause of
+  that offset between the sides is not isolated. The slow values of sat_margin_mv come from the post run
+  again on the same run folders after it was changed to print the margin ahead of the gain.
+
+  What is left to try: a stage 1 output CM of 0.54 V instead of 0.5 V (five CMFB reference units,
+  two on vrefp), which moves 50 mV of headroom from the PMOS side, where MPC keeps more than 100 mV, to
+  the NMOS side; folding sources above the tail current so that the folding node cannot collapse while
+  slewing.
