@@ -104,6 +104,20 @@ Summing-node CM range of OTA1
   folding node cannot rise above vdd less the source's Vsd. The range therefore needs a CM cancellation
   on C1 in the frontend, which is not built.
 
+Stage 1 does not settle at slow with the rebiased OTA1
+  Seen: ``signoff sim signoff/saichop.toml stage1_step --corner slow -j 2``. At -20 C the operating point
+  failed ('timestep too small' at node vdd, as in Simulation time). At 110 C the steps were -0.106,
+  +0.312 and -0.502 V and none settled within its phase, so no step near 0.4 V was found.
+  Cause: not isolated. The rebiased OTA1 has 19 folding units against 30 in the tail and 4 units in the
+  cascode branch, so a large step can collapse one folding node (seen in ``ota1_gain`` at slow and
+  -20 C), and the pair adds 0.75 pF to each summing node. At fast the same bench
+  (``--corner fast -j 2``) shows the stage too slow as well: the steps of +0.33 and -0.55 V settle in
+  47.3 and 43.4 ns at -20 C and 47.3 and 44.4 ns at 110 C, against 35 ns, and no step lands near 0.4 V.
+  The first cut settled in 21.3 ns at fast and -20 C.
+  Fix: not done. The folding sources and the cascode branch need more current than the tail's half
+  (at the cost of the gain, since ro falls with it), or the output CM raised as proposed under Open
+  limits so that the NMOS side has headroom at a higher current.
+
 Benches
 -------
 
