@@ -257,3 +257,10 @@ OTA1 DC gain (row 1, at least 60 dB over +-0.3 V)
   two on vrefp), which moves 50 mV of headroom from the PMOS side, where MPC keeps more than 100 mV, to
   the NMOS side; folding sources above the tail current so that the folding node cannot collapse while
   slewing.
+
+Stage 1 settling (row 2, at most 35 ns after a 0.4 V step, slow and fast at -20 and 110 C)
+  Attempt 1: the first-cut OTA1 gives 41.9 ns at slow and -20 C, no settling at slow and 110 C, and 21.3
+  and 38.1 ns at fast in ``stage1_step``.
+
+  Attempt 2: the rebiased OTA1 (see OTAs) gives no value at slow (the operating point fails at -20 C, and
+  no step settles at 110 C) and 43.4 to 47.3 ns at fast, with no step near 0.4 V at either corner.
