@@ -137,14 +137,13 @@ OTA1 gain collapses when hot
   Cause: the input cascode had its gate on vdd, so at 110 C it sat at Vds 0.10 V against a Vdsat of
   0.20 V, and the NMOS output cascode had 0.163 V against 0.170 V. Both cascode gates came from single
   small diodes that do not track the devices they bias (vcp fell from 0.43 V to 0.28 V).
-  Fix: the input cascode is gone, and the pair runs at L 1 um instead. Each output cascode gate comes
-  from a replica of that cascode at its own current density (MB4 for MPC, MB6 for MNC) stacked on a
-  resistor that sets the Vds of the device under it. The sinks (L 4 um) and the NMOS cascodes (L 2 um) run
-  in weak inversion so that both fit under a 0.35 V output. The same command then gives 47.0 dB at
-  -20 C and 53.2 dB at 110 C, with the least Vds - Vdsat +23.2 and -7.6 mV at the +-0.3 V edges. The steps
-  that stay inside +-0.3 V give 67 to 72 dB at -20 C. The lowest step is the one that reaches out to
-  -0.40 V (0.30 V on the low output), where the NMOS cascode and sink run out of headroom (see Open
-  limits).
+  Fix: not done. A rebiased OTA1 was built and measured as attempt 2 under Open limits: no input
+  cascode, the pair at 160/1 um, each output cascode gate from a replica of that cascode at its own
+  current density (MB4 for MPC, MB6 for MNC) stacked on a resistor that sets the Vds of the device under
+  it, and sinks (L 4 um) and NMOS cascodes (L 2 um) in weak inversion. It gave 47.0 dB at -20 C and
+  53.2 dB at 110 C in the same bench and settled more slowly than the first cut at slow and fast (last
+  entry of this section), so the schematic was returned to the first cut. The rebiased schematic is kept
+  in the history of ``xschem/saichop_ota1.sch``. The next two entries were met while it was sized.
 
 Cascode replica with one wide finger
   Seen: a DC sweep of OTA1 alone with an ideal bias current (a scratch deck, not a project bench) at
@@ -164,17 +163,9 @@ Sink bias drop grew faster than Vdsat
   Fix: 1.8 kohm of rppd in series with 12 kohm of rhigh, whose -2300 ppm/K brings the drop's rise to
   about 1.3 times. The sinks then keep +22 mV or more at -20 C.
 
-Bias current spread
-  The OTA1 unit current from ``saichop_bias`` is 6.64 uA at slow and 17.0 uA at fast, 2.56 times. Every
-  current in OTA1 is a ratio of that unit, and both cascode bias drops are I R products of it. The
-  spread therefore sets three rows. Settling (row 2) is set at slow, where the tail and the folding
-  branch have the least current for slewing and gm. The saturation margins behind the gain row (row 1)
-  are set at the temperature ends, the NMOS cascode at fast and 110 C and the sinks at slow and -20 C.
-  Power (row 4) is judged at typ only, so the 1.7 times higher current at fast does not count there.
-
 Summing-node CM range of OTA1
   The summing-node CM follows 1.5 V minus the input CM, so it moves from 0.75 V to 1.05 V when one input
-  line moves alone from 0.3 to 0.9 V. A DC sweep of OTA1 alone (scratch deck) holds the tail, the
+  line moves alone from 0.3 to 0.9 V. A DC sweep of the rebiased OTA1 alone (scratch deck) holds the tail, the
   cascodes and more than 59 dB of gain at 0.75 V at every corner. At 1.05 V and slow, 110 C, the pair's
   Vds falls 57 mV below Vdsat and the gain to 51.7 dB, because the tail rises with the input while the
   folding node cannot rise above vdd less the source's Vsd. The range therefore needs a CM cancellation
