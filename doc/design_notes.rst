@@ -126,14 +126,18 @@ cm_restore started from a differential offset
   Fix: the deck runs twice, with both nodes at 0.5 V and with both at 1.0 V (``alterparam`` and
   ``reset``), and prints the worse error as ``stage2_sum_cm_error_v``.
   ``signoff sim signoff/saichop.toml cm_restore --corner typ`` gives a CM of 0.89356 V from 0.5 V and
-  0.89357 V from 1.0 V after 30 cycles, so 6.4 mV, the steady offset of the restored CM.
+  0.89357 V from 1.0 V after 30 cycles, so 6.4 mV, the steady offset of the restored CM. At slow
+  (``--corner slow``) the CM is 0.8887 V from 0.5 V and 0.8665 V from 1.0 V, so 33.5 mV against the
+  row's 50 mV, with the start from above the slower one.
 
 Input CM range
   The sense lines move one at a time, so the modulator sees input CMs from 0.45 to 0.75 V. The ``input_cm``
   bench runs the ``dc_transfer`` deck with vinn held at 0.6 V and vinp at 0.9 V (x = +0.5, CM 0.75 V) and
   at 0.3 V (x = -0.5, CM 0.45 V), in two parallel runs, and prints the worse sinc3 error as
   ``input_cm.transfer_error_pct_fs`` (project row, at most 2% FS at every corner). It shares the run,
-  capture and decimator code of ``scripts/dc_transfer.py``.
+  capture and decimator code of ``scripts/dc_transfer.py``. ``signoff sim signoff/saichop.toml input_cm
+  --corner typ`` gives +0.4971 FS at CM 0.75 V and -0.4976 FS at CM 0.45 V, 0.29% FS worst. The slow and
+  fast corners were not run.
 
 A frozen switched-capacitor phase has no operating point
   Seen: ``loops`` and ``noise`` with a phase held static, outputs at 1.01 V.
@@ -213,6 +217,11 @@ for ``signoff sim signoff/saichop.toml BENCH --corner CORNER`` on the shared 8-c
    * - ``cm_restore``
      - two starts in one run
      - 7.5 min
+     - 7.9 min
+     - not run
+   * - ``input_cm``
+     - two runs in parallel
+     - 18 min a run
      - not run
      - not run
    * - ``dc_transfer`` (reltol 3e-4)
