@@ -115,6 +115,33 @@ Pole fit included the start transient
   and prints the fit's rms residual in percent of the ringing (``stage1_fit_residual_pct``,
   ``stage2_fit_residual_pct``), so a start transient inside the fit shows. At typ the residual is at most
   0.033% (stage 1) and 0.056% (stage 2) over 30 samples.
+  The pole errors from ``signoff sim signoff/saichop.toml pole --corner CORNER --samples 30 -j 3`` are
+  given below as mean - 3 sigma to mean + 3 sigma. Typ is from the final bench. Slow and fast were run
+  before the strobe change above, and each lost one sample to the stall that it fixes. At slow, 14 samples
+  fail in the script because OTA2's output CM falls to between 0.05 and 0.4 V and stage 2 stops ringing,
+  so the row reads no value there; the stage 1 figure at slow is taken from the 29 samples that ran,
+  from their progress lines.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Samples that ran
+       - Stage 1 (%)
+       - Stage 2 (%)
+     * - typ
+       - 30 of 30
+       - 0.164 to 0.533
+       - -0.208 to 0.709
+     * - slow
+       - 29 of 30 (15 with a stage 2 figure)
+       - -0.300 to 0.350
+       - no figure
+     * - fast
+       - 29 of 30
+       - 0.874 to 1.554
+       - -0.310 to 5.220
+
   Note that the CMFB hold nodes have no DC path, so they start from the operating point's leakage
   balance, and stage 1's output CM is still 0.54 to 0.64 V at the step against 0.51 V settled. A scratch
   run with 12 reset cycles and no ``.ic`` gave pole errors within 0.03% of the short run.
