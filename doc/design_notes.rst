@@ -95,7 +95,7 @@ shares. rst is asserted from t = 0, and the decks start every stage output at it
 A load stage ran into its rails and stalled the pole bench
   Seen: ``pole`` at typ on bench phases, 4 of 30 mismatch samples stopped with 'Timestep too small ...
   trouble with node "vdd"' between 1.03 and 1.19 us. The first pole bench, which ran the clock
-  generator, lost 8 of 30 the same way.
+  generator and the same load, lost 8 of 30 with the same message.
   Cause: the stage 2 that loads stage 1 sits outside any loop and is fed stage 1's ringing at fs/2, where
   its own resonator has its pole. Its output grew by about 0.07 V a cycle (0.20 and 0.90 V single-ended
   in cycle 11 of one stopped sample, from a scratch rerun that saved every node) until OTA2 left its range,
@@ -119,8 +119,8 @@ Pole fit included the start transient
   given below as mean - 3 sigma to mean + 3 sigma. Typ is from the final bench. Slow and fast were run
   before the strobe change above, and each lost one sample to the stall that it fixes. At slow, 14 samples
   fail in the script because OTA2's output CM falls to between 0.05 and 0.4 V and stage 2 stops ringing,
-  so the row reads no value there; the stage 1 figure at slow is taken from the 29 samples that ran,
-  from their progress lines.
+  so the row reads no value there. The stage 1 range at slow is taken from the figures that the script
+  printed for the 29 samples that ran, before it stopped on stage 2.
 
   .. list-table::
      :header-rows: 1
@@ -143,8 +143,9 @@ Pole fit included the start transient
        - -0.310 to 5.220
 
   Note that the CMFB hold nodes have no DC path, so they start from the operating point's leakage
-  balance, and stage 1's output CM is still 0.54 to 0.64 V at the step against 0.51 V settled. A scratch
-  run with 12 reset cycles and no ``.ic`` gave pole errors within 0.03% of the short run.
+  balance, and stage 1's output CM is still 0.54 to 0.64 V at the step against 0.51 V settled. An earlier
+  version of the bench with 12 reset cycles, no ``.ic`` and reltol 3e-4 gave 0.337% and 0.335% at typ
+  without mismatch, against 0.359% and 0.308% from the final bench.
 
 cm_restore started from a differential offset
   Seen: ``cm_restore`` started one summing node at 0.5 V and the other at 1.0 V, a CM start of 0.75 V,
@@ -260,7 +261,7 @@ for ``signoff sim signoff/saichop.toml BENCH --corner CORNER`` on the shared 8-c
 Block benches ran the clock generator
   Seen: CI took 2 to 6 minutes a ``pole`` sample and about 13 minutes for ``ota1_gain`` at one corner.
   Cause: every block bench ran the whole clock generator (about 200 PSP transistors with weak, slow delay
-  stages), and ``pole`` also ran a second stage 2 and two bias cells for 1.65 us.
+  stages), and each ``pole`` sample ran 1.65 us.
   Fix: the block benches take their phases from ``benches/stage_phases.inc``. ``pole`` rings from one reset
   cycle and one injected transfer (1.545 us) at reltol 1e-3, which moved either pole error by at most 0.02%
   against 3e-4 and 5e-4 at typ. Most of the remaining time points sit within 2 ns of the bench's phase
