@@ -254,7 +254,7 @@ for ``signoff sim signoff/saichop.toml BENCH --corner CORNER`` on the shared 8-c
      - not run
    * - ``dc_transfer`` (reltol 3e-4)
      - three runs in parallel
-     - 11 to 13 min a run
+     - 20 min a run
      - not run
      - not run
 
@@ -269,7 +269,10 @@ Block benches ran the clock generator
 
 The whole modulator runs too slowly for its CPU budget
   Seen: a 2 us slice of the modulator at typ took 203 CPU-seconds at reltol 1e-4, so one 16 us
-  ``dc_transfer`` run would take about 27 CPU-minutes. At reltol 3e-4 a run takes about 13 CPU-minutes.
+  ``dc_transfer`` run would take about 27 CPU-minutes. At reltol 3e-4 a run took about 13 CPU-minutes in CI
+  and 20 CPU-minutes on the loaded development machine, where ``signoff sim signoff/saichop.toml
+  dc_transfer --corner typ -j 3`` gave -0.4974, 0 and +0.4969 FS (0.31% FS) and 0.870 mW with the decks
+  of these notes.
   Cause: about 440 PSP transistors, half of them in the clock generator. In a 2.5 us slice at typ and
   reltol 3e-4 (7051 accepted time points, 3.8 Newton iterations each), about 80% of the points fall within 3 ns
   after a clock edge, where the clock generator's cascade switches.
@@ -286,6 +289,11 @@ The whole modulator runs too slowly for its CPU budget
   slice stopped at 0.47 us with the same message, during a large transfer of both stages.
 
   KLU in place of Sparse 1.3 gave no gain (the slice had not finished in 1.2 times the Sparse time).
+
+  The runs with a 64-cycle preamble and with the count started on the other chop state
+  (``python3 scripts/dc_transfer.py --reset-cycles 64`` and ``--skip 1``, with the environment that
+  ``signoff sim`` sets for a command bench) were not made, so whether the 32-cycle preamble could be
+  shortened is still open.
 
 Newton stalls at vdd
   Seen: ``dc_transfer`` at typ with reltol 1e-3, 'Timestep too small ... trouble with node vdd' at times
