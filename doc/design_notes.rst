@@ -225,7 +225,7 @@ shares. rst is asserted from t = 0, and the decks start every stage output at it
 A load stage ran into its rails and stalled the pole bench
   Seen: ``pole`` at typ on bench phases, 4 of 30 mismatch samples stopped with 'Timestep too small ...
   trouble with node "vdd"' between 1.03 and 1.19 us. The first pole bench, which ran the clock
-  generator, lost 8 of 30 the same way.
+  generator and the same load, lost 8 of 30 with the same message.
   Cause: the stage 2 that loads stage 1 sits outside any loop and is fed stage 1's ringing at fs/2, where
   its own resonator has its pole. Its output grew by about 0.07 V a cycle (0.20 and 0.90 V single-ended
   in cycle 11 of one stopped sample, from a scratch rerun that saved every node) until OTA2 left its range,
@@ -245,9 +245,37 @@ Pole fit included the start transient
   and prints the fit's rms residual in percent of the ringing (``stage1_fit_residual_pct``,
   ``stage2_fit_residual_pct``), so a start transient inside the fit shows. At typ the residual is at most
   0.033% (stage 1) and 0.056% (stage 2) over 30 samples.
+  The pole errors from ``signoff sim signoff/saichop.toml pole --corner CORNER --samples 30 -j 3`` are
+  given below as mean - 3 sigma to mean + 3 sigma. Typ is from the final bench. Slow and fast were run
+  before the strobe change above, and each lost one sample to the stall that it fixes. At slow, 14 samples
+  fail in the script because OTA2's output CM falls to between 0.05 and 0.4 V and stage 2 stops ringing,
+  so the row reads no value there. The stage 1 range at slow is taken from the figures that the script
+  printed for the 29 samples that ran, before it stopped on stage 2.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Samples that ran
+       - Stage 1 (%)
+       - Stage 2 (%)
+     * - typ
+       - 30 of 30
+       - 0.164 to 0.533
+       - -0.208 to 0.709
+     * - slow
+       - 29 of 30 (15 with a stage 2 figure)
+       - -0.300 to 0.350
+       - no figure
+     * - fast
+       - 29 of 30
+       - 0.874 to 1.554
+       - -0.310 to 5.220
+
   Note that the CMFB hold nodes have no DC path, so they start from the operating point's leakage
-  balance, and stage 1's output CM is still 0.54 to 0.64 V at the step against 0.51 V settled. A scratch
-  run with 12 reset cycles and no ``.ic`` gave pole errors within 0.03% of the short run.
+  balance, and stage 1's output CM is still 0.54 to 0.64 V at the step against 0.51 V settled. An earlier
+  version of the bench with 12 reset cycles, no ``.ic`` and reltol 3e-4 gave 0.337% and 0.335% at typ
+  without mismatch, against 0.359% and 0.308% from the final bench.
 
 cm_restore started from a differential offset
   Seen: ``cm_restore`` started one summing node at 0.5 V and the other at 1.0 V, a CM start of 0.75 V,
@@ -256,14 +284,18 @@ cm_restore started from a differential offset
   Fix: the deck runs twice, with both nodes at 0.5 V and with both at 1.0 V (``alterparam`` and
   ``reset``), and prints the worse error as ``stage2_sum_cm_error_v``.
   ``signoff sim signoff/saichop.toml cm_restore --corner typ`` gives a CM of 0.89356 V from 0.5 V and
-  0.89357 V from 1.0 V after 30 cycles, so 6.4 mV, the steady offset of the restored CM.
+  0.89357 V from 1.0 V after 30 cycles, so 6.4 mV, the steady offset of the restored CM. At slow
+  (``--corner slow``) the CM is 0.8887 V from 0.5 V and 0.8665 V from 1.0 V, so 33.5 mV against the
+  row's 50 mV, with the start from above the slower one.
 
 Input CM range
   The sense lines move one at a time, so the modulator sees input CMs from 0.45 to 0.75 V. The ``input_cm``
   bench runs the ``dc_transfer`` deck with vinn held at 0.6 V and vinp at 0.9 V (x = +0.5, CM 0.75 V) and
   at 0.3 V (x = -0.5, CM 0.45 V), in two parallel runs, and prints the worse sinc3 error as
   ``input_cm.transfer_error_pct_fs`` (project row, at most 2% FS at every corner). It shares the run,
-  capture and decimator code of ``scripts/dc_transfer.py``.
+  capture and decimator code of ``scripts/dc_transfer.py``. ``signoff sim signoff/saichop.toml input_cm
+  --corner typ`` gives +0.4971 FS at CM 0.75 V and -0.4976 FS at CM 0.45 V, 0.29% FS worst. The slow and
+  fast corners were not run.
 
 A frozen switched-capacitor phase has no operating point
   Seen: ``loops`` and ``noise`` with a phase held static, outputs at 1.01 V.
@@ -374,18 +406,23 @@ for ``signoff sim signoff/saichop.toml BENCH --corner CORNER`` on the shared 8-c
    * - ``cm_restore``
      - two starts in one run
      - 7.5 min
+     - 7.9 min
+     - not run
+   * - ``input_cm``
+     - two runs in parallel
+     - 18 min a run
      - not run
      - not run
    * - ``dc_transfer`` (reltol 3e-4)
      - three runs in parallel
-     - 11 to 13 min a run
+     - 20 min a run
      - not run
      - not run
 
 Block benches ran the clock generator
   Seen: CI took 2 to 6 minutes a ``pole`` sample and about 13 minutes for ``ota1_gain`` at one corner.
   Cause: every block bench ran the whole clock generator (about 200 PSP transistors with weak, slow delay
-  stages), and ``pole`` also ran a second stage 2 and two bias cells for 1.65 us.
+  stages), and each ``pole`` sample ran 1.65 us.
   Fix: the block benches take their phases from ``benches/stage_phases.inc``. ``pole`` rings from one reset
   cycle and one injected transfer (1.545 us) at reltol 1e-3, which moved either pole error by at most 0.02%
   against 3e-4 and 5e-4 at typ. Most of the remaining time points sit within 2 ns of the bench's phase
@@ -393,7 +430,10 @@ Block benches ran the clock generator
 
 The whole modulator runs too slowly for its CPU budget
   Seen: a 2 us slice of the modulator at typ took 203 CPU-seconds at reltol 1e-4, so one 16 us
-  ``dc_transfer`` run would take about 27 CPU-minutes. At reltol 3e-4 a run takes about 13 CPU-minutes.
+  ``dc_transfer`` run would take about 27 CPU-minutes. At reltol 3e-4 a run took about 13 CPU-minutes in CI
+  and 20 CPU-minutes on the loaded development machine, where ``signoff sim signoff/saichop.toml
+  dc_transfer --corner typ -j 3`` gave -0.4974, 0 and +0.4969 FS (0.31% FS) and 0.870 mW with the decks
+  of these notes.
   Cause: about 440 PSP transistors, half of them in the clock generator. In a 2.5 us slice at typ and
   reltol 3e-4 (7051 accepted time points, 3.8 Newton iterations each), about 80% of the points fall within 3 ns
   after a clock edge, where the clock generator's cascade switches.
@@ -410,6 +450,11 @@ The whole modulator runs too slowly for its CPU budget
   slice stopped at 0.47 us with the same message, during a large transfer of both stages.
 
   KLU in place of Sparse 1.3 gave no gain (the slice had not finished in 1.2 times the Sparse time).
+
+  The runs with a 64-cycle preamble and with the count started on the other chop state
+  (``python3 scripts/dc_transfer.py --reset-cycles 64`` and ``--skip 1``, with the environment that
+  ``signoff sim`` sets for a command bench) were not made, so whether the 32-cycle preamble could be
+  shortened is still open.
 
 Newton stalls at vdd
   Seen: ``dc_transfer`` at typ with reltol 1e-3, 'Timestep too small ... trouble with node vdd' at times
