@@ -289,13 +289,14 @@ cm_restore started from a differential offset
   row's 50 mV, with the start from above the slower one.
 
 Input CM range
-  The sense lines move one at a time, so the modulator sees input CMs from 0.45 to 0.75 V. The ``input_cm``
-  bench runs the ``dc_transfer`` deck with vinn held at 0.6 V and vinp at 0.9 V (x = +0.5, CM 0.75 V) and
-  at 0.3 V (x = -0.5, CM 0.45 V), in two parallel runs, and prints the worse sinc3 error as
-  ``input_cm.transfer_error_pct_fs`` (project row, at most 2% FS at every corner). It shares the run,
-  capture and decimator code of ``scripts/dc_transfer.py``. ``signoff sim signoff/saichop.toml input_cm
-  --corner typ`` gives +0.4971 FS at CM 0.75 V and -0.4976 FS at CM 0.45 V, 0.29% FS worst. The slow and
-  fast corners were not run.
+  The sense lines move one at a time, so the modulator sees input CMs from 0.45 to 0.75 V. A first
+  ``input_cm`` bench ran the ``dc_transfer`` deck with vinn held at 0.6 V and vinp at 0.9 V (x = +0.5, CM
+  0.75 V) and at 0.3 V (x = -0.5, CM 0.45 V) in two more parallel runs. ``signoff sim
+  signoff/saichop.toml input_cm --corner typ`` gave +0.4971 FS at CM 0.75 V and -0.4976 FS at CM 0.45 V,
+  0.29% FS worst. Two more modulator runs at each corner cost about 36 CPU-minutes a corner, so
+  ``dc_transfer`` itself now holds vinn at 0.6 V: its +-0.5 inputs sit at the two CM ends and x = 0 at
+  0.6 V, and it prints the worse of the two ends as ``cm_ends_error_pct_fs`` for the project row
+  ``input_cm_range`` (at most 2% FS at every corner) beside the worst of all three for the function rows.
 
 A frozen switched-capacitor phase has no operating point
   Seen: ``loops`` and ``noise`` with a phase held static, outputs at 1.01 V.
@@ -407,11 +408,6 @@ for ``signoff sim signoff/saichop.toml BENCH --corner CORNER`` on the shared 8-c
      - two starts in one run
      - 7.5 min
      - 7.9 min
-     - not run
-   * - ``input_cm``
-     - two runs in parallel
-     - 18 min a run
-     - not run
      - not run
    * - ``dc_transfer`` (reltol 3e-4)
      - three runs in parallel

@@ -18,7 +18,10 @@ DECK = ROOT / "benches" / "dc_transfer.sp"
 DECIMATOR = ROOT / "rtl" / "saichop_decimator.sv"
 REPLAY = ROOT / "benches" / "decimator_replay.sv"
 # name: (x, input CM)
-INPUTS = {"minus": (-0.5, 0.6), "zero": (0.0, 0.6), "plus": (0.5, 0.6)}
+# vinn held at 0.6 V and vinp moving alone, as a sense line does, so x = -0.5 and +0.5 sit at the ends of
+# the input CM range (0.45 and 0.75 V)
+INPUTS = {"minus": (-0.5, 0.45), "zero": (0.0, 0.6), "plus": (0.5, 0.75)}
+CM_ENDS = ("minus", "plus")
 CYCLES = 128
 PERIOD = 100e-9
 DELAY = 10e-9
@@ -113,7 +116,7 @@ def decimate(folder, bits, chops):
 
 
 def run_cases(cases, reset_cycles=RESET_CYCLES, skip=0, power=True, label="dc_transfer"):
-    """Run the deck once a case, in parallel, and print each sinc3 output; returns the worst error in % FS."""
+    """Run the deck once a case, in parallel, and print each sinc3 output; returns the outputs by case."""
     base = run_folder()
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
@@ -151,7 +154,7 @@ def run_cases(cases, reset_cycles=RESET_CYCLES, skip=0, power=True, label="dc_tr
         print(f"sinc3_{name}_fs = {value:.5f}")
         if power and name == "zero":
             print(f"power_mw = {power_mw(start, waves, vdd, vddd):.4f}")
-    return worst_error(cases, values)
+    return values
 
 
 def worst_error(cases, values):
@@ -169,8 +172,10 @@ def main():
     parser.add_argument("--skip", type=int, default=0,
                         help="cycles after reset release left out of the count (1 starts on the other chop state)")
     options = parser.parse_args()
-    worst = run_cases(INPUTS, options.reset_cycles, options.skip)
-    print(f"transfer_error_pct_fs = {worst:.4f}")
+    values = run_cases(INPUTS, options.reset_cycles, options.skip)
+    print(f"transfer_error_pct_fs = {worst_error(INPUTS, values):.4f}")
+    ends = {name: INPUTS[name] for name in CM_ENDS}
+    print(f"cm_ends_error_pct_fs = {worst_error(ends, values):.4f}")
 
 
 if __name__ == "__main__":

@@ -99,11 +99,12 @@ def test_deck_copy_sets_the_parameters_and_the_stop_time(tmp_path, monkeypatch):
     assert "bench_sources.inc" in deck and "../" not in deck
 
 
-def test_input_cm_cases_hold_vinn_at_0p6_v():
-    import input_cm
-    for xin, vicm in input_cm.CASES.values():
+def test_inputs_hold_vinn_at_0p6_v_and_reach_both_cm_ends():
+    for xin, vicm in dc_transfer.INPUTS.values():
         assert vicm - xin * 0.3 == pytest.approx(0.6)
-    assert sorted(vicm + xin * 0.3 for xin, vicm in input_cm.CASES.values()) == pytest.approx([0.3, 0.9])
+    vinp = sorted(vicm + xin * 0.3 for xin, vicm in dc_transfer.INPUTS.values())
+    assert vinp == pytest.approx([0.3, 0.6, 0.9])
+    assert sorted(dc_transfer.INPUTS[name][1] for name in dc_transfer.CM_ENDS) == pytest.approx([0.45, 0.75])
 
 
 def test_worst_error_in_both_orders():
