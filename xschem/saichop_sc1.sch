@@ -375,77 +375,3 @@ C {lab_pin.sym} 480 2730 0 0 {name=l234 sig_type=std_logic lab=c3ln}
 C {sg13g2_pr/cap_cmim.sym} 540 2700 0 0 {name=C66 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 540 2670 0 0 {name=l235 sig_type=std_logic lab=c3rn}
 C {lab_pin.sym} 540 2730 0 0 {name=l236 sig_type=std_logic lab=c3ln}
-T {wire loads, bottom plates at 5% of C (the cap_cmim model has none)} 0 3000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 3100 0 0 {name=CP1 model=cparasitic C=38f spiceprefix=X}
-C {lab_pin.sym} 0 3070 0 0 {name=l237 sig_type=std_logic lab=c1lp}
-C {lab_pin.sym} 0 3130 0 0 {name=l238 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 60 3100 0 0 {name=CP2 model=cparasitic C=38f spiceprefix=X}
-C {lab_pin.sym} 60 3070 0 0 {name=l239 sig_type=std_logic lab=c1ln}
-C {lab_pin.sym} 60 3130 0 0 {name=l240 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 120 3100 0 0 {name=CP3 model=cparasitic C=125f spiceprefix=X}
-C {lab_pin.sym} 120 3070 0 0 {name=l241 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 120 3130 0 0 {name=l242 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 180 3100 0 0 {name=CP4 model=cparasitic C=125f spiceprefix=X}
-C {lab_pin.sym} 180 3070 0 0 {name=l243 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 180 3130 0 0 {name=l244 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 240 3100 0 0 {name=CP5 model=cparasitic C=250f spiceprefix=X}
-C {lab_pin.sym} 240 3070 0 0 {name=l245 sig_type=std_logic lab=c3lp}
-C {lab_pin.sym} 240 3130 0 0 {name=l246 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 3100 0 0 {name=CP6 model=cparasitic C=250f spiceprefix=X}
-C {lab_pin.sym} 300 3070 0 0 {name=l247 sig_type=std_logic lab=c3ln}
-C {lab_pin.sym} 300 3130 0 0 {name=l248 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 360 3100 0 0 {name=CP7 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 360 3070 0 0 {name=l249 sig_type=std_logic lab=sump}
-C {lab_pin.sym} 360 3130 0 0 {name=l250 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 420 3100 0 0 {name=CP8 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 420 3070 0 0 {name=l251 sig_type=std_logic lab=sumn}
-C {lab_pin.sym} 420 3130 0 0 {name=l252 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 480 3100 0 0 {name=CP9 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 480 3070 0 0 {name=l253 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 480 3130 0 0 {name=l254 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 540 3100 0 0 {name=CP10 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 540 3070 0 0 {name=l255 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 540 3130 0 0 {name=l256 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 3100 0 0 {name=CP11 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 3070 0 0 {name=l257 sig_type=std_logic lab=c1rp}
-C {lab_pin.sym} 600 3130 0 0 {name=l258 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 660 3100 0 0 {name=CP12 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 660 3070 0 0 {name=l259 sig_type=std_logic lab=c1rn}
-C {lab_pin.sym} 660 3130 0 0 {name=l260 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 720 3100 0 0 {name=CP13 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 720 3070 0 0 {name=l261 sig_type=std_logic lab=c3rp}
-C {lab_pin.sym} 720 3130 0 0 {name=l262 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 3100 0 0 {name=CP14 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 780 3070 0 0 {name=l263 sig_type=std_logic lab=c3rn}
-C {lab_pin.sym} 780 3130 0 0 {name=l264 sig_type=std_logic lab=vss}
-T {clock wire loads} -20 3230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 3300 0 0 {name=CP15 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 3270 0 0 {name=l265 sig_type=std_logic lab=s}
-C {lab_pin.sym} 0 3330 0 0 {name=l266 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 60 3300 0 0 {name=CP16 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 60 3270 0 0 {name=l267 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 60 3330 0 0 {name=l268 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 120 3300 0 0 {name=CP17 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 120 3270 0 0 {name=l269 sig_type=std_logic lab=sd}
-C {lab_pin.sym} 120 3330 0 0 {name=l270 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 180 3300 0 0 {name=CP18 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 180 3270 0 0 {name=l271 sig_type=std_logic lab=sdb}
-C {lab_pin.sym} 180 3330 0 0 {name=l272 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 240 3300 0 0 {name=CP19 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 240 3270 0 0 {name=l273 sig_type=std_logic lab=t}
-C {lab_pin.sym} 240 3330 0 0 {name=l274 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 3300 0 0 {name=CP20 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 300 3270 0 0 {name=l275 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 300 3330 0 0 {name=l276 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 360 3300 0 0 {name=CP21 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 360 3270 0 0 {name=l277 sig_type=std_logic lab=td}
-C {lab_pin.sym} 360 3330 0 0 {name=l278 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 420 3300 0 0 {name=CP22 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 420 3270 0 0 {name=l279 sig_type=std_logic lab=tdb}
-C {lab_pin.sym} 420 3330 0 0 {name=l280 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 480 3300 0 0 {name=CP23 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 480 3270 0 0 {name=l281 sig_type=std_logic lab=rs}
-C {lab_pin.sym} 480 3330 0 0 {name=l282 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 540 3300 0 0 {name=CP24 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 540 3270 0 0 {name=l283 sig_type=std_logic lab=rsb}
-C {lab_pin.sym} 540 3330 0 0 {name=l284 sig_type=std_logic lab=vss}
