@@ -482,6 +482,40 @@ Operating point lost in some runs
   still undefined at t = 0, because giving them an ``.ic`` would tie the benches to the inner nets of those
   cells.
 
+Layout
+------
+
+Gate via shorted to a stripe
+  Seen: ``signoff extract`` of the first saichop_sc1 layout reported sump, sumn, vcmi, s and t shorted.
+  Cause: the gate via's metal2 pad sat at the middle of the gate bar, over the end of the centre
+  source/drain stripe of every device with an even finger count.
+  Fix: the gate via sits on a metal2 tab outside the bar, between two stripes.
+
+Metal2 spacing inside the kit's transistor cells
+  Seen: the kit's DRC deck found M2.b errors inside generated NMOS cells with L 0.5 um and connected gates.
+  Cause: with vias on the source and drain stripes, the stripes' metal2 ends 0.15 um from the gate bar.
+  Fix: the cells are generated without stripe vias (metal1 stripes only), and the straps put their own
+  via1 on the stripes. ``signoff run`` with ``--only drc,lvs`` on a scratch analog configuration then
+  passed both checks.
+
+Coupling between the two sides of the array
+  Seen: the first extraction of saichop_sc1 gave 217 fF between sump and sumn and 264 fF between outp and
+  outn.
+  Cause: every channel carried every bus over the whole width of the array, so the two sides of each
+  pair ran side by side for about 2 mm.
+  Fix: each bus runs from its trunk to the farthest unit on it, 0.3 um wide, and the two sides of each
+  pair sit three buses apart in a channel, with the top-plate buses at a 1.6 um pitch.
+  ``signoff extract signoff/saichop_stage1.toml saichop_sc1`` then gives 29 fF between sump and sumn and
+  253 fF in all on sump.
+
+Array layout slows stage 1
+  Seen: ``stage1_step`` at typ on the first bench (clock generator phases) with saichop_sc1 extracted
+  (first layout, before the bus changes above): 35.1 ns against 29.8 ns on the schematic.
+  Cause: the extracted summing nodes and bottom plates carry more capacitance than the schematic's wire
+  load estimates (sump 20 fF), so the feedback factor is lower.
+  Fix: the bus changes above cut the summing-node load. The row ``stage1_settling`` of
+  ``signoff/saichop_stage1.toml`` runs with the array extracted at every corner.
+
 Open limits
 -----------
 

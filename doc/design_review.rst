@@ -29,7 +29,8 @@ part is not built yet (those items stand in ``signoff/pending``).
      - serious
      - Cdb's left plates sit on an on-chip vcm node (0.6 V, rppd divider between the references,
        MIM-decoupled) in S, so Cdb restores the summing-node CM every cycle.
-     - The ``dc_transfer`` run with stage 2's summing nodes started at 0.5 V and 1.0 V is not built yet.
+     - ``cm_restore`` at every corner in CI: both summing nodes started at 0.5 V and both at 1.0 V, the row
+       ``stage2_cm_restore`` taking the worse.
    * - DR-3
      - The first noise budget left room to 54.0 dB, not to the 54.5 dB target, and an ideal loop with that
        noise gives 53.3 to 55.0 dB over tones and seeds.
@@ -72,8 +73,8 @@ part is not built yet (those items stand in ``signoff/pending``).
      - serious
      - A rst pin clears both resonators differentially, sets the chop state and holds the decimator in reset.
        Benches hold rst for 32 cycles and count the 128 cycles from its release.
-     - ``dc_transfer`` counts from the release. Its runs with a 64-cycle preamble and both chop start
-       states are not built yet.
+     - ``dc_transfer`` counts from the release. ``scripts/dc_transfer.py`` takes ``--reset-cycles`` and
+       ``--skip`` for the 64-cycle preamble and the other chop start, but those runs have not been made.
    * - DR-9
      - The pairing of each bit with a chop value was open, and CH toggled at the edge at which the
        decimator sampled chop, so one plausible clock generator read +0.5 as -0.5.
@@ -114,11 +115,89 @@ shows them.
    * - DR-12
      - Only C1 sets stage 1's summing-node CM, so it follows the input CM (about 1.5 V minus the input CM).
        With one sense line moving alone the OTA1 input CM moves with the signal, and at slow its tail can
-       be starved. Every bench holds the input CM at 0.6 V.
+       be starved. Every bench held the input CM at 0.6 V.
      - serious
-     - Not fixed yet. At typ, with one line held at 0.6 V and the other at 0.9 V or 0.3 V, the summing-node
-       CM ranged over 0.76 to 0.90 V and 0.85 to 1.05 V, and the first complete sinc3 outputs read +0.4966
-       and -0.4991 (0.34% FS worst), so the modulator still works at typ. The input CM range and a CM
-       cancellation for stage 1 are open.
-     - Scratch runs of the ``dc_transfer`` deck at typ with one line held. The row at the input CM ends and
-       the slow corner is not built yet (``input_cm_range`` in ``signoff/pending``).
+     - The input CM range is stated (one line at 0.6 V, the other from 0.3 to 0.9 V). ``dc_transfer`` now
+       holds vinn at 0.6 V, so its +-0.5 inputs run at input CMs of 0.75 and 0.45 V. No CM cancellation on
+       C1 is built, and OTA1's input stage is still the first cut's.
+     - ``dc_transfer`` at every corner in CI, with the project row ``input_cm_range`` on its two CM ends.
+
+The review of the first transistor-level cut found ten more faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-13
+     - OTA1 at typ and 110 C with its outputs at 0.5 V: the input cascode (gate on vdd) at Vds 0.10 V
+       against Vdsat 0.20 V, the NMOS output cascode at 0.163 V against 0.170 V. The cascode gates come
+       from single small devices that do not track the devices they bias, and the gain is 42.5 dB.
+     - serious
+     - Not fixed. A rebiased OTA1 (no input cascode, every cascode from a replica at its own density)
+       settled more slowly at slow and fast, so the first cut stays (``doc/design_notes.rst``, attempt 2).
+     - ``ota1_gain`` at -20 and 110 C at every corner in CI, now printing ``sat_margin_mv`` (-130 mV at
+       typ and 110 C).
+   * - DR-14
+     - OTA1 noise 202 uVrms in band against the 55 uVrms budgeted, so row 5 reads 232 against 150.
+     - serious
+     - Not fixed. None of the levers (a hold capacitor on the outputs in S, a lower excess-noise factor,
+       larger capacitors) has been tried.
+     - ``noise`` at 110 C at every corner in CI, with each phase's share of OTA1 noise.
+   * - DR-15
+     - In the noise bench's frozen phases OTA1's cmc has no DC path and floats to a gmin value, so 34 uA
+       of CM current flows through the 1 GH tie.
+     - serious
+     - Not fixed. The ties still take fixed levels.
+     - ``noise``.
+   * - DR-16
+     - ``cm_restore`` started one summing node at 0.5 V and the other at 1.0 V, a CM start of 0.75 V.
+     - serious
+     - The deck runs both starts, both nodes at 0.5 V and both at 1.0 V, and prints the worse.
+     - ``cm_restore`` at every corner in CI.
+   * - DR-17
+     - The strobe and Sd came three gates from the same node, so Sd loaded y2 with stage 2's C3 within
+       0.1 ns of the strobe.
+     - moderate
+     - The strobe is a NOR of td and rst, so the comparator decides at the fall of Td, and Sd is S delayed
+       on both edges.
+     - ``clock_order`` row ``strobe_before_plates`` (at least 0.5 ns) at every corner in CI.
+   * - DR-18
+     - The pole fit took all 13 held states, the first three with the start transient, so stage 1 read
+       1.05% at typ with no mismatch.
+     - serious
+     - The block benches run on bench phases from a defined state. ``pole`` injects one DAC step after one
+       reset cycle, fits from the third held state on and prints the fit's residual.
+     - ``pole`` with 30 samples at every corner in CI. The fast corner's misses (OTA1 and OTA2 gain when
+       hot) are open.
+   * - DR-19
+     - At slow OTA2's output CM fell over cycles to 0.074 V, and a decision went the wrong way.
+     - serious
+     - Every mirror in OTA2 uses one NMOS unit and one PMOS finger, the CMFB holds two thirds of each sink,
+       and the folding cascode gate comes from a triode stack.
+     - ``loops`` at slow (output CM 0.5999 V) and ``dc_transfer`` at slow in CI.
+   * - DR-20
+     - The comparator's SR latch solved its operating point at the balance point, most slow operating
+       points fell back to a transient one, and 8 of 30 pole samples stopped at typ.
+     - serious
+     - The SR latch moved into the clock generator, where rst clears it, and every storage loop there has
+       a NOR with rst. The strobe is held low in reset. The load stage in the block benches is held in
+       reset, so it no longer runs into its rails.
+     - ``clock_order`` at every corner (gmin stepping converges, no fallback), ``pole`` with 30 samples.
+       OTA1's CMFB control node still has no DC level in reset.
+   * - DR-21
+     - ``startup`` timed the bias current to its own final value, so a start-up device left on passed.
+     - moderate
+     - The bench prints the start-up device's current after settling as a share of the bias current.
+     - ``startup`` row ``bias_startup_leak`` (at most 1%) at every corner in CI.
+   * - DR-22
+     - The noise bench integrated the stage outputs from 1 kHz to 10 GHz as thermal noise, including the
+       flicker noise below 1 MHz that the chopper moves out of the band.
+     - serious
+     - In part. The sum holds the density below 1 MHz at its value at 1 MHz. The bench still integrates
+       the outputs rather than the sampled voltages across C3 and at the C1 and C3 right plates.
+     - ``noise`` at every corner in CI.
