@@ -11,15 +11,26 @@ translated title), Chapter 3.
 
 ```
  vinp/vinn --> frontend --> stage 1 --x--> stage 2 --x--> comparator --> bit, chop --> decimator (SV)
-              chop+sample    OTA1+CMFB      OTA2+CMFB      StrongARM+SR                chop-back, sinc3 /32
+              chop+sample    OTA1+CMFB      OTA2+CMFB      StrongARM                   chop-back, sinc3 /32
               DAC gates      C1 C2 C3       C1b Cdb C2b C3b      |
- clk, rst --> clock generator: S Sd T Td, chop state, strobe, DAC gating <-- q, qb
+ clk, rst --> clock generator: S Sd T Td, SR latch, chop state, strobe, DAC gating <-- q, qb
  vrefp, vrefn --> DAC, CMFB, OTA input CM (vrefp), vcm divider      bias: constant-gm with start-up
  x: differential pair crossed, so each + form resonator closes a stable loop
 ```
 
 Every analog block is a transistor-level xschem schematic in `xschem/`, on the kit's sg13_lv MOS, cap_cmim
 and rppd. The stages and the modulator are SPICE in `spice/`, and the decimator is SystemVerilog in `rtl/`.
+Stage 1's capacitor array and switches (saichop_sc1) are drawn in Magic by `layout/saichop_sc1.tcl`: 66 units
+of 250 fF in common centroid inside a ring of dummies, with the switches below them. OTA1 is not drawn yet.
+
+![saichop_sc1 layout](doc/saichop_sc1_layout.png)
+
+## Input range
+
+The inputs are sense lines that move one at a time. Hold one line at 0.6 V and move the other from 0.3 V to
+0.9 V, which gives a differential input of -0.5 to +0.5 of the reference (0.6 V full scale) at an input CM
+of 0.45 to 0.75 V. The sign-off runs the DC transfer that way, so its +-0.5 inputs sit at both ends of that
+CM range.
 
 ## Results
 
@@ -56,8 +67,9 @@ Rows not met, and every part of the specification that is not built yet, are lis
 ## Running it
 
 You need `signoff`, the project's sign-off command, which is installed on the design machines. Its last
-line is the verdict, and only SIGNOFF PASS is signed off. The other tools are ngspice, xschem, Icarus
-Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with NumPy and pytest.
+line is the verdict, and only SIGNOFF PASS is signed off. The other tools are ngspice, xschem, Magic, Icarus
+Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest, and for `make plots` the
+KLayout Python module (`$PYTHON_EXE`).
 
 Run the modulator at typical. It prints the first complete sinc3 output at DC -0.5, 0 and +0.5 of the
 reference, the transfer error and the power:
@@ -72,9 +84,13 @@ Run the tests of the measurement code:
 make test
 ```
 
-`make netlists` builds every leaf cell's netlist from its schematic, `make sim BENCH=NAME CORNER=CORNER`
-runs one bench at one corner, and `make signoff` runs the whole sign-off. CI (`.ci/run`) installs what it
-needs, builds, runs the tests and the whole sign-off, and prints the time of every bench and the pending list.
+`make netlists` builds every leaf cell's netlist from its schematic, `make layout` draws the drawn cells into
+`build/layout/` with Magic, `make sim BENCH=NAME CORNER=CORNER` runs one bench at one corner, and `make
+signoff` runs the whole sign-off of `signoff/saichop.toml`. `signoff/saichop_stage1.toml` holds the drawn
+stage 1 cells to DRC, LVS and the settling row with the array extracted. `make crossings` runs each block's
+shortest bench at the crossings of the supply, temperature and process ranges (`benches/crossings.toml`),
+outside CI, and `make plots` redraws the layout picture in `doc/`. CI (`.ci/run`) builds, runs the tests
+and both sign-offs, and prints the elapsed time of every bench, the pending list and its own CPU time.
 
 ## Benchmark
 
@@ -92,7 +108,8 @@ are records, not timed tests.
 | `spice/` | stage 1, stage 2 and the modulator |
 | `benches/` | ngspice decks, one a bench, and the decimator replay testbench |
 | `scripts/` | measurement code that the benches call |
-| `tests/` | tests of the measurement code |
+| `layout/` | Magic scripts of the drawn cells and their shared helpers |
+| `tests/` | tests of the measurement code, and the planted faults in `tests/faults/` |
 | `rtl/` | the chop-back and sinc3 decimator |
-| `signoff/` | the configuration, the copy of the locked limits, and the pending list |
+| `signoff/` | the configurations, the copy of the locked limits, and the pending list |
 | `doc/` | the design review table and the design notes |
