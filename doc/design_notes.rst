@@ -516,6 +516,19 @@ Array layout slows stage 1
   Fix: the bus changes above cut the summing-node load. The row ``stage1_settling`` of
   ``signoff/saichop_stage1.toml`` runs with the array extracted at every corner.
 
+Planted faults
+--------------
+
+Stage 1 fault that only stopped a bench
+  Seen: the first ``.ci/run`` of this layout. A patch that put the gate of OTA1's NMOS output cascode MNC1
+  on vbcm in place of vcn, aimed at ``ota1_cmfb_phase_margin``, made the OTA1 CM loop gain fall below
+  unity at every frequency, so ``scripts/phase_margin.py`` stopped with no figure at each corner, and
+  ``signoff`` counts a run with no figure as no catch.
+  Cause: the slip breaks the operating point rather than moving a margin.
+  Fix: not done. The patch and its [[fault]] entry were taken out, and the fault stands in
+  ``signoff/pending`` under ``faults``. The layout fault of ``signoff/saichop_stage1.toml`` is caught by
+  LVS in the same run.
+
 Open limits
 -----------
 
