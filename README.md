@@ -37,7 +37,7 @@ CM range.
 The figures are from a run of `.ci/run` (both `signoff run signoff/saichop.toml` and `signoff run
 signoff/saichop_stage1.toml`) in a clean clone on the development machine on 2026-12-21, with the design of
 commit de12993. They are from the schematic with stage 1's capacitor array and switches (saichop_sc1)
-extracted from their layout, since OTA1 is not drawn yet. That run's verdict for `signoff/saichop.toml` was SIGNOFF FAIL, only because its planted stage 1 fault was not caught (the bench stopped with no figure, which is no catch), so that fault was taken out afterwards and is listed as pending. Every failing row was on the pending list. The limits are
+extracted from their layout, since OTA1 is not drawn yet. That run's verdict for `signoff/saichop.toml` was SIGNOFF FAIL, only because its planted stage 1 fault was not caught (the bench stopped with no figure, which is no catch), so that fault was taken out afterwards and is listed as pending. Its verdict for `signoff/saichop_stage1.toml` was SIGNOFF FAIL because the schematic item of the settling row, which signoff adds while cells lack a layout, had no pending row; that row was added afterwards. Every other failing row was on the pending list. CI took 4847 s of wall time and 572 CPU-minutes (user and system time of `.ci/run` and its children). The limits are
 the specification's, and the rows marked as project rows are checks that the project added.
 
 | row | limit | typ | slow | fast | status |
