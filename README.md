@@ -36,9 +36,16 @@ CM range.
 
 The figures are from a run of `.ci/run` (both `signoff run signoff/saichop.toml` and `signoff run
 signoff/saichop_stage1.toml`) in a clean clone on the development machine on 2026-12-21, with the design of
-commit de12993. They are from the schematic with stage 1's capacitor array and switches (saichop_sc1)
-extracted from their layout, since OTA1 is not drawn yet. That run's verdict for `signoff/saichop.toml` was SIGNOFF FAIL, only because its planted stage 1 fault was not caught (the bench stopped with no figure, which is no catch), so that fault was taken out afterwards and is listed as pending. Its verdict for `signoff/saichop_stage1.toml` was SIGNOFF FAIL because the schematic item of the settling row, which signoff adds while cells lack a layout, had no pending row; that row was added afterwards. Every other failing row was on the pending list. CI took 4847 s of wall time and 572 CPU-minutes (user and system time of `.ci/run` and its children). The limits are
-the specification's, and the rows marked as project rows are checks that the project added.
+commit de12993 (the saichop_stage1 settling figures are from a later `signoff run signoff/saichop_stage1.toml`
+in the working tree, with its extra pending row). They are from the schematic with stage 1's capacitor array
+and switches (saichop_sc1) extracted from their layout, since OTA1 is not drawn yet. That run's verdict for
+`signoff/saichop.toml` was SIGNOFF FAIL, only because its planted stage 1 fault was not caught (the bench
+stopped with no figure, which is no catch), so that fault was taken out afterwards and is listed as pending.
+Its verdict for `signoff/saichop_stage1.toml` was SIGNOFF FAIL because the schematic item of the settling row,
+which signoff adds while cells lack a layout, had no pending row; that row was added afterwards. Every other
+failing row was on the pending list. CI took 4847 s of wall time and 572 CPU-minutes (user and system time of
+`.ci/run` and its children). The limits are the specification's, and the rows marked as project rows are
+checks that the project added.
 
 | row | limit | typ | slow | fast | status |
 |---|---|---|---|---|---|
@@ -61,7 +68,7 @@ the specification's, and the rows marked as project rows are checks that the pro
 | chop state margin to the input gates (project row) | at least 0.1 ns | 0.36 ns | 0.68 ns | 0.22 ns | met |
 | strobe ahead of Sd (project row) | at least 0.5 ns | 1.87 ns | 3.35 ns | 1.28 ns | met |
 | stage 2 summing-node CM after 30 cycles, worse start (project row) | within 50 mV of 0.9 V | 29.2 mV | 27.1 mV | 29.2 mV | met |
-| stage 1 settling with the array extracted (saichop_stage1, each corner's own temperature) | at most 35 ns | ST | SS | SF | open at slow |
+| stage 1 settling with the array extracted (saichop_stage1, each corner's own temperature) | at most 35 ns | 31.2 ns | 41.5 ns | 27.6 ns | open at slow |
 | saichop_sc1 DRC and LVS (saichop_stage1) | clean | | | | met |
 | model SNDR, agreement, decimator bench, reset and flow | | | | | not built |
 
