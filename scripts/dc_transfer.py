@@ -115,14 +115,14 @@ def decimate(folder, bits, chops):
     return outputs
 
 
-def run_cases(cases, reset_cycles=RESET_CYCLES, skip=0, power=True, label="dc_transfer"):
+def run_cases(cases, reset_cycles=RESET_CYCLES, skip=0):
     """Run the deck once a case, in parallel, and print each sinc3 output; returns the outputs by case."""
     base = run_folder()
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
     stop = stop_time(reset_cycles, skip)
 
-    print(f"{label}: starting {len(cases)} ngspice runs, {reset_cycles} reset cycles", flush=True)
+    print(f"dc_transfer: starting {len(cases)} ngspice runs, {reset_cycles} reset cycles", flush=True)
     runs = {}
     for name, (xin, vicm) in cases.items():
         folder = base / f"dc_{name}"
@@ -135,7 +135,7 @@ def run_cases(cases, reset_cycles=RESET_CYCLES, skip=0, power=True, label="dc_tr
     for name, (folder, process, log) in runs.items():
         code = process.wait()
         log.close()
-        print(f"{label}: run {name} finished with exit code {code}", flush=True)
+        print(f"dc_transfer: run {name} finished with exit code {code}", flush=True)
         if code != 0:
             errors.append(f"ngspice exit code {code} in {folder.name}")
     if errors:
@@ -149,10 +149,10 @@ def run_cases(cases, reset_cycles=RESET_CYCLES, skip=0, power=True, label="dc_tr
         outputs = decimate(folder, bits, chops)
         value = outputs[OUTPUT - 1] / FULL_SCALE
         values[name] = value
-        print(f"{label}: x {xin:+.2f} at input CM {vicm:.2f} V, sinc3 output {outputs[OUTPUT - 1]} "
+        print(f"dc_transfer: x {xin:+.2f} at input CM {vicm:.2f} V, sinc3 output {outputs[OUTPUT - 1]} "
               f"({value:+.4f} FS), ones {int(np.sum(bits))} of {CYCLES}, first chop {chops[0]}", flush=True)
         print(f"sinc3_{name}_fs = {value:.5f}")
-        if power and name == "zero":
+        if name == "zero":
             print(f"power_mw = {power_mw(start, waves, vdd, vddd):.4f}")
     return values
 

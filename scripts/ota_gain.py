@@ -30,12 +30,6 @@ def transfer_ends(time, clock, reset, vdd):
     return ends
 
 
-def settled_points(time, clock, reset, output, summing, vdd):
-    """(output, summing-node error) at the end of every transfer phase after reset release."""
-    ends = transfer_ends(time, clock, reset, vdd)
-    return np.interp(ends, time, output), np.interp(ends, time, summing)
-
-
 def read_margins(path):
     """(device names, time, margins by device) from a wrdata file with a header of vector names."""
     path = Path(path)
