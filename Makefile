@@ -45,10 +45,10 @@ doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 # one bench at one corner
-sim: netlists
+sim: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
 
 test:
@@ -56,7 +56,7 @@ test:
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 # A failing bench is reported and the sweep goes on, so every crossing gets its figures.
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	    echo "crossing $$corner: $$bench"; \
