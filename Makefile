@@ -28,7 +28,7 @@ build/xschem/%.spice: xschem/%.sch
 	    -o build/xschem --netlist_filename $*.spice $< > build/xschem/$*.log 2>&1
 	@if grep -q 'IS MISSING' $@; then echo "$@: missing symbols"; rm -f $@; exit 1; fi
 
-layout: $(LAYOUTS:%=build/layout/%.gds)
+layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/extracted/%_merged.spice)
 
 # draw one cell from its Magic script
 # Magic exits 0 when a script stops on an error, so the cell's size line in the log must be there.
@@ -37,6 +37,14 @@ build/layout/%.gds: layout/%.tcl layout/saichop_draw.tcl
 	cd build/layout && echo 'source $(abspath $<); gds write $*.gds; quit -noprompt' | \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) > $*.log 2>&1
 	@grep -q '^$*: ' build/layout/$*.log || { echo "$@: the script did not finish, see build/layout/$*.log"; rm -f $@; exit 1; }
+
+# extract one drawn cell and merge its fingers
+# Magic gives every finger of a switch as its own device, which doubles the transistor count that the
+# modulator benches evaluate. The merged netlist has the same nets, devices and capacitances. The analog
+# configuration extracts, because it signs the array off on Magic's netlist as it stands.
+build/extracted/%_merged.spice: build/layout/%.gds build/xschem/%.spice scripts/merge_fingers.py
+	signoff extract signoff/saichop_stage1.toml $* > build/layout/$*.extract.log 2>&1 || { cat build/layout/$*.extract.log; exit 1; }
+	python3 scripts/merge_fingers.py build/extracted/$*.spice $@
 
 # pictures of the drawn cells for the documents, committed with this rule as their generator
 plots: $(LAYOUTS:%=doc/%_layout.png)

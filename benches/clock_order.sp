@@ -35,7 +35,7 @@ xloadchop chop 0 cparasitic C=10f
 
 .control
 save v(xmodulator.s) v(xmodulator.t) v(xmodulator.sd) v(xmodulator.td) v(xmodulator.ich) v(xmodulator.icx) v(xmodulator.xclockgen.ch) v(xmodulator.strobe)
-tran 0.01n 810n 0 0.05n
+tran 0.05n 810n 0 0.2n
 set wr_singlescale
 wrdata phases.txt v(xmodulator.s) v(xmodulator.t) v(xmodulator.sd) v(xmodulator.td) v(xmodulator.ich) v(xmodulator.icx) v(xmodulator.xclockgen.ch) v(xmodulator.strobe)
 .endc

@@ -447,10 +447,33 @@ The whole modulator runs too slowly for its CPU budget
 
   KLU in place of Sparse 1.3 gave no gain (the slice had not finished in 1.2 times the Sparse time).
 
-  The runs with a 64-cycle preamble and with the count started on the other chop state
-  (``python3 scripts/dc_transfer.py --reset-cycles 64`` and ``--skip 1``, with the environment that
-  ``signoff sim`` sets for a command bench) were not made, so whether the 32-cycle preamble could be
-  shortened is still open.
+  Attempt 3: reltol 1e-3 again, with the array's fingers merged (next entry). A 5 us slice of the
+  x = +0.5 run at typ took 234 CPU-seconds against 400 at 3e-4 (7818 time points against 14127), but in
+  ``signoff sim signoff/saichop.toml dc_transfer --corner typ`` the x = +0.5 and x = -0.5 runs stopped with
+  'Timestep too small ... node vdd' at 8.92 and 14.11 us. The same x = +0.5 deck run to 8.95 us with a
+  0.1 ns print step and every node saved did not stop, so the stall depends on the sequence of time
+  steps rather than on one event of the circuit, and reltol 1e-3 was not kept.
+
+Extracted array doubled the modulator's transistor count
+  Seen: a 5 us slice of the x = +0.5 ``dc_transfer`` deck at typ and reltol 3e-4 (scratch copy of the run
+  folder) took 616 CPU-seconds with saichop_sc1 from Magic's extraction, against 400 with its fingers
+  merged, on the loaded development machine.
+  Cause: Magic gives every finger of the 26 switches as its own device (246 PSP instances), which took the
+  modulator from 418 to 638 transistors.
+  Fix: ``make layout`` extracts the array with ``signoff extract signoff/saichop_stage1.toml saichop_sc1``
+  and ``scripts/merge_fingers.py`` writes each set of parallel fingers (same gate, bulk, channel ends and
+  length) as one device with ng fingers and the summed width and junctions. The nets and the wiring
+  capacitances are Magic's, and the models configuration simulates this netlist through its
+  ``extracted`` key. The analog configuration keeps Magic's own netlist, so stage 1's settling row is
+  still signed off on it.
+
+Clock order stepped at 50 ps
+  Seen: ``clock_order`` took 47 elapsed run-minutes over three corners in CI, with 19563 time points in
+  its 810 ns run at typ.
+  Cause: a maximum step of 0.05 ns.
+  Fix: a maximum step of 0.2 ns. ``signoff sim signoff/saichop.toml clock_order --corner typ -j 1`` then
+  took 3.2 CPU-minutes with 8579 time points and gave 1.6752, 1.1091, 0.3547 and 1.8593 ns against
+  1.6824, 1.1164, 0.3586 and 1.867 ns at 0.05 ns in CI, all within 8 ps.
 
 Newton stalls at vdd
   Seen: ``dc_transfer`` at typ with reltol 1e-3, 'Timestep too small ... trouble with node vdd' at times
