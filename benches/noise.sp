@@ -13,6 +13,9 @@ saichop thermal noise of the sampled voltages in both stages
 .param tend_t={tresetrise + tdrive - tedge/2 + cycles*tclk - 50p}
 .param tend_s={tend_t - tclk/2}
 .param tstop={tend_t + 2n}
+.param tstep=50p
+.csparam tstep={tstep}
+.csparam tclk={tclk}
 .csparam tstop={tstop}
 .csparam tend_t={tend_t}
 .csparam tend_s={tend_s}
@@ -149,6 +152,8 @@ xtie_b1l2 xsc2.b1lp noise_tie level={t_b1l2} r={rtie_t}
 xtie_c3l2 xsc2.c3lp noise_tie level={t_c3l2} r={rtie_t}
 
 * start of the transient at the stage CMs
+* The CMFB control nodes start at vbcm, near where their switched-capacitor loops settle, so that four cycles
+* are enough.
 .ic v(y1p)=0.5 v(y1n)=0.5 v(sum1p)=0.9 v(sum1n)=0.9 v(xota1.cmc)={cmc1_start}
 .ic v(y2p)=0.6 v(y2n)=0.6 v(sum2p)=0.9 v(sum2n)=0.9 v(xota2.cmc)={cmc2_start}
 
@@ -188,34 +193,37 @@ alterparam rtie = $&ropen
 * Run the clocked network, and read every tied level at the end of S and of T.
 reset
 save v(sum1p) v(sum1n) v(y1p) v(y1n) v(xota1.cmc) v(xsc1.c3lp) v(sum2p) v(sum2n) v(y2p) v(y2n) v(xota2.cmc) v(xsc2.b1lp) v(xsc2.c3lp)
-tran 0.05n $&tstop 0 0.2n
-meas tran t_sum1p find v(sum1p) at=$&tend_t
-meas tran t_sum1n find v(sum1n) at=$&tend_t
-meas tran t_y1p find v(y1p) at=$&tend_t
-meas tran t_y1n find v(y1n) at=$&tend_t
-meas tran t_cmc1 find v(xota1.cmc) at=$&tend_t
-meas tran t_c3l1 find v(xsc1.c3lp) at=$&tend_t
-meas tran t_sum2p find v(sum2p) at=$&tend_t
-meas tran t_sum2n find v(sum2n) at=$&tend_t
-meas tran t_y2p find v(y2p) at=$&tend_t
-meas tran t_y2n find v(y2n) at=$&tend_t
-meas tran t_cmc2 find v(xota2.cmc) at=$&tend_t
-meas tran t_b1l2 find v(xsc2.b1lp) at=$&tend_t
-meas tran t_c3l2 find v(xsc2.c3lp) at=$&tend_t
-meas tran s_sum1p find v(sum1p) at=$&tend_s
-meas tran s_sum1n find v(sum1n) at=$&tend_s
-meas tran s_y1p find v(y1p) at=$&tend_s
-meas tran s_y1n find v(y1n) at=$&tend_s
-meas tran s_cmc1 find v(xota1.cmc) at=$&tend_s
-meas tran s_sum2p find v(sum2p) at=$&tend_s
-meas tran s_sum2n find v(sum2n) at=$&tend_s
-meas tran s_y2p find v(y2p) at=$&tend_s
-meas tran s_y2n find v(y2n) at=$&tend_s
-meas tran s_cmc2 find v(xota2.cmc) at=$&tend_s
-let tend_before = tend_t - 100n
-meas tran before_cmc1 find v(xota1.cmc) at=$&tend_before
-meas tran before_y1p find v(y1p) at=$&tend_before
-meas tran before_y1n find v(y1n) at=$&tend_before
+tran $&tstep $&tstop 0 0.2n
+linearize
+let end_t = floor(tend_t/tstep + 0.5)
+let end_s = floor(tend_s/tstep + 0.5)
+let before_t = end_t - floor(tclk/tstep + 0.5)
+let t_sum1p = v(sum1p)[end_t]
+let t_sum1n = v(sum1n)[end_t]
+let t_y1p = v(y1p)[end_t]
+let t_y1n = v(y1n)[end_t]
+let t_cmc1 = v(xota1.cmc)[end_t]
+let t_c3l1 = v(xsc1.c3lp)[end_t]
+let t_sum2p = v(sum2p)[end_t]
+let t_sum2n = v(sum2n)[end_t]
+let t_y2p = v(y2p)[end_t]
+let t_y2n = v(y2n)[end_t]
+let t_cmc2 = v(xota2.cmc)[end_t]
+let t_b1l2 = v(xsc2.b1lp)[end_t]
+let t_c3l2 = v(xsc2.c3lp)[end_t]
+let s_sum1p = v(sum1p)[end_s]
+let s_sum1n = v(sum1n)[end_s]
+let s_y1p = v(y1p)[end_s]
+let s_y1n = v(y1n)[end_s]
+let s_cmc1 = v(xota1.cmc)[end_s]
+let s_sum2p = v(sum2p)[end_s]
+let s_sum2n = v(sum2n)[end_s]
+let s_y2p = v(y2p)[end_s]
+let s_y2n = v(y2n)[end_s]
+let s_cmc2 = v(xota2.cmc)[end_s]
+let before_cmc1 = v(xota1.cmc)[before_t]
+let before_y1p = v(y1p)[before_t]
+let before_y1n = v(y1n)[before_t]
 echo "end of T: stage 1 sum $&t_sum1p $&t_sum1n, out $&t_y1p $&t_y1n, cmc $&t_cmc1" > levels.txt
 echo "end of T: stage 2 sum $&t_sum2p $&t_sum2n, out $&t_y2p $&t_y2n, cmc $&t_cmc2" >> levels.txt
 echo "end of S: stage 1 sum $&s_sum1p $&s_sum1n, out $&s_y1p $&s_y1n, cmc $&s_cmc1" >> levels.txt

@@ -332,25 +332,87 @@ Operating point lost at reltol 1e-6
 Noise
 -----
 
+The ``noise`` bench estimates the in-band thermal noise at 110 C from .noise of each stage with its switches
+frozen at the end of a phase. ngspice has no periodic noise analysis, so the figure is an estimate from the
+schematic. The deck first runs the clocked network for four cycles after reset (gates from bench sources,
+the decision held at 1, the inputs at their CM) and reads, at the end of S and at the end of T, every node
+that a frozen phase leaves without a DC path: the summing nodes, the outputs, the CMFB control node cmc of
+each OTA and, in T, the left plates that Td shorts. Each is tied to its level through 1 GH for the noise runs.
+The output of each noise run is the voltage that the opening switches freeze, formed by a noiseless
+behavioural source:
+
+.. list-table::
+   :header-rows: 1
+
+   * - End of
+     - Sampled voltage
+     - Weight at the stage input
+   * - S
+     - differential voltage across C3
+     - C3/C1
+   * - T
+     - differential charge that C1 and C3 (and Cdb in stage 2) take from the summing nodes, over C1
+     - 1
+
+ngspice lists every source of every device. ``scripts/noise_sum.py`` keeps the white sources of the
+circuit cells (OTA1, OTA2, the bias and the comparator) and extends their density flat from 1 kHz to DC.
+Switch noise is the kT/C part and is not counted again, and the bench's own sources and ties are left out.
+Each sample is white over 0 to fs/2, so 1/32 of its power falls in the band, and stage 2's part reaches the
+input through stage 1's gain. The script prints the share of each phase and the five largest devices of
+each phase in stage 1. It fails when a tie carries more than 1 uA, when the deck's charge weights differ
+from the capacitor ratios of the netlist, or when the kept density rises towards DC. A corner takes about
+2 CPU-minutes, most of it in the transient.
+
 OTA1 noise over its budget
   Seen: ``noise`` at typ and 110 C, ``ota1_uvrms`` 202 uVrms against the 55 uVrms budget, so
   ``inband_uvrms`` is 232 uVrms against the row's 150 uVrms.
   Cause: the sample at the end of S dominates. With only C2 around it, OTA1's noise bandwidth in S is
   wide, and its weight 2(C2+Cp)/C1 is about as large as the weight of the T sample.
-  Fix: not done in this cut. OTA1 needs a narrower bandwidth in S or a lower input noise density.
-  Note that the bench counts switch and reference noise in each network as OTA noise, so the OTA figure
-  is an upper bound.
+  Fix: not done in this cut. The first bench counted the switch noise and the output noise rather than
+  the sampled voltages (see below), and the rebuilt bench reads OTA1's part at 92.3 to 98.6 uVrms at
+  110 C.
 
 Flicker counted as thermal noise
   Seen: ``noise`` at typ and 110 C on the first cut. Of the power that the bench integrated from 1 kHz
   to 10 GHz, 24% (S) and 31% (T) lay below 1 MHz, where OTA flicker noise dominates. The chopper moves
   that part out of the band.
-  Cause: the sum integrated each network's whole output density.
-  Fix: ``scripts/noise_sum.py`` holds the density below 1 MHz at its value at 1 MHz and prints the share
-  it left out and each phase's share of OTA1 noise (``tests/test_noise_sum.py``). The bench itself is
-  unchanged: it still integrates the outputs rather than the sampled voltages across C3 and at the C1
-  and C3 right plates, and its ties still take fixed levels rather than levels from a transient at the
-  end of each phase.
+  Cause: the sum integrated each network's whole output density. Holding the density below 1 MHz at its
+  1 MHz value, as a first fix did, still counted flicker, because OTA1's flicker in the T sample at 1 MHz
+  is 31 nV/rtHz against 41 nV/rtHz of channel noise.
+  Fix: the bench gives every device's sources, and the script drops the flicker sources by name. Run
+  ``signoff sim signoff/saichop.toml noise --corner typ -j 2``, which prints the flicker share left out
+  (6.6% in T and 2.2% in S of stage 1's sampled power at typ).
+
+Stage outputs integrated rather than the sampled voltages
+  Seen: ``noise`` at typ and 110 C in the last CI run before the rebuild, 190.9 uVrms with OTA1's part
+  at 160.0 uVrms.
+  Cause: the bench integrated the output noise v(y1p,y1n). In S the charge that reaches the summing node
+  is the one frozen on C3 behind its switches, which pass little above 100 MHz, and at the end of T it
+  is the charge that C1 and C3 take from the summing nodes. The switch noise in each network was also
+  counted as OTA noise on top of the kT/C part.
+  Fix: the bench takes the sampled voltages and counts each source once, as described above. Run
+  ``signoff sim signoff/saichop.toml noise --corner typ -j 2``, which gives 133.5 uVrms with OTA1's part
+  at 92.3 uVrms.
+
+Frozen phases biased at a gmin level
+  Seen: the review of the first cut. In the frozen phases of ``noise`` OTA1's cmc floated to 0.16 V at
+  typ and 27 C, and 34 uA of output CM current flowed through the 1 GH ties, so the sinks were biased
+  wrongly.
+  Cause: cmc has no DC path while the switches are frozen, and the ties held fixed levels.
+  Fix: the tie levels come from the transient of the same network at the end of each phase, and the
+  script fails above 1 uA in any tie. At typ and 110 C cmc sits at 0.316 V at the end of T and 0.315 V
+  at the end of S, and the largest tie current is 0.28 uA at a stage 1 output in S (``signoff sim
+  signoff/saichop.toml noise --corner typ -j 2``).
+
+Leakage shot noise integrated on the frozen summing node
+  Seen: the first run of the rebuilt bench at typ and 110 C. The density of the circuit cells across C3
+  in S rose from 7.7 nV/rtHz at 1 MHz to 300 nV/rtHz at 1 kHz, and leakage made up 64% of the power
+  across C3, switches included.
+  Cause: in S only C2 closes OTA1's loop, so the shot noise of the gate and junction leakage (the igs,
+  igd, ibs and ibd sources) integrates on the summing node down to the ties. In the running modulator
+  a sample holds only one cycle of it, about 1 uVrms at the input for each nA of leakage.
+  Fix: the script leaves those sources out and fails when the kept density at 1 kHz is more than 1.5
+  times its value at 1 MHz (``tests/test_noise_sum.py``).
 
 Bias
 ----
@@ -546,6 +608,26 @@ In-band noise (row 5, at most 150 uVrms at 110 C)
   of S at typ. The flicker floor removed 22 to 25% of stage 1's output power. The bench still
   integrates the stage outputs with fixed ties, and none of the noise levers (a hold capacitor on the
   outputs in S, a lower excess-noise factor, larger capacitors) has been tried yet.
+
+  Attempt 3: the same first-cut OTA1 and capacitors, measured by the rebuilt bench (see Noise), which
+  takes the sampled voltages, the white sources only and tie levels from a transient. ``signoff sim
+  signoff/saichop.toml noise --corner CORNER -j 2`` at 110 C meets the row at every corner. The figures
+  are from the schematic with saichop_sc1 extracted from its layout, in uVrms at the input:
+
+  ======  =====  ==================  ====  ============  =====
+  corner  kT/C   OTA1 (S, T)         OTA2  stage 2 kT/C  total
+  ======  =====  ==================  ====  ============  =====
+  typ     81.9   92.3 (69.8, 60.4)   37.1  35.0          133.5
+  slow    78.1   98.6 (75.2, 63.7)   35.7  33.4          135.0
+  fast    86.3   95.6 (73.5, 61.1)   39.0  36.8          139.5
+  ======  =====  ==================  ====  ============  =====
+
+  The end of S gives 57 to 59% of OTA1's power. In both phases the folding sources MPS1 and MPS2 give 54
+  to 58% of it and the input pair MI1 and MI2 24 to 29%, with each CMFB sink (MNF1, MNF2) next at about
+  3.5%. The largest lever left is therefore the folding sources' gm at their current (a longer device
+  or a larger overdrive), ahead of the input pair's gm and the hold capacitor on the outputs in S. The
+  row has 10 to 16 uVrms of margin, while the noise budget of 130 uVrms is still missed by 4 to 10
+  uVrms.
 
 OTA1 DC gain (row 1, at least 60 dB over +-0.3 V)
   Attempt 1: the input-cascoded folded cascode gives 63.4 dB at typ and -20 C but 42.5 dB at typ and 110 C
