@@ -361,7 +361,8 @@ Each sample is white over 0 to fs/2, so 1/32 of its power falls in the band, and
 input through stage 1's gain. The script prints the share of each phase and the five largest devices of
 each phase in stage 1. It fails when a tie carries more than 1 uA, when the deck's charge weights differ
 from the capacitor ratios of the netlist, or when the kept density rises towards DC. A corner takes about
-2 CPU-minutes, most of it in the transient.
+2 CPU-minutes, most of it in the transient. Eight cycles instead of four give the same figure within 0.01
+uVrms at typ (a scratch run of the same deck), so the levels have settled.
 
 OTA1 noise over its budget
   Seen: ``noise`` at typ and 110 C, ``ota1_uvrms`` 202 uVrms against the 55 uVrms budget, so
@@ -402,7 +403,9 @@ Frozen phases biased at a gmin level
   Fix: the tie levels come from the transient of the same network at the end of each phase, and the
   script fails above 1 uA in any tie. At typ and 110 C cmc sits at 0.316 V at the end of T and 0.315 V
   at the end of S, and the largest tie current is 0.28 uA at a stage 1 output in S (``signoff sim
-  signoff/saichop.toml noise --corner typ -j 2``).
+  signoff/saichop.toml noise --corner typ -j 2``). With cmc tied at 0.16 V instead, an operating point
+  of the same deck at typ and 110 C (scratch run) puts 43 uA through each stage 1 output tie, which the
+  script rejects.
 
 Leakage shot noise integrated on the frozen summing node
   Seen: the first run of the rebuilt bench at typ and 110 C. The density of the circuit cells across C3

@@ -32,6 +32,9 @@ UPPER_DECADES = 4
 # modulator's, so only these cells count as circuit noise.
 CIRCUIT_CELLS = ("xota1", "xota2", "xbias", "xcomparator")
 SWITCH_CELLS = ("xfrontend", "xsc1", "xsc2")
+# The kit's poly resistors give their thermal and flicker sources the same names (body, end), so their
+# flicker stays counted. In the bias they are far below 0.1% of stage 1's part, and check_flat would catch
+# more.
 FLICKER_SOURCES = ("flicker", "1overf")
 
 # Shot noise of gate and junction leakage is left out. In a frozen phase it integrates on the floating
