@@ -145,15 +145,17 @@ The review of the first transistor-level cut found ten more faults.
    * - DR-14
      - OTA1 noise 202 uVrms in band against the 55 uVrms budgeted, so row 5 reads 232 against 150.
      - serious
-     - Not fixed. None of the levers (a hold capacitor on the outputs in S, a lower excess-noise factor,
-       larger capacitors) has been tried.
-     - ``noise`` at 110 C at every corner in CI, with each phase's share of OTA1 noise.
+     - In part. Measured by the rebuilt bench (DR-15, DR-22), OTA1 gives 92 to 99 uVrms and row 5 reads
+       133.5, 135.0 and 139.5 uVrms at typ, slow and fast, which meets the row but not the 130 uVrms
+       aimed at. None of the levers has been tried. The folding sources give 54 to 58% of OTA1's part.
+     - ``noise`` at 110 C at every corner in CI, with each phase's share and the five largest devices.
    * - DR-15
      - In the noise bench's frozen phases OTA1's cmc has no DC path and floats to a gmin value, so 34 uA
        of CM current flows through the 1 GH tie.
      - serious
-     - Not fixed. The ties still take fixed levels.
-     - ``noise``.
+     - Fixed. A transient of the same network gives the level of every node with no DC path at the end
+       of S and of T, the ties take those levels, and the script fails above 1 uA in any tie.
+     - ``noise``, which prints the largest tie current.
    * - DR-16
      - ``cm_restore`` started one summing node at 0.5 V and the other at 1.0 V, a CM start of 0.75 V.
      - serious
@@ -198,6 +200,7 @@ The review of the first transistor-level cut found ten more faults.
      - The noise bench integrated the stage outputs from 1 kHz to 10 GHz as thermal noise, including the
        flicker noise below 1 MHz that the chopper moves out of the band.
      - serious
-     - In part. The sum holds the density below 1 MHz at its value at 1 MHz. The bench still integrates
-       the outputs rather than the sampled voltages across C3 and at the C1 and C3 right plates.
-     - ``noise`` at every corner in CI.
+     - Fixed. The bench integrates the voltage across C3 at the end of S and the charge that C1 and C3
+       take from the summing nodes at the end of T, and the script keeps only the white sources of the
+       circuit cells, extended flat to DC, with switch noise left to the kT/C sum.
+     - ``noise`` at every corner in CI; ``tests/test_noise_sum.py``.
