@@ -31,21 +31,21 @@ C {lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MIC1 l=0.3u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 sig_type=std_logic lab=foldp}
-C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=vci}
 C {lab_pin.sym} 420 30 0 0 {name=l11 sig_type=std_logic lab=dinp}
 C {lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {input cascode, gate on vdd: holds the pair at Vds 0.2 V and multiplies its output resistance} 380 50 0 0 0.15 0.15 {}
+T {input cascode: gate on vci holds the pair 30 mV above its Vdsat at 110 C} 380 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MIC2 l=0.3u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l13 sig_type=std_logic lab=foldn}
-C {lab_pin.sym} 580 0 0 0 {name=l14 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 0 0 0 {name=l14 sig_type=std_logic lab=vci}
 C {lab_pin.sym} 620 30 0 0 {name=l15 sig_type=std_logic lab=dinn}
 C {lab_pin.sym} 620 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MT l=1u w=68u ng=34 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MT l=1u w=72u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l17 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 780 0 0 0 {name=l18 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 820 30 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {tail: 34 fingers of the ibias unit, 350 uA} 780 50 0 0 0.15 0.15 {}
+T {tail: 36 fingers of the ibias unit, 340 uA in the pair and 20 uA from the vci stack} 780 50 0 0 0.15 0.15 {}
 T {folding sources and cascodes} 0 280 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPS1 l=2u w=368u ng=23 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l21 sig_type=std_logic lab=foldp}
@@ -125,23 +125,53 @@ C {lab_pin.sym} 620 770 0 0 {name=l73 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 580 800 0 0 {name=l74 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 620 830 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 800 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MB4 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 830 0 0 {name=l77 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 780 800 0 0 {name=l78 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 820 770 0 0 {name=l79 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 800 0 0 {name=l80 sig_type=std_logic lab=vdd}
-T {vcp diode: Vsg 0.82 V puts the folding nodes near 0.92 V} 780 850 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=MB5 l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 830 0 0 {name=l81 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 980 800 0 0 {name=l82 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1020 770 0 0 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 800 0 0 {name=l84 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MB6 l=4u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 770 0 0 {name=l85 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1180 800 0 0 {name=l86 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1220 830 0 0 {name=l87 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 800 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {vcn diode: 0.53 V leaves the sinks 0.23 V} 1180 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MBP3 l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 770 0 0 {name=l300 sig_type=std_logic lab=xcp}
+C {lab_pin.sym} 780 800 0 0 {name=l301 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 820 830 0 0 {name=l302 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 820 800 0 0 {name=l303 sig_type=std_logic lab=vdd}
+T {vcp replica: one MPC finger near its density} 780 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 800 0 0 {name=MBP4 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 770 0 0 {name=l304 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 800 0 0 {name=l305 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1420 830 0 0 {name=l306 sig_type=std_logic lab=xcp}
+C {lab_pin.sym} 1420 800 0 0 {name=l307 sig_type=std_logic lab=vdd}
+T {triode, sets MPS Vsd about 40 mV over Vdsat from -20 to 110 C at typ} 1380 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MBN3 l=1u w=9.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 770 0 0 {name=l308 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1180 800 0 0 {name=l309 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1220 830 0 0 {name=l310 sig_type=std_logic lab=xcn}
+C {lab_pin.sym} 1220 800 0 0 {name=l311 sig_type=std_logic lab=vss}
+T {vcn replica: one MNC finger near its density} 1180 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=MBN4 l=4u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 770 0 0 {name=l312 sig_type=std_logic lab=xcn}
+C {lab_pin.sym} 1580 800 0 0 {name=l313 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1620 830 0 0 {name=l314 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 800 0 0 {name=l315 sig_type=std_logic lab=vss}
+T {triode, sets the sink Vds; W balances sink and MNC margins at 110 C} 1580 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 800 0 0 {name=MBI1 l=2u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 770 0 0 {name=l316 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 800 0 0 {name=l317 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1820 830 0 0 {name=l318 sig_type=std_logic lab=vci}
+C {lab_pin.sym} 1820 800 0 0 {name=l319 sig_type=std_logic lab=vdd}
+T {two folding-source units feed the vci stack} 1780 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 800 0 0 {name=MBI3 l=0.3u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 770 0 0 {name=l320 sig_type=std_logic lab=vci}
+C {lab_pin.sym} 1980 800 0 0 {name=l321 sig_type=std_logic lab=vci}
+C {lab_pin.sym} 2020 830 0 0 {name=l322 sig_type=std_logic lab=xci}
+C {lab_pin.sym} 2020 800 0 0 {name=l323 sig_type=std_logic lab=vss}
+T {vci replica: one MIC finger at its density} 1980 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 800 0 0 {name=MBI4 l=1u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 770 0 0 {name=l324 sig_type=std_logic lab=xci}
+C {lab_pin.sym} 2180 800 0 0 {name=l325 sig_type=std_logic lab=vci}
+C {lab_pin.sym} 2220 830 0 0 {name=l326 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 2220 800 0 0 {name=l327 sig_type=std_logic lab=vss}
+T {triode on the tail, sets the pair's Vds so vci follows the summing-node CM} 2180 850 0 0 0.15 0.15 {}
 T {CMFB bias replica} 0 1080 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MR1 l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 0 {name=l89 sig_type=std_logic lab=rfold}
@@ -151,7 +181,7 @@ C {lab_pin.sym} 20 1200 0 0 {name=l92 sig_type=std_logic lab=vdd}
 T {half-circuit replica at 1/23 sets vbcm, the sink gate voltage at which the output CM equals the CMFB reference; MR3 width set for 0.5 V at typ} -20 1250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=MR7 l=0.3u w=1.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1170 0 0 {name=l93 sig_type=std_logic lab=rfold}
-C {lab_pin.sym} 180 1200 0 0 {name=l94 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 180 1200 0 0 {name=l94 sig_type=std_logic lab=vci}
 C {lab_pin.sym} 220 1230 0 0 {name=l95 sig_type=std_logic lab=rdin}
 C {lab_pin.sym} 220 1200 0 0 {name=l96 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MR2 l=0.5u w=3.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
