@@ -217,23 +217,23 @@ T {sense caps 300 fF: light output load, 4 times the reference units} -20 1650 0
 C {sg13g2_pr/cap_cmim.sym} 200 1600 0 0 {name=CS2 model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1570 0 0 {name=l119 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 200 1630 0 0 {name=l120 sig_type=std_logic lab=outn}
-C {sg13g2_pr/cap_cmim.sym} 400 1600 0 0 {name=CRp1 model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 1600 0 0 {name=CRp1 model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 1570 0 0 {name=l121 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 400 1630 0 0 {name=l122 sig_type=std_logic lab=rp1}
-T {reference units 25 fF: one on vrefp and two on vrefn average to 0.5 V} 380 1650 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 600 1600 0 0 {name=CRp2 model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
+T {reference units 15 fF: two on vrefp and three on vrefn average to 0.54 V, 75 fF a side as before} 380 1650 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1600 0 0 {name=CRp2 model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1570 0 0 {name=l123 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 600 1630 0 0 {name=l124 sig_type=std_logic lab=rp2}
-C {sg13g2_pr/cap_cmim.sym} 800 1600 0 0 {name=CRp3 model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 1600 0 0 {name=CRp3 model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1570 0 0 {name=l125 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 800 1630 0 0 {name=l126 sig_type=std_logic lab=rp3}
-C {sg13g2_pr/cap_cmim.sym} 1000 1600 0 0 {name=CRn1 model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 1600 0 0 {name=CRn1 model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1570 0 0 {name=l127 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1000 1630 0 0 {name=l128 sig_type=std_logic lab=rn1}
-C {sg13g2_pr/cap_cmim.sym} 1200 1600 0 0 {name=CRn2 model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1600 0 0 {name=CRn2 model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1570 0 0 {name=l129 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1200 1630 0 0 {name=l130 sig_type=std_logic lab=rn2}
-C {sg13g2_pr/cap_cmim.sym} 1400 1600 0 0 {name=CRn3 model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 1600 0 0 {name=CRn3 model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1570 0 0 {name=l131 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1400 1630 0 0 {name=l132 sig_type=std_logic lab=rn3}
 T {CMFB switches} 0 1880 0 0 0.3 0.3 {}
@@ -270,10 +270,10 @@ C {lab_pin.sym} 1020 2000 0 0 {name=l156 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2000 0 0 {name=MNRp2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1970 0 0 {name=l157 sig_type=std_logic lab=rp2}
 C {lab_pin.sym} 1180 2000 0 0 {name=l158 sig_type=std_logic lab=t}
-C {lab_pin.sym} 1220 2030 0 0 {name=l159 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 1220 2030 0 0 {name=l159 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 1220 2000 0 0 {name=l160 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2000 0 0 {name=MPRp2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 2030 0 0 {name=l161 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 1420 2030 0 0 {name=l161 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 1380 2000 0 0 {name=l162 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 1420 1970 0 0 {name=l163 sig_type=std_logic lab=rp2}
 C {lab_pin.sym} 1420 2000 0 0 {name=l164 sig_type=std_logic lab=vdd}
@@ -350,10 +350,10 @@ C {lab_pin.sym} 4220 2000 0 0 {name=l220 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 2000 0 0 {name=MNRn2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4420 1970 0 0 {name=l221 sig_type=std_logic lab=rn2}
 C {lab_pin.sym} 4380 2000 0 0 {name=l222 sig_type=std_logic lab=t}
-C {lab_pin.sym} 4420 2030 0 0 {name=l223 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 4420 2030 0 0 {name=l223 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 4420 2000 0 0 {name=l224 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4600 2000 0 0 {name=MPRn2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4620 2030 0 0 {name=l225 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 4620 2030 0 0 {name=l225 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 4580 2000 0 0 {name=l226 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 4620 1970 0 0 {name=l227 sig_type=std_logic lab=rn2}
 C {lab_pin.sym} 4620 2000 0 0 {name=l228 sig_type=std_logic lab=vdd}
@@ -449,3 +449,107 @@ C {lab_pin.sym} 1800 2430 0 0 {name=l292 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1920 2400 0 0 {name=CP17 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1920 2370 0 0 {name=l293 sig_type=std_logic lab=rn3}
 C {lab_pin.sym} 1920 2430 0 0 {name=l294 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1600 1600 0 0 {name=CRp4 model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1570 0 0 {name=l400 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 1600 1630 0 0 {name=l401 sig_type=std_logic lab=rp4}
+C {sg13g2_pr/cap_cmim.sym} 1800 1600 0 0 {name=CRp5 model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1570 0 0 {name=l402 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 1800 1630 0 0 {name=l403 sig_type=std_logic lab=rp5}
+C {sg13g2_pr/cap_cmim.sym} 2000 1600 0 0 {name=CRn4 model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 1570 0 0 {name=l404 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 2000 1630 0 0 {name=l405 sig_type=std_logic lab=rn4}
+C {sg13g2_pr/cap_cmim.sym} 2200 1600 0 0 {name=CRn5 model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2200 1570 0 0 {name=l406 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 2200 1630 0 0 {name=l407 sig_type=std_logic lab=rn5}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6400 2000 0 0 {name=MNOp4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6420 1970 0 0 {name=l408 sig_type=std_logic lab=rp4}
+C {lab_pin.sym} 6380 2000 0 0 {name=l409 sig_type=std_logic lab=s}
+C {lab_pin.sym} 6420 2030 0 0 {name=l410 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 6420 2000 0 0 {name=l411 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6600 2000 0 0 {name=MPOp4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6620 1970 0 0 {name=l412 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 6580 2000 0 0 {name=l413 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 6620 2030 0 0 {name=l414 sig_type=std_logic lab=rp4}
+C {lab_pin.sym} 6620 2000 0 0 {name=l415 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6800 2000 0 0 {name=MNRp4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6820 1970 0 0 {name=l416 sig_type=std_logic lab=rp4}
+C {lab_pin.sym} 6780 2000 0 0 {name=l417 sig_type=std_logic lab=t}
+C {lab_pin.sym} 6820 2030 0 0 {name=l418 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 6820 2000 0 0 {name=l419 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7000 2000 0 0 {name=MPRp4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7020 1970 0 0 {name=l420 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 6980 2000 0 0 {name=l421 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 7020 2030 0 0 {name=l422 sig_type=std_logic lab=rp4}
+C {lab_pin.sym} 7020 2000 0 0 {name=l423 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7200 2000 0 0 {name=MNOp5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7220 1970 0 0 {name=l424 sig_type=std_logic lab=rp5}
+C {lab_pin.sym} 7180 2000 0 0 {name=l425 sig_type=std_logic lab=s}
+C {lab_pin.sym} 7220 2030 0 0 {name=l426 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 7220 2000 0 0 {name=l427 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7400 2000 0 0 {name=MPOp5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7420 1970 0 0 {name=l428 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 7380 2000 0 0 {name=l429 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 7420 2030 0 0 {name=l430 sig_type=std_logic lab=rp5}
+C {lab_pin.sym} 7420 2000 0 0 {name=l431 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7600 2000 0 0 {name=MNRp5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7620 1970 0 0 {name=l432 sig_type=std_logic lab=rp5}
+C {lab_pin.sym} 7580 2000 0 0 {name=l433 sig_type=std_logic lab=t}
+C {lab_pin.sym} 7620 2030 0 0 {name=l434 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 7620 2000 0 0 {name=l435 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7800 2000 0 0 {name=MPRp5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7820 1970 0 0 {name=l436 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 7780 2000 0 0 {name=l437 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 7820 2030 0 0 {name=l438 sig_type=std_logic lab=rp5}
+C {lab_pin.sym} 7820 2000 0 0 {name=l439 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8000 2000 0 0 {name=MNOn4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 8020 1970 0 0 {name=l440 sig_type=std_logic lab=rn4}
+C {lab_pin.sym} 7980 2000 0 0 {name=l441 sig_type=std_logic lab=s}
+C {lab_pin.sym} 8020 2030 0 0 {name=l442 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 8020 2000 0 0 {name=l443 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8200 2000 0 0 {name=MPOn4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 8220 1970 0 0 {name=l444 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 8180 2000 0 0 {name=l445 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 8220 2030 0 0 {name=l446 sig_type=std_logic lab=rn4}
+C {lab_pin.sym} 8220 2000 0 0 {name=l447 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8400 2000 0 0 {name=MNRn4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 8420 1970 0 0 {name=l448 sig_type=std_logic lab=rn4}
+C {lab_pin.sym} 8380 2000 0 0 {name=l449 sig_type=std_logic lab=t}
+C {lab_pin.sym} 8420 2030 0 0 {name=l450 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 8420 2000 0 0 {name=l451 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8600 2000 0 0 {name=MPRn4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 8620 1970 0 0 {name=l452 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 8580 2000 0 0 {name=l453 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 8620 2030 0 0 {name=l454 sig_type=std_logic lab=rn4}
+C {lab_pin.sym} 8620 2000 0 0 {name=l455 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8800 2000 0 0 {name=MNOn5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 8820 1970 0 0 {name=l456 sig_type=std_logic lab=rn5}
+C {lab_pin.sym} 8780 2000 0 0 {name=l457 sig_type=std_logic lab=s}
+C {lab_pin.sym} 8820 2030 0 0 {name=l458 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 8820 2000 0 0 {name=l459 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9000 2000 0 0 {name=MPOn5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 9020 1970 0 0 {name=l460 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 8980 2000 0 0 {name=l461 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 9020 2030 0 0 {name=l462 sig_type=std_logic lab=rn5}
+C {lab_pin.sym} 9020 2000 0 0 {name=l463 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9200 2000 0 0 {name=MNRn5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 9220 1970 0 0 {name=l464 sig_type=std_logic lab=rn5}
+C {lab_pin.sym} 9180 2000 0 0 {name=l465 sig_type=std_logic lab=t}
+C {lab_pin.sym} 9220 2030 0 0 {name=l466 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 9220 2000 0 0 {name=l467 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9400 2000 0 0 {name=MPRn5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 9420 1970 0 0 {name=l468 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 9380 2000 0 0 {name=l469 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 9420 2030 0 0 {name=l470 sig_type=std_logic lab=rn5}
+C {lab_pin.sym} 9420 2000 0 0 {name=l471 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 2040 2400 0 0 {name=CP18 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2040 2370 0 0 {name=l472 sig_type=std_logic lab=rp4}
+C {lab_pin.sym} 2040 2430 0 0 {name=l473 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2160 2400 0 0 {name=CP19 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2160 2370 0 0 {name=l474 sig_type=std_logic lab=rp5}
+C {lab_pin.sym} 2160 2430 0 0 {name=l475 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2280 2400 0 0 {name=CP20 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2280 2370 0 0 {name=l476 sig_type=std_logic lab=rn4}
+C {lab_pin.sym} 2280 2430 0 0 {name=l477 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2400 2400 0 0 {name=CP21 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2400 2370 0 0 {name=l478 sig_type=std_logic lab=rn5}
+C {lab_pin.sym} 2400 2430 0 0 {name=l479 sig_type=std_logic lab=vss}
