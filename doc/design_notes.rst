@@ -185,6 +185,46 @@ Stage 1 does not settle at slow with the rebiased OTA1
   (at the cost of the gain, since ro falls with it), or the output CM raised as proposed under Open
   limits so that the NMOS side has headroom at a higher current.
 
+Cascode gates alone cannot hold the gain hot
+  Seen: DC sweeps of the first-cut OTA1 with the three cascode gates (input cascode, MPC, MNC) on ideal
+  sources and the CM held by a model of the clocked CMFB (scratch deck, not a project bench). The best
+  gate levels of a grid give 54.0 dB at typ and 110 C, 54.8 dB at fast and 110 C and 51.6 dB at slow and
+  110 C over +-0.3 V, against 37 to 44 dB with the first cut's gates.
+  Cause: at 110 C the bias current is 1.6 times its value at -20 C, so every Vdsat of the stack grows
+  (0.17 to 0.24 V a device at typ) while the output resistances fall. With the tail at 0.49 to 0.57 V
+  (the pair's gate is on VCMI), the pair, the input cascode and the folding source share about 0.6 V at
+  slow and 1.08 V, and the output stack shares 1.08 V less the swing.
+  Fix: not done. Replica gate biases (attempt 3 under Open limits) recover about 9 dB hot, and the rest
+  needs lower Vdsat or more headroom in the signal path.
+
+Input cascode gate held under vdd at slow
+  Seen: ``signoff sim signoff/saichop.toml stage1_step --corner slow -j 2`` with the replica gate biases
+  of attempt 3: 43.5 ns at -20 C against 41.5 ns for the first cut.
+  Cause: at slow and -20 C the vci stack asks for a gate above vdd (about 1.10 V), so its PMOS source
+  leaves vci at 1.047 V, 33 mV below the first cut's gate on vdd, and the pair sits deeper in triode.
+  Fix: the input cascode at L 1 um (80/1 um, eight fingers), whose lower threshold keeps vci under vdd.
+  A DC sweep of OTA1 alone (scratch deck) then gives the pair +35 mV over Vdsat at slow and -20 C
+  instead of -30 mV. This is part of attempt 7 under Open limits.
+
+A folding node collapses during the step
+  Seen: a scratch rerun of ``stage1_step`` at slow and -20 C on the first cut with OTA1's nodes saved.
+  3 ns after the clock falls, the summing-node difference reaches -116 mV, foldn falls from 0.86 V to
+  0.51 V and MPC2 carries no current until about 15 ns.
+  Cause: the pair is fully switched, and each folding source (23 units) carries less than the pair (34
+  units).
+  Fix: tried as attempt 5 under Open limits (31 folding units against 30 in the pair). The folding node
+  then stayed above 0.87 V and MPC2 above 26 uA, but the 0.4 V step settled no faster (43.8 ns), because
+  the linear part, with a time constant of about 5 ns at the output, takes most of the phase. More pair
+  current (attempt 6) was kept instead.
+
+CMFB control node loaded by long sinks
+  Seen: ``signoff sim signoff/saichop.toml stage1_step --corner slow -j 2`` with the first version of
+  attempt 5: no step near 0.4 V at either temperature (steps of -0.048, +0.115 and -0.151 V at -20 C).
+  Cause: not isolated. That version scaled the CMFB half of each sink to 168/4 um, which puts about ten
+  times the first cut's gate area on cmc against the 2 x 300 fF sense capacitors.
+  Fix: the CMFB part of the sink kept at the first cut's 32/2 um, and the fixed part (on vbcm) took the
+  extra current. The 0.4 V step then settled at -20 C (43.8 ns).
+
 Benches
 -------
 

@@ -23,70 +23,70 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=dinp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {input pair: gm/Id 17 at 176 uA gives 3.0 mS, L 0.5 um for output resistance} -20 50 0 0 0.15 0.15 {}
+T {input pair: 220 uA a side at typ for the settling row at slow and -20 C, L 0.5 um for output resistance} -20 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MI2 l=0.5u w=80u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=dinn}
 C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MIC1 l=0.3u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MIC1 l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=vci}
 C {lab_pin.sym} 420 30 0 0 {name=l11 sig_type=std_logic lab=dinp}
 C {lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {input cascode: gate on vci holds the pair 30 mV above its Vdsat at 110 C} 380 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MIC2 l=0.3u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input cascode: L 1 um for a low threshold, so vci stays under vdd at slow and -20 C; gate on vci} 380 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MIC2 l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l13 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 580 0 0 0 {name=l14 sig_type=std_logic lab=vci}
 C {lab_pin.sym} 620 30 0 0 {name=l15 sig_type=std_logic lab=dinn}
 C {lab_pin.sym} 620 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MT l=1u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MT l=1u w=92u ng=46 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l17 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 780 0 0 0 {name=l18 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 820 30 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {tail: 32 fingers of the ibias unit, 300 uA in the pair and 20 uA from the vci stack} 780 50 0 0 0.15 0.15 {}
+T {tail: 46 fingers of the ibias unit, 440 uA in the pair and 20 uA from the vci stack} 780 50 0 0 0.15 0.15 {}
 T {folding sources and cascodes} 0 280 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPS1 l=2u w=496u ng=31 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPS1 l=2u w=448u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l21 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} -20 400 0 0 {name=l22 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 370 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 400 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {folding sources: 31 units, above the pair's 30, so a folding node keeps its current while the pair is fully switched} -20 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=MPS2 l=2u w=496u ng=31 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {folding sources: 28 units, 6 above half the pair current as in the first cut; L 2 um for output resistance} -20 450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=MPS2 l=2u w=448u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 430 0 0 {name=l25 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 180 400 0 0 {name=l26 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 220 370 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 400 0 0 {name=l28 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=MPC1 l=1u w=260u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=MPC1 l=0.5u w=50u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 430 0 0 {name=l29 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 380 400 0 0 {name=l30 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 420 370 0 0 {name=l31 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 420 400 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {PMOS cascode: 16 units at the first cut's density, L 1 um doubles its ro} 380 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=MPC2 l=1u w=260u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS cascode: 70 uA at gm/Id 12, L 0.5 um keeps the folding pole far above unity gain} 380 450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=MPC2 l=0.5u w=50u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 430 0 0 {name=l33 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 580 400 0 0 {name=l34 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 620 370 0 0 {name=l35 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 620 400 0 0 {name=l36 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MNC1 l=2u w=399u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MNC1 l=1u w=76u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 370 0 0 {name=l37 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 780 400 0 0 {name=l38 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 820 430 0 0 {name=l39 sig_type=std_logic lab=sinkp}
 C {lab_pin.sym} 820 400 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {NMOS cascode: 16 units at the first cut's density, L 2 um doubles its ro} 780 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=MNC2 l=2u w=399u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS cascode: gm/Id 18 so it stays saturated down to a 0.35 V output} 780 450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=MNC2 l=1u w=76u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=l41 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 980 400 0 0 {name=l42 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1020 430 0 0 {name=l43 sig_type=std_logic lab=sinkn}
 C {lab_pin.sym} 1020 400 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MNS1 l=4u w=280u ng=35 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MNS1 l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 0 {name=l45 sig_type=std_logic lab=sinkp}
 C {lab_pin.sym} 1180 400 0 0 {name=l46 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 1220 430 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 400 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {fixed part of the sink, 13 units on vbcm; L 4 um keeps its ro at the larger branch current} 1180 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MNS2 l=4u w=280u ng=35 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fixed half of the sink, gate on the replica bias vbcm} 1180 450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MNS2 l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 0 {name=l49 sig_type=std_logic lab=sinkn}
 C {lab_pin.sym} 1380 400 0 0 {name=l50 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 1420 430 0 0 {name=l51 sig_type=std_logic lab=vss}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 1620 370 0 0 {name=l53 sig_type=std_logic lab=sinkp}
 C {lab_pin.sym} 1580 400 0 0 {name=l54 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1620 430 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 400 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {CMFB part of the sink, 3 units on cmc: the first cut's size, so cmc keeps its load against the 300 fF sense caps} 1580 450 0 0 0.15 0.15 {}
+T {CMFB half of the sink, gate on cmc} 1580 450 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=MNF2 l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 0 {name=l57 sig_type=std_logic lab=sinkn}
 C {lab_pin.sym} 1780 400 0 0 {name=l58 sig_type=std_logic lab=cmc}
@@ -130,7 +130,7 @@ C {lab_pin.sym} 1020 830 0 0 {name=l81 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 980 800 0 0 {name=l82 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1020 770 0 0 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 800 0 0 {name=l84 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MBP3 l=1u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MBP3 l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 770 0 0 {name=l300 sig_type=std_logic lab=xcp}
 C {lab_pin.sym} 780 800 0 0 {name=l301 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 820 830 0 0 {name=l302 sig_type=std_logic lab=vcp}
@@ -142,7 +142,7 @@ C {lab_pin.sym} 1380 800 0 0 {name=l305 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1420 830 0 0 {name=l306 sig_type=std_logic lab=xcp}
 C {lab_pin.sym} 1420 800 0 0 {name=l307 sig_type=std_logic lab=vdd}
 T {triode, sets MPS Vsd about 40 mV over Vdsat from -20 to 110 C at typ} 1380 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MBN3 l=2u w=19u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MBN3 l=1u w=9.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 0 {name=l308 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1180 800 0 0 {name=l309 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1220 830 0 0 {name=l310 sig_type=std_logic lab=xcn}
@@ -160,7 +160,7 @@ C {lab_pin.sym} 1780 800 0 0 {name=l317 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1820 830 0 0 {name=l318 sig_type=std_logic lab=vci}
 C {lab_pin.sym} 1820 800 0 0 {name=l319 sig_type=std_logic lab=vdd}
 T {two folding-source units feed the vci stack} 1780 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 800 0 0 {name=MBI3 l=0.3u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 800 0 0 {name=MBI3 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 770 0 0 {name=l320 sig_type=std_logic lab=vci}
 C {lab_pin.sym} 1980 800 0 0 {name=l321 sig_type=std_logic lab=vci}
 C {lab_pin.sym} 2020 830 0 0 {name=l322 sig_type=std_logic lab=xci}
@@ -178,43 +178,37 @@ C {lab_pin.sym} 20 1230 0 0 {name=l89 sig_type=std_logic lab=rfold}
 C {lab_pin.sym} -20 1200 0 0 {name=l90 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 1170 0 0 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1200 0 0 {name=l92 sig_type=std_logic lab=vdd}
-T {half-circuit replica at 1/31 sets vbcm, the sink gate voltage at which the output CM equals the CMFB reference; MR3 trimmed 8% over its ratio as in the first cut} -20 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=MR7 l=0.3u w=1.29u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half-circuit replica at 1/28 sets vbcm, the sink gate voltage at which the output CM equals the CMFB reference; MR3 trimmed 8% over its ratio as in the first cut} -20 1250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=MR7 l=1u w=2.86u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1170 0 0 {name=l93 sig_type=std_logic lab=rfold}
 C {lab_pin.sym} 180 1200 0 0 {name=l94 sig_type=std_logic lab=vci}
 C {lab_pin.sym} 220 1230 0 0 {name=l95 sig_type=std_logic lab=rdin}
 C {lab_pin.sym} 220 1200 0 0 {name=l96 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MR2 l=0.5u w=2.58u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MR2 l=0.5u w=2.86u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 0 {name=l97 sig_type=std_logic lab=rdin}
 C {lab_pin.sym} 380 1200 0 0 {name=l98 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 420 1230 0 0 {name=l99 sig_type=std_logic lab=rtail}
 C {lab_pin.sym} 420 1200 0 0 {name=l100 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=MR3 l=1u w=1.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=MR3 l=1u w=1.70u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1170 0 0 {name=l101 sig_type=std_logic lab=rtail}
 C {lab_pin.sym} 580 1200 0 0 {name=l102 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 620 1230 0 0 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1200 0 0 {name=l104 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=MR4 l=1u w=8.39u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=MR4 l=0.5u w=1.79u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1230 0 0 {name=l105 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 780 1200 0 0 {name=l106 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 820 1170 0 0 {name=l107 sig_type=std_logic lab=rfold}
 C {lab_pin.sym} 820 1200 0 0 {name=l108 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=MR5 l=2u w=12.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=MR5 l=1u w=2.71u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1170 0 0 {name=l109 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 980 1200 0 0 {name=l110 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1020 1230 0 0 {name=l111 sig_type=std_logic lab=rsink}
 C {lab_pin.sym} 1020 1200 0 0 {name=l112 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MR6 l=4u w=9.03u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MR6 l=2u w=2.29u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 0 {name=l113 sig_type=std_logic lab=rsink}
 C {lab_pin.sym} 1180 1200 0 0 {name=l114 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 1220 1230 0 0 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1200 0 0 {name=l116 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1200 0 0 {name=MR8 l=2u w=1.03u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 1170 0 0 {name=l500 sig_type=std_logic lab=rsink}
-C {lab_pin.sym} 1380 1200 0 0 {name=l501 sig_type=std_logic lab=vbcm}
-C {lab_pin.sym} 1420 1230 0 0 {name=l502 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1420 1200 0 0 {name=l503 sig_type=std_logic lab=vss}
-T {MNF replica at 1/31, beside MR6 for MNS} 1380 1250 0 0 0.15 0.15 {}
 T {CMFB sense and reference capacitors} 0 1480 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=CS1 model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1570 0 0 {name=l117 sig_type=std_logic lab=cmc}
