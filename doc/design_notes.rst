@@ -144,6 +144,7 @@ OTA1 gain collapses when hot
   53.2 dB at 110 C in the same bench and settled more slowly than the first cut at slow and fast (last
   entry of this section), so the schematic was returned to the first cut. The rebiased schematic is kept
   in the history of ``xschem/saichop_ota1.sch``. The next two entries were met while it was sized.
+  Attempts 3 to 7 under Open limits came after it, and attempt 7 is the schematic now.
 
 Cascode replica with one wide finger
   Seen: a DC sweep of OTA1 alone with an ideal bias current (a scratch deck, not a project bench) at
@@ -614,10 +615,63 @@ OTA1 DC gain (row 1, at least 60 dB over +-0.3 V)
   that offset between the sides is not isolated. The slow values of sat_margin_mv come from the post run
   again on the same run folders after it was changed to print the margin ahead of the gain.
 
-  What is left to try: a stage 1 output CM of 0.54 V instead of 0.5 V (five CMFB reference units,
-  two on vrefp), which moves 50 mV of headroom from the PMOS side, where MPC keeps more than 100 mV, to
-  the NMOS side; folding sources above the tail current so that the folding node cannot collapse while
-  slewing.
+  Attempts 3 to 7 start again from the first cut and change one thing at a time. They carry the same
+  numbers under the settling row below. Every figure in both tables is from ``signoff sim
+  signoff/saichop.toml BENCH --corner CORNER -j 2`` with OTA1 on its schematic and saichop_sc1 extracted
+  from its layout, and gives -20 C / 110 C.
+
+  Attempt 3: the three cascode gates from replicas at their own current density. The input cascode's
+  gate vci comes from a stack on the tail node (two folding-source units into one MIC finger over a
+  triode device with its gate on vci), so it follows the summing-node CM. vcp and vcn come from one
+  cascode finger over a triode device each. The tail got two more fingers for the stack's 20 uA.
+
+  Attempt 4: attempt 3 with the output CM at 0.54 V (five 15 fF reference units a side, two on vrefp).
+
+  Attempt 5: attempt 4 with 31 folding units against 30 in the pair, the cascode branch and sinks
+  scaled to 16 units at the first cut's density, with L doubled in MPC, MNC and the fixed sink. Only
+  ``stage1_step`` at slow was run (see the settling row).
+
+  Attempt 6: the first cut with 44 units in the pair and 28 in each folding source (6 units in the
+  cascode branch, as before) and the CMFB replica at 1/28. Only ``stage1_step`` at slow was run.
+
+  Attempt 7: attempt 4 with the currents of attempt 6 and the input cascode at 80/1 um (see "Input
+  cascode gate held under vdd at slow" under OTAs). This is the schematic now in
+  ``xschem/saichop_ota1.sch``. OTA1 takes about 0.61 mA at typ by its unit count, 109 uA more than the
+  first cut in a DC operating point at typ and 27 C (scratch deck), so the modulator's power is
+  expected near 1.03 mW. ``dc_transfer`` was not run, so that figure is not measured.
+
+  .. list-table:: ``ota1_gain``: min_db and sat_margin_mv at -20 C / 110 C
+     :header-rows: 1
+
+     * - Attempt
+       - typ
+       - slow
+       - fast
+     * - 1 (first cut, last CI run)
+       - 63.2 / 42.3 dB, +55 / -129 mV
+       - 51.6 / 37.4 dB, +13 / -114 mV
+       - 63.6 / 42.6 dB, +55 / -155 mV
+     * - 3
+       - 60.0 / 51.3 dB, +1.2 / -70.0 mV
+       - 43.6 / 40.2 dB, -11.5 / -92.0 mV
+       - 60.5 / 52.0 dB, +5.0 / -62.8 mV
+     * - 4
+       - 60.4 / 53.3 dB, +3.6 / -38.7 mV
+       - 42.9 / 40.5 dB, -13.4 / -94.2 mV
+       - 60.6 / 55.2 dB, +6.6 / -31.0 mV
+     * - 7
+       - 60.6 / 54.0 dB, +2.0 / -29.4 mV
+       - 61.2 / 47.5 dB, -0.2 / -59.4 mV
+       - 60.5 / 55.9 dB, +2.8 / -42.3 mV
+
+  At slow the staircase reads the settling as much as the DC gain: its largest transfers do not settle
+  within the phase, so attempts 3 and 4 read lower at slow and -20 C than the first cut, and attempt 7,
+  which settles faster, reads 61.2 dB there. At 110 C every attempt stays under 60 dB, as the scratch
+  sweep with ideal gate levels predicts (see "Cascode gates alone cannot hold the gain hot" under OTAs).
+  What is left is headroom in the signal path at 110 C: the tail sits about 0.24 V above what MT needs,
+  because the pair's gate is on VCMI, and the folding sources and sinks run near 0.2 V of Vdsat each.
+  Options not tried are a lower VCMI, a pair with a higher threshold, and wider folding sources and
+  sinks at a lower current density.
 
 Stage 1 settling (row 2, at most 35 ns after a 0.4 V step, slow and fast at -20 and 110 C)
   Attempt 1: the first-cut OTA1 gives 41.9 ns at slow and -20 C, no settling at slow and 110 C, and 21.3
@@ -625,6 +679,45 @@ Stage 1 settling (row 2, at most 35 ns after a 0.4 V step, slow and fast at -20 
 
   Attempt 2: the rebiased OTA1 (see OTAs) gives no value at slow (the operating point fails at -20 C, and
   no step settles at 110 C) and 43.4 to 47.3 ns at fast, with no step near 0.4 V at either corner.
+
+  The attempts from 3 on are those of the DC gain row above, and the figures are settle_ns, with
+  flip_settle_ns (the largest step, near -0.65 V) in parentheses, at -20 C / 110 C:
+
+  .. list-table:: ``stage1_step``: settle_ns (flip_settle_ns) at -20 C / 110 C
+     :header-rows: 1
+
+     * - Attempt
+       - slow
+       - fast
+     * - 1 (first cut, last CI run)
+       - 41.5 / 47.2 ns
+       - 24.0 / 27.6 ns
+     * - 3
+       - 43.5 (47.2) / 47.4 (none) ns
+       - 24.6 (27.3) / 25.4 (27.1) ns
+     * - 4
+       - 43.8 (47.3) / 47.5 (none) ns
+       - 24.6 (27.3) / 25.5 (27.1) ns
+     * - 5, CMFB part of the sink at 168/4 um
+       - no step near 0.4 V / none
+       - not run
+     * - 5, CMFB part of the sink at 32/2 um
+       - 43.8 (45.0) / none (steps of +0.355 V, none settled)
+       - not run
+     * - 6
+       - 35.5 (41.3) / 46.3 (47.0) ns
+       - not run
+     * - 7
+       - 34.1 (38.3) / 41.9 (45.1) ns
+       - 18.2 (19.8) / 20.2 (21.0) ns
+
+  Attempts 3 and 4 were not kept on their own, because they settled more slowly at -20 C, and attempt 5
+  was not kept at all. Attempt 7 settles faster than the first cut at every corner and temperature, and
+  ``signoff sim signoff/saichop.toml loops --corner fast -j 2`` gives it 80.7 deg differential and
+  105.1 deg CM phase margin (86.4 and 101.8 deg for attempt 3). It still misses the row at slow and
+  110 C by 6.9 ns. At that crossing the output error still holds 76 mV 15 ns after the clock falls and then
+  decays with a time constant of about 5.2 ns, and the pair and input cascode sit 50 mV and 2 mV under Vdsat in a DC sweep
+  (scratch deck), so the remaining lever is the same headroom as in the gain row.
 
 OTA2 DC gain for the stage 2 pole error (row 3, within +-1%)
   The gain term of stage 2's pole error is about (1 + (C1b+Cdb+C2b+C3b+Cp)/C2b)/A = 4.7/A, so OTA2 needs
