@@ -141,7 +141,7 @@ C {lab_pin.sym} 1420 770 0 0 {name=l304 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 800 0 0 {name=l305 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1420 830 0 0 {name=l306 sig_type=std_logic lab=xcp}
 C {lab_pin.sym} 1420 800 0 0 {name=l307 sig_type=std_logic lab=vdd}
-T {triode, sets MPS Vsd about 40 mV over Vdsat from -20 to 110 C at typ} 1380 850 0 0 0.15 0.15 {}
+T {triode, leaves MPS 15 to 45 mV over Vdsat at the +-0.3 V edges at every corner} 1380 850 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MBN3 l=1u w=9.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 0 {name=l308 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1180 800 0 0 {name=l309 sig_type=std_logic lab=vcn}
