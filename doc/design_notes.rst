@@ -226,6 +226,19 @@ CMFB control node loaded by long sinks
   Fix: the CMFB part of the sink kept at the first cut's 32/2 um, and the fixed part (on vbcm) took the
   extra current. The 0.4 V step then settled at -20 C (43.8 ns).
 
+Replica biases raise the stage 1 pole error at typ
+  Seen: ``signoff sim signoff/saichop.toml pole --corner typ --samples 4 -j 2``. Stage 1's error over
+  the four samples is 0.83 to 0.92% for the first cut, 0.97 to 1.10% with attempt 3 under Open limits,
+  0.98 to 1.11% with attempt 4 and 0.98 to 1.15% with attempt 7 (mean + 3 sigma 1.30%, against the
+  row's 1%). Stage 2 stays at 0.11 to 0.37%. At fast (``--corner fast``) attempt 7 gives 1.15 to
+  1.22% (mean + 3 sigma 1.27%), against 2.28% mean + 3 sigma of 30 samples for the first cut in the
+  last CI run, because it keeps more gain hot.
+  Cause: not isolated. The step comes with the replica gate biases (attempt 3), which hold MPS and the
+  sinks closer to Vdsat at typ than the first cut's diodes. A DC sweep of OTA1 alone (scratch deck) at typ
+  and 27 C gives 61.3 dB near zero output with attempt 7 against 62.6 dB for the first cut.
+  Fix: not done. The triode devices under the replicas (MBP4, MBN4) trade this margin at 27 C against
+  the margin at 110 C. The pole bench was not run on 30 samples or at slow.
+
 Benches
 -------
 
