@@ -729,8 +729,8 @@ Stage 1 settling (row 2, at most 35 ns after a 0.4 V step, slow and fast at -20 
   ``signoff sim signoff/saichop.toml loops --corner fast -j 2`` gives it 80.7 deg differential and 105.1 deg
   CM phase margin (86.4 and 101.8 deg for attempt 3), 83.5 and 104.9 deg at typ and 86.2 and 106.2 deg at
   slow. Note that ``loops`` still searches OTA1's control level for a 0.5 V output CM. At typ attempt 7
-  settles in 22.3 and 27.1 ns (30.6 and 35.0 ns for the first cut). It still misses the row at slow and 110
-  C by 6.9 ns. At that crossing the output error still holds 76 mV 15 ns after the clock falls and then
+  settles in 22.3 and 27.1 ns (30.6 and 35.0 ns for the first cut). It still misses the row at slow and
+  110 C by 6.9 ns. At that crossing the output error still holds 76 mV 15 ns after the clock falls and then
   decays with a time constant of about 5.2 ns, and the pair and input cascode sit 50 mV and 2 mV under Vdsat
   in a DC sweep (scratch deck), so the remaining lever is the same headroom as in the gain row.
 
