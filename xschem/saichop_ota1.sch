@@ -23,37 +23,37 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=dinp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {input pair: gm/Id 17 at 176 uA gives 3.0 mS, L 0.5 um for output resistance} -20 50 0 0 0.15 0.15 {}
+T {input pair: 220 uA a side at typ for the settling row at slow and -20 C, L 0.5 um for output resistance} -20 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MI2 l=0.5u w=80u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=dinn}
 C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MIC1 l=0.3u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MIC1 l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 sig_type=std_logic lab=foldp}
-C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=vci}
 C {lab_pin.sym} 420 30 0 0 {name=l11 sig_type=std_logic lab=dinp}
 C {lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {input cascode, gate on vdd: holds the pair at Vds 0.2 V and multiplies its output resistance} 380 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MIC2 l=0.3u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input cascode: L 1 um for a low threshold, so vci stays under vdd at slow and -20 C; gate on vci} 380 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MIC2 l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l13 sig_type=std_logic lab=foldn}
-C {lab_pin.sym} 580 0 0 0 {name=l14 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 0 0 0 {name=l14 sig_type=std_logic lab=vci}
 C {lab_pin.sym} 620 30 0 0 {name=l15 sig_type=std_logic lab=dinn}
 C {lab_pin.sym} 620 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MT l=1u w=68u ng=34 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MT l=1u w=92u ng=46 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l17 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 780 0 0 0 {name=l18 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 820 30 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {tail: 34 fingers of the ibias unit, 350 uA} 780 50 0 0 0.15 0.15 {}
+T {tail: 46 fingers of the ibias unit, 440 uA in the pair and 20 uA from the vci stack} 780 50 0 0 0.15 0.15 {}
 T {folding sources and cascodes} 0 280 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPS1 l=2u w=368u ng=23 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPS1 l=2u w=448u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l21 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} -20 400 0 0 {name=l22 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 370 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 400 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {folding sources: 23 units of 10 uA, L 2 um for output resistance at Vsd 0.29 V} -20 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=MPS2 l=2u w=368u ng=23 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {folding sources: 28 units, 6 above half the pair current as in the first cut; L 2 um for output resistance} -20 450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=MPS2 l=2u w=448u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 430 0 0 {name=l25 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 180 400 0 0 {name=l26 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 220 370 0 0 {name=l27 sig_type=std_logic lab=vdd}
@@ -125,56 +125,86 @@ C {lab_pin.sym} 620 770 0 0 {name=l73 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 580 800 0 0 {name=l74 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 620 830 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 800 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MB4 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 830 0 0 {name=l77 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 780 800 0 0 {name=l78 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 820 770 0 0 {name=l79 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 800 0 0 {name=l80 sig_type=std_logic lab=vdd}
-T {vcp diode: Vsg 0.82 V puts the folding nodes near 0.92 V} 780 850 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=MB5 l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 830 0 0 {name=l81 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 980 800 0 0 {name=l82 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1020 770 0 0 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 800 0 0 {name=l84 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MB6 l=4u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 770 0 0 {name=l85 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1180 800 0 0 {name=l86 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1220 830 0 0 {name=l87 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 800 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {vcn diode: 0.53 V leaves the sinks 0.23 V} 1180 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MBP3 l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 770 0 0 {name=l300 sig_type=std_logic lab=xcp}
+C {lab_pin.sym} 780 800 0 0 {name=l301 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 820 830 0 0 {name=l302 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 820 800 0 0 {name=l303 sig_type=std_logic lab=vdd}
+T {vcp replica: one MPC finger near its density} 780 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 800 0 0 {name=MBP4 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 770 0 0 {name=l304 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 800 0 0 {name=l305 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1420 830 0 0 {name=l306 sig_type=std_logic lab=xcp}
+C {lab_pin.sym} 1420 800 0 0 {name=l307 sig_type=std_logic lab=vdd}
+T {triode, leaves MPS 15 to 45 mV over Vdsat at the +-0.3 V edges at every corner} 1380 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MBN3 l=1u w=9.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 770 0 0 {name=l308 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1180 800 0 0 {name=l309 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1220 830 0 0 {name=l310 sig_type=std_logic lab=xcn}
+C {lab_pin.sym} 1220 800 0 0 {name=l311 sig_type=std_logic lab=vss}
+T {vcn replica: one MNC finger near its density} 1180 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=MBN4 l=4u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 770 0 0 {name=l312 sig_type=std_logic lab=xcn}
+C {lab_pin.sym} 1580 800 0 0 {name=l313 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1620 830 0 0 {name=l314 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 800 0 0 {name=l315 sig_type=std_logic lab=vss}
+T {triode, sets the sink Vds; W balances sink and MNC margins at 110 C} 1580 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 800 0 0 {name=MBI1 l=2u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 770 0 0 {name=l316 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 800 0 0 {name=l317 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1820 830 0 0 {name=l318 sig_type=std_logic lab=vci}
+C {lab_pin.sym} 1820 800 0 0 {name=l319 sig_type=std_logic lab=vdd}
+T {two folding-source units feed the vci stack} 1780 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 800 0 0 {name=MBI3 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 770 0 0 {name=l320 sig_type=std_logic lab=vci}
+C {lab_pin.sym} 1980 800 0 0 {name=l321 sig_type=std_logic lab=vci}
+C {lab_pin.sym} 2020 830 0 0 {name=l322 sig_type=std_logic lab=xci}
+C {lab_pin.sym} 2020 800 0 0 {name=l323 sig_type=std_logic lab=vss}
+T {vci replica: one MIC finger at its density} 1980 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 800 0 0 {name=MBI4 l=1u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 770 0 0 {name=l324 sig_type=std_logic lab=xci}
+C {lab_pin.sym} 2180 800 0 0 {name=l325 sig_type=std_logic lab=vci}
+C {lab_pin.sym} 2220 830 0 0 {name=l326 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 2220 800 0 0 {name=l327 sig_type=std_logic lab=vss}
+T {triode on the tail, sets the pair's Vds so vci follows the summing-node CM} 2180 850 0 0 0.15 0.15 {}
 T {CMFB bias replica} 0 1080 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MR1 l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 0 {name=l89 sig_type=std_logic lab=rfold}
 C {lab_pin.sym} -20 1200 0 0 {name=l90 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 1170 0 0 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1200 0 0 {name=l92 sig_type=std_logic lab=vdd}
-T {half-circuit replica at 1/23 sets vbcm, the sink gate voltage at which the output CM equals the CMFB reference; MR3 width set for 0.5 V at typ} -20 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=MR7 l=0.3u w=1.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half-circuit replica at 1/28 sets vbcm, the sink gate voltage at which the output CM equals the CMFB reference; MR3 trimmed 8% over its ratio as in the first cut} -20 1250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=MR7 l=1u w=2.86u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1170 0 0 {name=l93 sig_type=std_logic lab=rfold}
-C {lab_pin.sym} 180 1200 0 0 {name=l94 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 180 1200 0 0 {name=l94 sig_type=std_logic lab=vci}
 C {lab_pin.sym} 220 1230 0 0 {name=l95 sig_type=std_logic lab=rdin}
 C {lab_pin.sym} 220 1200 0 0 {name=l96 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MR2 l=0.5u w=3.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MR2 l=0.5u w=2.86u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 0 {name=l97 sig_type=std_logic lab=rdin}
 C {lab_pin.sym} 380 1200 0 0 {name=l98 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 420 1230 0 0 {name=l99 sig_type=std_logic lab=rtail}
 C {lab_pin.sym} 420 1200 0 0 {name=l100 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=MR3 l=1u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=MR3 l=1u w=1.70u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1170 0 0 {name=l101 sig_type=std_logic lab=rtail}
 C {lab_pin.sym} 580 1200 0 0 {name=l102 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 620 1230 0 0 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1200 0 0 {name=l104 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=MR4 l=0.5u w=2.17u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=MR4 l=0.5u w=1.79u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1230 0 0 {name=l105 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 780 1200 0 0 {name=l106 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 820 1170 0 0 {name=l107 sig_type=std_logic lab=rfold}
 C {lab_pin.sym} 820 1200 0 0 {name=l108 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=MR5 l=1u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=MR5 l=1u w=2.71u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1170 0 0 {name=l109 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 980 1200 0 0 {name=l110 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1020 1230 0 0 {name=l111 sig_type=std_logic lab=rsink}
 C {lab_pin.sym} 1020 1200 0 0 {name=l112 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MR6 l=2u w=2.78u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MR6 l=2u w=2.29u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 0 {name=l113 sig_type=std_logic lab=rsink}
 C {lab_pin.sym} 1180 1200 0 0 {name=l114 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 1220 1230 0 0 {name=l115 sig_type=std_logic lab=vss}
@@ -187,23 +217,23 @@ T {sense caps 300 fF: light output load, 4 times the reference units} -20 1650 0
 C {sg13g2_pr/cap_cmim.sym} 200 1600 0 0 {name=CS2 model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1570 0 0 {name=l119 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 200 1630 0 0 {name=l120 sig_type=std_logic lab=outn}
-C {sg13g2_pr/cap_cmim.sym} 400 1600 0 0 {name=CRp1 model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 1600 0 0 {name=CRp1 model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 1570 0 0 {name=l121 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 400 1630 0 0 {name=l122 sig_type=std_logic lab=rp1}
-T {reference units 25 fF: one on vrefp and two on vrefn average to 0.5 V} 380 1650 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 600 1600 0 0 {name=CRp2 model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
+T {reference units 15 fF: two on vrefp and three on vrefn average to 0.54 V, 75 fF a side as before} 380 1650 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1600 0 0 {name=CRp2 model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1570 0 0 {name=l123 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 600 1630 0 0 {name=l124 sig_type=std_logic lab=rp2}
-C {sg13g2_pr/cap_cmim.sym} 800 1600 0 0 {name=CRp3 model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 1600 0 0 {name=CRp3 model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1570 0 0 {name=l125 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 800 1630 0 0 {name=l126 sig_type=std_logic lab=rp3}
-C {sg13g2_pr/cap_cmim.sym} 1000 1600 0 0 {name=CRn1 model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 1600 0 0 {name=CRn1 model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1570 0 0 {name=l127 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1000 1630 0 0 {name=l128 sig_type=std_logic lab=rn1}
-C {sg13g2_pr/cap_cmim.sym} 1200 1600 0 0 {name=CRn2 model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1600 0 0 {name=CRn2 model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1570 0 0 {name=l129 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1200 1630 0 0 {name=l130 sig_type=std_logic lab=rn2}
-C {sg13g2_pr/cap_cmim.sym} 1400 1600 0 0 {name=CRn3 model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 1600 0 0 {name=CRn3 model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1570 0 0 {name=l131 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1400 1630 0 0 {name=l132 sig_type=std_logic lab=rn3}
 T {CMFB switches} 0 1880 0 0 0.3 0.3 {}
@@ -240,10 +270,10 @@ C {lab_pin.sym} 1020 2000 0 0 {name=l156 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2000 0 0 {name=MNRp2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1970 0 0 {name=l157 sig_type=std_logic lab=rp2}
 C {lab_pin.sym} 1180 2000 0 0 {name=l158 sig_type=std_logic lab=t}
-C {lab_pin.sym} 1220 2030 0 0 {name=l159 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 1220 2030 0 0 {name=l159 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 1220 2000 0 0 {name=l160 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2000 0 0 {name=MPRp2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 2030 0 0 {name=l161 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 1420 2030 0 0 {name=l161 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 1380 2000 0 0 {name=l162 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 1420 1970 0 0 {name=l163 sig_type=std_logic lab=rp2}
 C {lab_pin.sym} 1420 2000 0 0 {name=l164 sig_type=std_logic lab=vdd}
@@ -320,10 +350,10 @@ C {lab_pin.sym} 4220 2000 0 0 {name=l220 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 2000 0 0 {name=MNRn2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4420 1970 0 0 {name=l221 sig_type=std_logic lab=rn2}
 C {lab_pin.sym} 4380 2000 0 0 {name=l222 sig_type=std_logic lab=t}
-C {lab_pin.sym} 4420 2030 0 0 {name=l223 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 4420 2030 0 0 {name=l223 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 4420 2000 0 0 {name=l224 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4600 2000 0 0 {name=MPRn2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4620 2030 0 0 {name=l225 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 4620 2030 0 0 {name=l225 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 4580 2000 0 0 {name=l226 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 4620 1970 0 0 {name=l227 sig_type=std_logic lab=rn2}
 C {lab_pin.sym} 4620 2000 0 0 {name=l228 sig_type=std_logic lab=vdd}
@@ -419,3 +449,107 @@ C {lab_pin.sym} 1800 2430 0 0 {name=l292 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1920 2400 0 0 {name=CP17 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1920 2370 0 0 {name=l293 sig_type=std_logic lab=rn3}
 C {lab_pin.sym} 1920 2430 0 0 {name=l294 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1600 1600 0 0 {name=CRp4 model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1570 0 0 {name=l400 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 1600 1630 0 0 {name=l401 sig_type=std_logic lab=rp4}
+C {sg13g2_pr/cap_cmim.sym} 1800 1600 0 0 {name=CRp5 model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1570 0 0 {name=l402 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 1800 1630 0 0 {name=l403 sig_type=std_logic lab=rp5}
+C {sg13g2_pr/cap_cmim.sym} 2000 1600 0 0 {name=CRn4 model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 1570 0 0 {name=l404 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 2000 1630 0 0 {name=l405 sig_type=std_logic lab=rn4}
+C {sg13g2_pr/cap_cmim.sym} 2200 1600 0 0 {name=CRn5 model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2200 1570 0 0 {name=l406 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 2200 1630 0 0 {name=l407 sig_type=std_logic lab=rn5}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6400 2000 0 0 {name=MNOp4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6420 1970 0 0 {name=l408 sig_type=std_logic lab=rp4}
+C {lab_pin.sym} 6380 2000 0 0 {name=l409 sig_type=std_logic lab=s}
+C {lab_pin.sym} 6420 2030 0 0 {name=l410 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 6420 2000 0 0 {name=l411 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6600 2000 0 0 {name=MPOp4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6620 1970 0 0 {name=l412 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 6580 2000 0 0 {name=l413 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 6620 2030 0 0 {name=l414 sig_type=std_logic lab=rp4}
+C {lab_pin.sym} 6620 2000 0 0 {name=l415 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6800 2000 0 0 {name=MNRp4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6820 1970 0 0 {name=l416 sig_type=std_logic lab=rp4}
+C {lab_pin.sym} 6780 2000 0 0 {name=l417 sig_type=std_logic lab=t}
+C {lab_pin.sym} 6820 2030 0 0 {name=l418 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 6820 2000 0 0 {name=l419 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7000 2000 0 0 {name=MPRp4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7020 1970 0 0 {name=l420 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 6980 2000 0 0 {name=l421 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 7020 2030 0 0 {name=l422 sig_type=std_logic lab=rp4}
+C {lab_pin.sym} 7020 2000 0 0 {name=l423 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7200 2000 0 0 {name=MNOp5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7220 1970 0 0 {name=l424 sig_type=std_logic lab=rp5}
+C {lab_pin.sym} 7180 2000 0 0 {name=l425 sig_type=std_logic lab=s}
+C {lab_pin.sym} 7220 2030 0 0 {name=l426 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 7220 2000 0 0 {name=l427 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7400 2000 0 0 {name=MPOp5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7420 1970 0 0 {name=l428 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 7380 2000 0 0 {name=l429 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 7420 2030 0 0 {name=l430 sig_type=std_logic lab=rp5}
+C {lab_pin.sym} 7420 2000 0 0 {name=l431 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7600 2000 0 0 {name=MNRp5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7620 1970 0 0 {name=l432 sig_type=std_logic lab=rp5}
+C {lab_pin.sym} 7580 2000 0 0 {name=l433 sig_type=std_logic lab=t}
+C {lab_pin.sym} 7620 2030 0 0 {name=l434 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 7620 2000 0 0 {name=l435 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7800 2000 0 0 {name=MPRp5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7820 1970 0 0 {name=l436 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 7780 2000 0 0 {name=l437 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 7820 2030 0 0 {name=l438 sig_type=std_logic lab=rp5}
+C {lab_pin.sym} 7820 2000 0 0 {name=l439 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8000 2000 0 0 {name=MNOn4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 8020 1970 0 0 {name=l440 sig_type=std_logic lab=rn4}
+C {lab_pin.sym} 7980 2000 0 0 {name=l441 sig_type=std_logic lab=s}
+C {lab_pin.sym} 8020 2030 0 0 {name=l442 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 8020 2000 0 0 {name=l443 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8200 2000 0 0 {name=MPOn4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 8220 1970 0 0 {name=l444 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 8180 2000 0 0 {name=l445 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 8220 2030 0 0 {name=l446 sig_type=std_logic lab=rn4}
+C {lab_pin.sym} 8220 2000 0 0 {name=l447 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8400 2000 0 0 {name=MNRn4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 8420 1970 0 0 {name=l448 sig_type=std_logic lab=rn4}
+C {lab_pin.sym} 8380 2000 0 0 {name=l449 sig_type=std_logic lab=t}
+C {lab_pin.sym} 8420 2030 0 0 {name=l450 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 8420 2000 0 0 {name=l451 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8600 2000 0 0 {name=MPRn4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 8620 1970 0 0 {name=l452 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 8580 2000 0 0 {name=l453 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 8620 2030 0 0 {name=l454 sig_type=std_logic lab=rn4}
+C {lab_pin.sym} 8620 2000 0 0 {name=l455 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8800 2000 0 0 {name=MNOn5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 8820 1970 0 0 {name=l456 sig_type=std_logic lab=rn5}
+C {lab_pin.sym} 8780 2000 0 0 {name=l457 sig_type=std_logic lab=s}
+C {lab_pin.sym} 8820 2030 0 0 {name=l458 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 8820 2000 0 0 {name=l459 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9000 2000 0 0 {name=MPOn5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 9020 1970 0 0 {name=l460 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 8980 2000 0 0 {name=l461 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 9020 2030 0 0 {name=l462 sig_type=std_logic lab=rn5}
+C {lab_pin.sym} 9020 2000 0 0 {name=l463 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9200 2000 0 0 {name=MNRn5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 9220 1970 0 0 {name=l464 sig_type=std_logic lab=rn5}
+C {lab_pin.sym} 9180 2000 0 0 {name=l465 sig_type=std_logic lab=t}
+C {lab_pin.sym} 9220 2030 0 0 {name=l466 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 9220 2000 0 0 {name=l467 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9400 2000 0 0 {name=MPRn5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 9420 1970 0 0 {name=l468 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 9380 2000 0 0 {name=l469 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 9420 2030 0 0 {name=l470 sig_type=std_logic lab=rn5}
+C {lab_pin.sym} 9420 2000 0 0 {name=l471 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 2040 2400 0 0 {name=CP18 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2040 2370 0 0 {name=l472 sig_type=std_logic lab=rp4}
+C {lab_pin.sym} 2040 2430 0 0 {name=l473 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2160 2400 0 0 {name=CP19 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2160 2370 0 0 {name=l474 sig_type=std_logic lab=rp5}
+C {lab_pin.sym} 2160 2430 0 0 {name=l475 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2280 2400 0 0 {name=CP20 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2280 2370 0 0 {name=l476 sig_type=std_logic lab=rn4}
+C {lab_pin.sym} 2280 2430 0 0 {name=l477 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2400 2400 0 0 {name=CP21 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2400 2370 0 0 {name=l478 sig_type=std_logic lab=rn5}
+C {lab_pin.sym} 2400 2430 0 0 {name=l479 sig_type=std_logic lab=vss}
