@@ -22,7 +22,7 @@ xloadchop chop 0 cparasitic C=10f
 * Start both stage 2 summing nodes at startcm, and every other output and summing node at its CM.
 .ic v(xmodulator.xstage2.sump)={startcm} v(xmodulator.xstage2.sumn)={startcm}
 .ic v(xmodulator.y2p)=0.6 v(xmodulator.y2n)=0.6
-.ic v(xmodulator.y1p)=0.5 v(xmodulator.y1n)=0.5 v(xmodulator.xstage1.sump)=0.9 v(xmodulator.xstage1.sumn)=0.9
+.ic v(xmodulator.y1p)=0.54 v(xmodulator.y1n)=0.54 v(xmodulator.xstage1.sump)=0.9 v(xmodulator.xstage1.sumn)=0.9
 
 .control
 save v(xmodulator.xstage2.sump) v(xmodulator.xstage2.sumn)

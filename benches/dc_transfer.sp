@@ -26,7 +26,7 @@ xloadbit bit 0 cparasitic C=10f
 xloadchop chop 0 cparasitic C=10f
 
 * Start outputs and summing nodes at their CM, so the CMFB hold capacitors start with their settled charge.
-.ic v(xmodulator.y1p)=0.5 v(xmodulator.y1n)=0.5 v(xmodulator.xstage1.sump)=0.9 v(xmodulator.xstage1.sumn)=0.9
+.ic v(xmodulator.y1p)=0.54 v(xmodulator.y1n)=0.54 v(xmodulator.xstage1.sump)=0.9 v(xmodulator.xstage1.sumn)=0.9
 .ic v(xmodulator.y2p)=0.6 v(xmodulator.y2n)=0.6 v(xmodulator.xstage2.sump)=0.9 v(xmodulator.xstage2.sumn)=0.9
 
 .control

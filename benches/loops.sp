@@ -98,7 +98,7 @@ while count < 24
   alter vcmc1 dc = $&level1
   alter vcmc2 dc = $&level2
   op
-  if (v(out1p) + v(out1n))/2 > (v(vrefp) + 2*v(vrefn))/3
+  if (v(out1p) + v(out1n))/2 > (2*v(vrefp) + 3*v(vrefn))/5
     let low1 = level1
   else
     let high1 = level1

@@ -154,7 +154,7 @@ xtie_c3l2 xsc2.c3lp noise_tie level={t_c3l2} r={rtie_t}
 * start of the transient at the stage CMs
 * The CMFB control nodes start at vbcm, near where their switched-capacitor loops settle, so that four cycles
 * are enough.
-.ic v(y1p)=0.5 v(y1n)=0.5 v(sum1p)=0.9 v(sum1n)=0.9 v(xota1.cmc)={cmc1_start}
+.ic v(y1p)=0.54 v(y1n)=0.54 v(sum1p)=0.9 v(sum1n)=0.9 v(xota1.cmc)={cmc1_start}
 .ic v(y2p)=0.6 v(y2n)=0.6 v(sum2p)=0.9 v(sum2n)=0.9 v(xota2.cmc)={cmc2_start}
 
 * sampled voltages, noiseless

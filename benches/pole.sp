@@ -28,7 +28,7 @@ vin vin_source 0 0.6
 rinp vin_source vinp 200
 rinn vin_source vinn 200
 * stage 2 input at the stage 1 output CM
-vin2 vin2_source 0 0.5
+vin2 vin2_source 0 0.54
 rin2p vin2_source in2p 200
 rin2n vin2_source in2n 200
 
@@ -53,7 +53,7 @@ xcomparator vddd 0 y2n y2p strobe qtest qbtest saichop_comparator
 
 * Start every output and summing node at its CM, so each CMFB hold capacitor starts with its settled charge
 * and the operating point has no floating node.
-.ic v(y1p)=0.5 v(y1n)=0.5 v(sum1p)=0.9 v(sum1n)=0.9
+.ic v(y1p)=0.54 v(y1n)=0.54 v(sum1p)=0.9 v(sum1n)=0.9
 .ic v(yl2p)=0.6 v(yl2n)=0.6 v(y2p)=0.6 v(y2n)=0.6 v(sum2p)=0.9 v(sum2n)=0.9
 
 .control

@@ -33,7 +33,7 @@ xstage2 vdd 0 y1n y1p vrefp vrefn vcm ib2 y2p y2n
 xcomparator vddd 0 y2n y2p strobe qload qbload saichop_comparator
 
 * Start outputs and summing nodes at their CM, so the CMFB hold capacitors start with their settled charge.
-.ic v(y1p)=0.5 v(y1n)=0.5 v(xstage1.sump)=0.9 v(xstage1.sumn)=0.9
+.ic v(y1p)=0.54 v(y1n)=0.54 v(xstage1.sump)=0.9 v(xstage1.sumn)=0.9
 .ic v(y2p)=0.6 v(y2n)=0.6 v(xstage2.sump)=0.9 v(xstage2.sumn)=0.9
 
 .control

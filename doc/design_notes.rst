@@ -272,7 +272,7 @@ The input gates ich and icx are Sd gated by CH and by its complement, and the DA
 gated by the deck's decision ``q_source``. Because CH and q only change while the phase that they gate is
 low, every gated phase keeps the edges of its bench source. ``benches/bench_sources.inc`` holds the
 supplies (0.5 ohm and 1 nF of board decoupling), the references (100 ohm), clk and rst, which every deck
-shares. rst is asserted from t = 0, and the decks start every stage output at its CM (0.5 V for stage 1,
+shares. rst is asserted from t = 0, and the decks start every stage output at its CM (0.54 V for stage 1,
 0.6 V for stage 2) and every summing node at 0.9 V with ``.ic``. Note that a stage placed only as a load
 (the stage 2 behind stage 1) has its reset held asserted (next entry).
 
