@@ -27,11 +27,11 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -320 -560 0 0 {name=MPS1 l=2u w=88u ng=11 m=1 mod
 C {lab_pin.sym} -300 -560 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -320 -400 0 0 {name=MPC1 l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -300 -400 0 0 {name=l4 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -120 -400 0 0 {name=MIC1 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 -400 0 0 {name=MIC1 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -100 -400 0 0 {name=l5 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -120 -260 0 0 {name=MI1 l=0.5u w=18u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 -260 0 0 {name=MI1 l=0.5u w=36u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -100 -260 0 0 {name=l6 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -320 -120 0 0 {name=MNC1 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -320 -120 0 0 {name=MNC1 l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -300 -120 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -320 20 0 0 {name=MNS1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -300 20 0 0 {name=l8 sig_type=std_logic lab=vss}
@@ -62,7 +62,7 @@ N -140 -260 -500 -260 {lab=sump}
 C {lab_pin.sym} -500 -260 0 1 {name=l14 sig_type=std_logic lab=sump}
 C {lab_pin.sym} -340 -560 0 0 {name=l15 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -340 -400 0 0 {name=l16 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} -140 -400 0 0 {name=l17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -140 -400 0 0 {name=l17 sig_type=std_logic lab=vci}
 C {lab_pin.sym} -340 -120 0 0 {name=l18 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} -340 20 0 0 {name=l19 sig_type=std_logic lab=vbcm}
 N -200 20 -200 120 {lab=cmc}
@@ -70,11 +70,11 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 320 -560 0 1 {name=MPS2 l=2u w=88u ng=11 m=1 mode
 C {lab_pin.sym} 300 -560 0 0 {name=l20 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 -400 0 1 {name=MPC2 l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 300 -400 0 0 {name=l21 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 -400 0 1 {name=MIC2 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 -400 0 1 {name=MIC2 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 -400 0 0 {name=l22 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 -260 0 1 {name=MI2 l=0.5u w=18u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 -260 0 1 {name=MI2 l=0.5u w=36u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 -260 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -120 0 1 {name=MNC2 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -120 0 1 {name=MNC2 l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 300 -120 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 20 0 1 {name=MNS2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 300 20 0 0 {name=l25 sig_type=std_logic lab=vss}
@@ -105,7 +105,7 @@ N 140 -260 500 -260 {lab=sumn}
 C {lab_pin.sym} 500 -260 0 0 {name=l31 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 340 -560 0 0 {name=l32 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 340 -400 0 0 {name=l33 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 140 -400 0 0 {name=l34 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 140 -400 0 0 {name=l34 sig_type=std_logic lab=vci}
 C {lab_pin.sym} 340 -120 0 0 {name=l35 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 340 20 0 0 {name=l36 sig_type=std_logic lab=vbcm}
 N 200 20 200 120 {lab=cmc}
@@ -406,3 +406,29 @@ C {lab_pin.sym} 1880 550 0 0 {name=l149 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2600 180 0 0 {name=CP9 model=cparasitic C=5f spiceprefix=X}
 N 2600 120 2600 150 {lab=cmc}
 N 2600 210 2600 300 {lab=vss}
+T {input cascode gate} -2000 -800 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1700 -560 0 0 {name=MB10 l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1720 -560 0 0 {name=l150 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} -1680 -590 0 1 {name=l151 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1680 -560 0 1 {name=l152 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1680 -530 0 1 {name=l153 sig_type=std_logic lab=vci}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1700 -300 0 0 {name=MB11 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1720 -300 0 0 {name=l154 sig_type=std_logic lab=vci}
+C {lab_pin.sym} -1680 -330 0 1 {name=l155 sig_type=std_logic lab=vci}
+C {lab_pin.sym} -1680 -300 0 1 {name=l156 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1680 -270 0 1 {name=l157 sig_type=std_logic lab=vcis}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1700 -100 0 0 {name=MB12 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1720 -100 0 0 {name=l158 sig_type=std_logic lab=vci}
+C {lab_pin.sym} -1680 -130 0 1 {name=l159 sig_type=std_logic lab=vcis}
+C {lab_pin.sym} -1680 -100 0 1 {name=l160 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1680 -70 0 1 {name=l161 sig_type=std_logic lab=vtr}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1900 -100 0 0 {name=MB8 l=0.5u w=18u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1920 -100 0 0 {name=l162 sig_type=std_logic lab=vrefp}
+C {lab_pin.sym} -1880 -130 0 1 {name=l163 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1880 -100 0 1 {name=l164 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1880 -70 0 1 {name=l165 sig_type=std_logic lab=vtr}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1900 100 0 0 {name=MB9 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1920 100 0 0 {name=l166 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -1880 70 0 1 {name=l167 sig_type=std_logic lab=vtr}
+C {lab_pin.sym} -1880 100 0 1 {name=l168 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1880 130 0 1 {name=l169 sig_type=std_logic lab=vss}
