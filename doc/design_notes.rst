@@ -77,7 +77,21 @@ OTA2 gain falls at 110 C
   Cause: at 110 C the bias current rises (about 14 uA at typ against 10 uA at 27 C), so every device
   needs more Vds. The input cascode, with its gate on vdd, was in triode at every output level, and the
   PMOS cascode left the saturation region at the +0.31 V edge.
-  Fix: partly done (see the open limit below).
+  Fix: the input cascode gate vci now comes from a replica that sits on vrefp instead of vdd, the input
+  pair and the input cascodes are twice as wide, and the NMOS output cascodes run at L 2 um (attempt 4
+  under Open limits). That gives 64.8 dB at fast and 110 C and at least 64.6 dB at every corner at -20 and
+  27 C. At typ and 110 C it gives 63.1 dB, because the pair, the input cascode and both output cascodes
+  are then all within 20 mV of Vdsat at the +-0.31 V edges, so no gate level can add more. At slow and
+  110 C (1.08 V, outside the sign-off corners) it gives 55.5 dB, since the 0.28 V between folding node and
+  tail is less than the two Vdsat of the pair and its cascode.
+
+Gain sweep limited by the solver tolerance
+  Seen: the scratch sweep of OTA2 with the replica bias gave a smallest incremental gain of 21 to 37 dB at
+  typ and 27 C, with the summing-node difference jumping by up to 0.5 mV between neighbouring points.
+  Cause: at reltol 1e-4 a summing node at 0.9 V may stop 90 uV from its solution, while 64 dB of gain
+  leaves only 190 uV between the summing nodes at the +0.31 V edge.
+  Fix: the sweep runs at reltol 1e-5 and vntol 1e-8. The design of attempt 2 gives the same 63.3 dB at
+  typ and 27 C at reltol 1e-6, so the earlier figures stand.
 
 Clock generator and comparator
 ------------------------------
@@ -600,3 +614,30 @@ OTA2 DC gain for the stage 2 pole error (row 3, within +-1%)
   sink and NMOS cascode fingers change nothing (59.0 to 60.0 dB), so that was not kept. The next step is a
   gate bias for the input cascode that follows VCMI rather than vdd, from a replica at its own current
   density.
+
+  Attempt 4: the input cascode gate vci comes from a replica stack on vrefp. The follower MB8, at the
+  input pair's density with its gate on vrefp, holds vtr at the tail voltage. MB12 (3/1 um, gate on vci)
+  sets the pair's Vds above vtr, and the diode MB11, one input cascode finger at I0 fed by MB10, sits on
+  top. The input pair is 36/0.5 um in eight fingers and the input cascodes 20/0.5 um in four, so MB11 runs
+  at twice their density and adds its larger Vgs to the pair's Vds. MNC1 and MNC2 are 32/2 um, the same
+  W/L as before at twice the length. The sweep, now at reltol 1e-5 (see OTAs), gives:
+
+  ======  =======  =======  =======
+  corner  -20 C    27 C     110 C
+  ======  =======  =======  =======
+  typ     67.4 dB  66.3 dB  63.1 dB
+  slow    66.6 dB  64.6 dB  55.5 dB
+  fast    67.8 dB  67.0 dB  64.8 dB
+  ======  =======  =======  =======
+
+  At fast and 110 C the pair keeps 43 mV and the input cascode 28 mV over Vdsat at zero output, against
+  +155 mV and -90 mV with the gate on vdd. MB10 is saturated only at -20 C (typ and fast) and at fast and
+  27 C. Elsewhere it sits in triode (Vds 0.17 V against a Vdsat of 0.21 V at fast and 110 C, 0.05 V
+  against 0.19 V at slow and 110 C), so the stack runs below I0 and vci rises less than the replica asks.
+  A wider MB10 would keep the stack at I0. The stack adds 2 I0 to OTA2's supply current, about 20 uA at
+  typ (power not rerun).
+  ``signoff sim signoff/saichop.toml pole --corner fast -j 2`` gives a stage 2 pole error of 0.598%
+  (mean + 3 sigma of 30 of 30 samples, from 1.035% before), so the row is met at fast (schematic).
+  ``signoff sim signoff/saichop.toml loops --corner CORNER -j 2`` gives OTA2 margins of 82.6, 84.1 and
+  81.8 deg differential and 82.7, 84.2 and 81.8 deg CM at typ, slow and fast, and an OTA2 output CM of
+  0.6003, 0.6002 and 0.6001 V at the searched control level (schematic).

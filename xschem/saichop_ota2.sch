@@ -352,7 +352,7 @@ T {MR1, MR2: one sink finger at I0/4 gives vbcm, the gate level of the sink at 0
 T {MB8: follower at the input pair density (I0/4 a finger), so vtr follows the tail from vrefp} -2300 110 0 0 0.15 0.15 {}
 T {MB9: sinks I0 of MB8 and I0 of the stack} -2300 135 0 0 0.15 0.15 {}
 T {MB10, MB11: one input cascode finger at I0, twice the density of MIC1 and MIC2} -2300 160 0 0 0.15 0.15 {}
-T {MB12: sets the input pair Vds, 3/1 um for +30 to +40 mV over Vdsat at fast and 110 C} -2300 185 0 0 0.15 0.15 {}
+T {MB12: sets the pair Vds, 3/1 um leaves the pair 43 mV and MIC1 28 mV over Vdsat at fast and 110 C} -2300 185 0 0 0.15 0.15 {}
 T {switched-capacitor CMFB} 700 -1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -500 0 0 {name=MNOp1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 -500 0 1 {name=MPOp1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
