@@ -79,19 +79,22 @@ OTA2 gain falls at 110 C
   PMOS cascode left the saturation region at the +0.31 V edge.
   Fix: the input cascode gate vci now comes from a replica that sits on vrefp instead of vdd, the input
   pair and the input cascodes are twice as wide, and the NMOS output cascodes run at L 2 um (attempt 4
-  under Open limits). That gives 64.8 dB at fast and 110 C and at least 64.6 dB at every corner at -20 and
-  27 C. At typ and 110 C it gives 63.1 dB, because the pair, the input cascode and both output cascodes
-  are then all within 20 mV of Vdsat at the +-0.31 V edges, so no gate level can add more. At slow and
-  110 C (1.08 V, outside the sign-off corners) it gives 55.5 dB, since the 0.28 V between folding node and
-  tail is less than the two Vdsat of the pair and its cascode.
+  under Open limits). The sweep then gives 64.8 dB at fast and 110 C and at least 64.6 dB at every corner
+  at -20 and 27 C, and ``signoff sim signoff/saichop.toml pole --corner fast -j 2`` meets the stage 2
+  pole error row with 0.598% (schematic). At typ and 110 C the sweep gives 63.1 dB, because the pair, the
+  input cascode and both output cascodes are then all within 20 mV of Vdsat at the +-0.31 V edges, so no
+  gate level can add more. At slow and 110 C (1.08 V, outside the sign-off corners) it gives 55.5 dB,
+  since the 0.28 V between folding node and tail is less than the two Vdsat of the pair and its cascode.
 
 Gain sweep limited by the solver tolerance
-  Seen: the scratch sweep of OTA2 with the replica bias gave a smallest incremental gain of 21 to 37 dB at
-  typ and 27 C, with the summing-node difference jumping by up to 0.5 mV between neighbouring points.
+  Seen: the scratch sweep of OTA2 with the replica bias gave a smallest incremental gain of 21 to 28 dB at
+  typ and fast, -20 and 27 C, with the summing-node difference jumping by up to 0.5 mV between
+  neighbouring points.
   Cause: at reltol 1e-4 a summing node at 0.9 V may stop 90 uV from its solution, while 64 dB of gain
   leaves only 190 uV between the summing nodes at the +0.31 V edge.
-  Fix: the sweep runs at reltol 1e-5 and vntol 1e-8. The design of attempt 2 gives the same 63.3 dB at
-  typ and 27 C at reltol 1e-6, so the earlier figures stand.
+  Fix: the sweep runs at reltol 1e-5 and vntol 1e-8, and at typ and 27 C, where one side was still noisy,
+  at reltol 1e-6 (at -20 C that tolerance found no operating point). The design of attempt 2 gives the
+  same 63.3 dB at typ and 27 C at reltol 1e-6, so the earlier figures stand.
 
 Clock generator and comparator
 ------------------------------
@@ -620,7 +623,7 @@ OTA2 DC gain for the stage 2 pole error (row 3, within +-1%)
   sets the pair's Vds above vtr, and the diode MB11, one input cascode finger at I0 fed by MB10, sits on
   top. The input pair is 36/0.5 um in eight fingers and the input cascodes 20/0.5 um in four, so MB11 runs
   at twice their density and adds its larger Vgs to the pair's Vds. MNC1 and MNC2 are 32/2 um, the same
-  W/L as before at twice the length. The sweep, now at reltol 1e-5 (see OTAs), gives:
+  W/L as before at twice the length. The sweep, now at a tighter tolerance (see OTAs), gives:
 
   ======  =======  =======  =======
   corner  -20 C    27 C     110 C
@@ -636,8 +639,11 @@ OTA2 DC gain for the stage 2 pole error (row 3, within +-1%)
   against 0.19 V at slow and 110 C), so the stack runs below I0 and vci rises less than the replica asks.
   A wider MB10 would keep the stack at I0. The stack adds 2 I0 to OTA2's supply current, about 20 uA at
   typ (power not rerun).
-  ``signoff sim signoff/saichop.toml pole --corner fast -j 2`` gives a stage 2 pole error of 0.598%
-  (mean + 3 sigma of 30 of 30 samples, from 1.035% before), so the row is met at fast (schematic).
+  ``signoff sim signoff/saichop.toml pole --corner CORNER -j 2`` gives a stage 2 pole error (mean + 3
+  sigma of 30 of 30 samples) of 0.560% at typ, 0.495% at slow and 0.598% at fast, against 0.79%, 0.69% and
+  1.035% before, so the row is met at every corner (schematic). The sweep above ran on a netlist edited by
+  hand to the same devices, and a rerun on the netlist of the redrawn schematic gives the same 64.8 dB at
+  fast and 110 C.
   ``signoff sim signoff/saichop.toml loops --corner CORNER -j 2`` gives OTA2 margins of 82.6, 84.1 and
   81.8 deg differential and 82.7, 84.2 and 81.8 deg CM at typ, slow and fast, and an OTA2 output CM of
   0.6003, 0.6002 and 0.6001 V at the searched control level (schematic).
