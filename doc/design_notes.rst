@@ -646,4 +646,6 @@ OTA2 DC gain for the stage 2 pole error (row 3, within +-1%)
   fast and 110 C.
   ``signoff sim signoff/saichop.toml loops --corner CORNER -j 2`` gives OTA2 margins of 82.6, 84.1 and
   81.8 deg differential and 82.7, 84.2 and 81.8 deg CM at typ, slow and fast, and an OTA2 output CM of
-  0.6003, 0.6002 and 0.6001 V at the searched control level (schematic).
+  0.6003, 0.6002 and 0.6001 V at the searched control level (schematic). At slow,
+  ``signoff sim signoff/saichop.toml cm_restore --corner slow -j 1`` puts stage 2's summing-node CM
+  25.9 mV from 0.9 V after 30 cycles, against 27.1 mV before (schematic).
