@@ -138,10 +138,12 @@ The review of the first transistor-level cut found ten more faults.
        against Vdsat 0.20 V, the NMOS output cascode at 0.163 V against 0.170 V. The cascode gates come
        from single small devices that do not track the devices they bias, and the gain is 42.5 dB.
      - serious
-     - Not fixed. A rebiased OTA1 (no input cascode, every cascode from a replica at its own density)
-       settled more slowly at slow and fast, so the first cut stays (``doc/design_notes.rst``, attempt 2).
-     - ``ota1_gain`` at -20 and 110 C at every corner in CI, now printing ``sat_margin_mv`` (-130 mV at
-       typ and 110 C).
+     - In part. Every cascode gate now comes from a replica at its own density (the input cascode's from a
+       stack on the tail), the output CM is 0.54 V and the pair carries 44 units against 28 in each folding
+       source (attempt 7 in ``doc/design_notes.rst``). ``signoff sim`` gives 60.6, 61.2 and 60.5 dB at
+       -20 C but 54.0, 47.5 and 55.9 dB at 110 C at typ, slow and fast. A sweep with ideal cascode gates
+       reaches only 51.6 to 54.8 dB at 110 C, so the rest needs headroom in the signal path.
+     - ``ota1_gain`` at -20 and 110 C at every corner in CI, printing ``sat_margin_mv``.
    * - DR-14
      - OTA1 noise 202 uVrms in band against the 55 uVrms budgeted, so row 5 reads 232 against 150.
      - serious
@@ -174,8 +176,8 @@ The review of the first transistor-level cut found ten more faults.
      - serious
      - The block benches run on bench phases from a defined state. ``pole`` injects one DAC step after one
        reset cycle, fits from the third held state on and prints the fit's residual.
-     - ``pole`` with 30 samples at every corner in CI. The fast corner's misses (OTA1 and OTA2 gain when
-       hot) are open.
+     - ``pole`` with 30 samples at every corner in CI. Stage 2 holds at every corner with OTA2's
+       replica-biased input cascode. Stage 1 still misses at fast, where OTA1's gain falls when hot.
    * - DR-19
      - At slow OTA2's output CM fell over cycles to 0.074 V, and a decision went the wrong way.
      - serious
