@@ -603,6 +603,25 @@ Extracted array doubled the modulator's transistor count
   ``extracted`` key. The analog configuration keeps Magic's own netlist, so stage 1's settling row is
   still signed off on it.
 
+Reset preamble length
+  The DR-8 runs, at typ with the first-cut OTA1 and the merged array netlist, each from a scratch run
+  folder with ``python3 scripts/dc_transfer.py`` and the environment that ``signoff sim`` sets for a
+  command bench (``--reset-cycles N``, ``--skip 1``):
+
+  ========================================  ==========  ========  ====  ========  ==========
+  preamble                                  first chop  x = -0.5  0     x = +0.5  error
+  ========================================  ==========  ========  ====  ========  ==========
+  8 cycles                                  0           -0.4926   0     +0.4929   0.74% FS
+  32 cycles (last CI, Magic's netlist)      0           -0.4926   0     +0.4923   0.78% FS
+  64 cycles                                 0           -0.4917   0     +0.4922   0.83% FS
+  32 cycles, counted from the next cycle    1           -0.4916   0     +0.4923   0.84% FS
+  ========================================  ==========  ========  ====  ========  ==========
+
+  Every output lies within 0.1% FS of the others, so 32 cycles are enough and the other chop start reads
+  the same. The preamble stays at 32 cycles, because the bias reaches its final value about 1.9 us after
+  power-up in ``startup`` and only typ was run at 8 cycles. A run took 21, 24.5 and 29.8 CPU-minutes with
+  8, 32 and 64 reset cycles on the loaded development machine.
+
 Clock order stepped at 50 ps
   Seen: ``clock_order`` took 47 elapsed run-minutes over three corners in CI, with 19563 time points in
   its 810 ns run at typ.
@@ -684,9 +703,25 @@ Stage 1 fault that only stopped a bench
   unity at every frequency, so ``scripts/phase_margin.py`` stopped with no figure at each corner, and
   ``signoff`` counts a run with no figure as no catch.
   Cause: the slip breaks the operating point rather than moving a margin.
-  Fix: not done. The patch and its [[fault]] entry were taken out, and the fault stands in
-  ``signoff/pending`` under ``faults``. The layout fault of ``signoff/saichop_stage1.toml`` is caught by
-  LVS in the same run.
+  Fix: the fault that stands now is ``tests/faults/ota1_cmfb_unit_on_vdd.patch`` (next entries). The
+  layout fault of ``signoff/saichop_stage1.toml`` is caught by LVS.
+
+Halved tail gave no settling figure
+  Seen: OTA1's tail MT drawn with 23 fingers in place of 46, aimed at ``stage1_settling``, in a scratch
+  copy with ``signoff sim signoff/saichop.toml stage1_step --corner typ -j 2``: no step near 0.4 V at
+  either temperature (nearest +0.346 and -0.274 V). With the first cut's OTA1 the same slip (17 fingers
+  in place of 34) gave 45.2 ns at -20 C but no value at 110 C.
+  Cause: the bench takes its steps from the stage's own ringing, so a stage that settles too slowly also
+  changes the sizes of the steps, and ``scripts/settling.py`` finds none near 0.4 V.
+  Fix: not used as a fault. A settling bench that injects a fixed 0.4 V step would give a figure here.
+
+CMFB reference unit on the wrong rail
+  The planted stage 1 fault wires the third CMFB reference unit of each side of OTA1 to vdd in place of
+  vrefn (``tests/faults/ota1_cmfb_unit_on_vdd.patch``), which moves the average of the reference units from
+  0.54 to 0.72 V. In a scratch copy, ``signoff sim signoff/saichop.toml ota1_gain --corner typ,slow,fast
+  -j 6`` gives 55.5, 50.8 and 58.3 dB at -20 C, where the clean OTA1 meets the row (60.6, 61.2 and 60.5 dB
+  in the OTA1 attempt 7 runs), so ``ota1_dc_gain`` turns from met to missed at every corner. The same unit
+  on vrefp in place of vrefn (0.66 V) gave 59.6, 59.1 and 59.95 dB, too close to the row to be kept.
 
 Open limits
 -----------
