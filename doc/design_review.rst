@@ -73,8 +73,9 @@ part is not built yet (those items stand in ``signoff/pending``).
      - serious
      - A rst pin clears both resonators differentially, sets the chop state and holds the decimator in reset.
        Benches hold rst for 32 cycles and count the 128 cycles from its release.
-     - ``dc_transfer`` counts from the release. ``scripts/dc_transfer.py`` takes ``--reset-cycles`` and
-       ``--skip`` for the 64-cycle preamble and the other chop start, but those runs have not been made.
+     - ``dc_transfer`` counts from the release. At typ, preambles of 8, 32 and 64 cycles and the count
+       started on the other chop state (``--reset-cycles``, ``--skip``) give outputs within 0.1% FS of each
+       other (``doc/design_notes.rst``, Reset preamble length).
    * - DR-9
      - The pairing of each bit with a chop value was open, and CH toggled at the edge at which the
        decimator sampled chop, so one plausible clock generator read +0.5 as -0.5.
