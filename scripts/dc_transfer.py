@@ -29,6 +29,10 @@ RESET_CYCLES = 32
 VREFP, VREFN = 0.9, 0.3
 FULL_SCALE = 32768
 OUTPUT = 4
+# A run that stops on a time step is run once more at a tighter tolerance, because such stalls
+# follow the sequence of time steps rather than an event of the circuit.
+STALL = re.compile(r"timestep too small", re.I)
+RETRY_RELTOL = "2e-4"
 SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                          r"unable to open|undefined parameter", re.I | re.M)
 
@@ -115,6 +119,36 @@ def decimate(folder, bits, chops):
     return outputs
 
 
+def run_ngspice(folders):
+    """Run the deck of each folder in parallel; returns the exit code by name."""
+    runs = {}
+    for name, folder in folders.items():
+        log = open(folder / "run.log", "w")
+        runs[name] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT), log)
+    codes = {}
+    for name, (process, log) in runs.items():
+        codes[name] = process.wait()
+        log.close()
+        print(f"dc_transfer: run {name} finished with exit code {codes[name]}", flush=True)
+    return codes
+
+
+def stalled_run(folder):
+    return bool(STALL.search((folder / "run.log").read_text(errors="replace")))
+
+
+def tighten(folder):
+    """Set the deck's reltol to the retry tolerance, keeping the stalled log as stalled.log."""
+    deck = folder / "run.sp"
+    text, count = re.subn(r"^\.options reltol=\S+", f".options reltol={RETRY_RELTOL}", deck.read_text(),
+                          flags=re.M)
+    if count != 1:
+        raise MeasureError(f"{folder.name}: no single .options reltol line to tighten")
+    deck.write_text(text)
+    (folder / "run.log").rename(folder / "stalled.log")
+
+
 def run_cases(cases, reset_cycles=RESET_CYCLES, skip=0):
     """Run the deck once a case, in parallel, and print each sinc3 output; returns the outputs by case."""
     base = run_folder()
@@ -123,27 +157,28 @@ def run_cases(cases, reset_cycles=RESET_CYCLES, skip=0):
     stop = stop_time(reset_cycles, skip)
 
     print(f"dc_transfer: starting {len(cases)} ngspice runs, {reset_cycles} reset cycles", flush=True)
-    runs = {}
+    folders = {}
     for name, (xin, vicm) in cases.items():
-        folder = base / f"dc_{name}"
-        write_deck(folder, {"xin": xin, "vicm": vicm, "resetcycles": reset_cycles}, stop)
-        log = open(folder / "run.log", "w")
-        runs[name] = (folder, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                                stderr=subprocess.STDOUT), log)
+        folders[name] = base / f"dc_{name}"
+        write_deck(folders[name], {"xin": xin, "vicm": vicm, "resetcycles": reset_cycles}, stop)
+    codes = run_ngspice(folders)
 
-    errors = []
-    for name, (folder, process, log) in runs.items():
-        code = process.wait()
-        log.close()
-        print(f"dc_transfer: run {name} finished with exit code {code}", flush=True)
-        if code != 0:
-            errors.append(f"ngspice exit code {code} in {folder.name}")
+    # rerun the stalled runs at the tighter tolerance
+    stalled = [name for name, code in codes.items() if code != 0 and stalled_run(folders[name])]
+    if stalled:
+        for name in stalled:
+            tighten(folders[name])
+        print(f"dc_transfer: {', '.join(stalled)} stopped on a time step, run again at reltol {RETRY_RELTOL}",
+              flush=True)
+        codes.update(run_ngspice({name: folders[name] for name in stalled}))
+
+    errors = [f"ngspice exit code {code} in {folders[name].name}" for name, code in codes.items() if code != 0]
     if errors:
         raise MeasureError("; ".join(errors))
 
     values = {}
     for name, (xin, vicm) in cases.items():
-        folder = runs[name][0]
+        folder = folders[name]
         check_log(folder)
         start, bits, chops, waves = capture(folder, vddd, skip)
         outputs = decimate(folder, bits, chops)

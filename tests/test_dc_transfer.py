@@ -126,3 +126,38 @@ def test_a_failing_ngspice_run_fails(tmp_path, monkeypatch):
         monkeypatch.setenv(name, value)
     with pytest.raises(MeasureError, match="exit code 1"):
         dc_transfer.run_cases({"a": (0.5, 0.6)})
+
+
+def test_a_stalled_run_is_run_once_more_at_the_tighter_tolerance(tmp_path, monkeypatch):
+    print("dc_transfer: a stall, then a failing retry")
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "ngspice").write_text(
+        "#!/bin/sh\n"
+        "if grep -q '^.options reltol=2e-4 ' run.sp; then echo retried > retried.txt; echo 'fatal'; exit 1; fi\n"
+        "echo 'doAnalyses: TRAN:  Timestep too small; time = 4.01e-06'; exit 1\n")
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
+    for name, value in (("SIGNOFF_DIR", str(tmp_path / "runs")), ("SIGNOFF_VDD", "1.2"),
+                        ("SIGNOFF_HEADER", "/header.spice"), ("SIGNOFF_NETLIST", "/cells.spice")):
+        monkeypatch.setenv(name, value)
+    with pytest.raises(MeasureError, match="exit code 1 in dc_a"):
+        dc_transfer.run_cases({"a": (0.5, 0.6)})
+    folder = tmp_path / "runs" / "dc_a"
+    assert (folder / "retried.txt").is_file()
+    assert "Timestep too small" in (folder / "stalled.log").read_text()
+    assert "reltol=2e-4 trtol=20" in (folder / "run.sp").read_text()
+
+
+def test_a_failure_other_than_a_stall_is_not_retried(tmp_path, monkeypatch):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "ngspice").write_text("#!/bin/sh\necho run >> count.txt; echo 'Error: unable to open'; exit 1\n")
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
+    for name, value in (("SIGNOFF_DIR", str(tmp_path / "runs")), ("SIGNOFF_VDD", "1.2"),
+                        ("SIGNOFF_HEADER", "/header.spice"), ("SIGNOFF_NETLIST", "/cells.spice")):
+        monkeypatch.setenv(name, value)
+    with pytest.raises(MeasureError, match="exit code 1"):
+        dc_transfer.run_cases({"a": (0.5, 0.6)})
+    assert (tmp_path / "runs" / "dc_a" / "count.txt").read_text() == "run\n"

@@ -22,6 +22,9 @@ Every analog block is a transistor-level xschem schematic in `xschem/`, on the k
 and rppd. The stages and the modulator are SPICE in `spice/`, and the decimator is SystemVerilog in `rtl/`.
 Stage 1's capacitor array and switches (saichop_sc1) are drawn in Magic by `layout/saichop_sc1.tcl`: 66 units
 of 250 fF in common centroid inside a ring of dummies, with the switches below them. OTA1 is not drawn yet.
+`make layout` also extracts the array and merges each switch's fingers into one device
+(`scripts/merge_fingers.py`), and the benches of `signoff/saichop.toml` simulate that netlist, which has
+Magic's nets and capacitances with a tenth of its transistor instances.
 
 ![saichop_sc1 layout](doc/saichop_sc1_layout.png)
 
