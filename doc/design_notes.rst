@@ -732,6 +732,11 @@ CMFB reference unit on the wrong rail
   -j 6`` gives 55.5, 50.8 and 58.3 dB at -20 C, where the clean OTA1 meets the row (60.6, 61.2 and 60.5 dB
   in the OTA1 attempt 7 runs), so ``ota1_dc_gain`` turns from met to missed at every corner. The same unit
   on vrefp in place of vrefn (0.66 V) gave 59.6, 59.1 and 59.95 dB, too close to the row to be kept.
+  ``signoff`` judges a fault by whole rows, and ``ota1_dc_gain`` misses at 110 C without the fault, so the
+  clean-clone CI at 697454c reported that the fault can catch nothing, and it stands in ``signoff/pending``
+  until the row is met. The noise bench, tried as the target in the same patched copy, rejects the faulty
+  operating point at typ and slow (more than 1 uA through a stage 1 output tie) and gives 142.2 uVrms at
+  fast, so it is no catch either.
 
 Open limits
 -----------
