@@ -590,15 +590,18 @@ The whole modulator runs too slowly for its CPU budget
   0.1 ns print step and every node saved did not stop, so the stall depends on the sequence of time
   steps rather than on one event of the circuit, and reltol 1e-3 was not kept.
 
-Stall at 3e-4 with the merged array
+Stall at a clock rise with the merged array
   Seen: the clean-clone ``.ci/run`` at 697454c. The x = 0 run of ``dc_transfer`` at typ stopped with
   'Timestep too small ... node vdd' at 4.010 us, a clock rise, while the other eight runs went through.
   The same decks with Magic's netlist had run through in every earlier CI run.
-  Cause: not isolated. As in attempt 3 above, the stall follows the sequence of time steps, which the
-  merged netlist changes.
-  Fix: ``scripts/dc_transfer.py`` runs a run that stopped on a time step once more at reltol 2e-4 and
-  keeps the stalled log as ``stalled.log`` (``tests/test_dc_transfer.py``). A run that fails again, or
-  fails any other way, still fails the bench.
+  Cause: not isolated. Scratch copies of that run stopped at the same instant at reltol 2e-4, and with a
+  DC input of 1e-4 in place of 0, so neither the tolerance nor a balanced comparator explains it. In the
+  stopped runs the last steps before the rise were 5 ns long, the largest step the deck allows, while the
+  circuit was quiet. With a largest step of 2 ns or 1 ns the same run went past the rise to 4.3 us.
+  Fix: ``scripts/dc_transfer.py`` runs a run that stopped on a time step once more with steps of at most
+  2 ns and keeps the stalled log as ``stalled.log`` (``tests/test_dc_transfer.py``). A run that fails
+  again, or fails any other way, still fails the bench. Whether the whole x = 0 run at typ then goes
+  through is shown by the next CI run.
 
 Extracted array doubled the modulator's transistor count
   Seen: a 5 us slice of the x = +0.5 ``dc_transfer`` deck at typ and reltol 3e-4 (scratch copy of the run

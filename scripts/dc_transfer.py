@@ -29,10 +29,10 @@ RESET_CYCLES = 32
 VREFP, VREFN = 0.9, 0.3
 FULL_SCALE = 32768
 OUTPUT = 4
-# A run that stops on a time step is run once more at a tighter tolerance, because such stalls
-# follow the sequence of time steps rather than an event of the circuit.
+# A run that stops on a time step is run once more with a shorter largest step. The x = 0 run at typ
+# stopped at a clock rise that a 5 ns step had landed on, at reltol 3e-4 and 2e-4 alike.
 STALL = re.compile(r"timestep too small", re.I)
-RETRY_RELTOL = "2e-4"
+RETRY_MAX_STEP = "2n"
 SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                          r"unable to open|undefined parameter", re.I | re.M)
 
@@ -139,12 +139,12 @@ def stalled_run(folder):
 
 
 def tighten(folder):
-    """Set the deck's reltol to the retry tolerance, keeping the stalled log as stalled.log."""
+    """Set the largest time step of the deck's tran line to the retry step, keeping the stalled log as
+    stalled.log."""
     deck = folder / "run.sp"
-    text, count = re.subn(r"^\.options reltol=\S+", f".options reltol={RETRY_RELTOL}", deck.read_text(),
-                          flags=re.M)
+    text, count = re.subn(r"^(tran \S+ \S+ \S+) \S+$", rf"\1 {RETRY_MAX_STEP}", deck.read_text(), flags=re.M)
     if count != 1:
-        raise MeasureError(f"{folder.name}: no single .options reltol line to tighten")
+        raise MeasureError(f"{folder.name}: no single tran line with a largest step to tighten")
     deck.write_text(text)
     (folder / "run.log").rename(folder / "stalled.log")
 
@@ -163,13 +163,13 @@ def run_cases(cases, reset_cycles=RESET_CYCLES, skip=0):
         write_deck(folders[name], {"xin": xin, "vicm": vicm, "resetcycles": reset_cycles}, stop)
     codes = run_ngspice(folders)
 
-    # rerun the stalled runs at the tighter tolerance
+    # rerun the stalled runs with shorter steps
     stalled = [name for name, code in codes.items() if code != 0 and stalled_run(folders[name])]
     if stalled:
         for name in stalled:
             tighten(folders[name])
-        print(f"dc_transfer: {', '.join(stalled)} stopped on a time step, run again at reltol {RETRY_RELTOL}",
-              flush=True)
+        print(f"dc_transfer: {', '.join(stalled)} stopped on a time step, run again with steps of at most "
+              f"{RETRY_MAX_STEP}s", flush=True)
         codes.update(run_ngspice({name: folders[name] for name in stalled}))
 
     errors = [f"ngspice exit code {code} in {folders[name].name}" for name, code in codes.items() if code != 0]

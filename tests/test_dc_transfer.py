@@ -128,13 +128,13 @@ def test_a_failing_ngspice_run_fails(tmp_path, monkeypatch):
         dc_transfer.run_cases({"a": (0.5, 0.6)})
 
 
-def test_a_stalled_run_is_run_once_more_at_the_tighter_tolerance(tmp_path, monkeypatch):
+def test_a_stalled_run_is_run_once_more_with_shorter_steps(tmp_path, monkeypatch):
     print("dc_transfer: a stall, then a failing retry")
     tools = tmp_path / "bin"
     tools.mkdir()
     (tools / "ngspice").write_text(
         "#!/bin/sh\n"
-        "if grep -q '^.options reltol=2e-4 ' run.sp; then echo retried > retried.txt; echo 'fatal'; exit 1; fi\n"
+        "if grep -q '^tran 1n [0-9]*n 0 2n$' run.sp; then echo retried > retried.txt; echo 'fatal'; exit 1; fi\n"
         "echo 'doAnalyses: TRAN:  Timestep too small; time = 4.01e-06'; exit 1\n")
     (tools / "ngspice").chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
@@ -146,7 +146,9 @@ def test_a_stalled_run_is_run_once_more_at_the_tighter_tolerance(tmp_path, monke
     folder = tmp_path / "runs" / "dc_a"
     assert (folder / "retried.txt").is_file()
     assert "Timestep too small" in (folder / "stalled.log").read_text()
-    assert "reltol=2e-4 trtol=20" in (folder / "run.sp").read_text()
+    deck = (folder / "run.sp").read_text()
+    assert "tran 1n 16150n 0 2n" in deck
+    assert ".options reltol=3e-4 trtol=20" in deck
 
 
 def test_a_failure_other_than_a_stall_is_not_retried(tmp_path, monkeypatch):
