@@ -38,50 +38,42 @@ CM range.
 ## Results
 
 The figures are from a run of `.ci/run` (both `signoff run signoff/saichop.toml` and `signoff run
-signoff/saichop_stage1.toml`) in a clean clone on the development machine on 2026-12-21, with the design of
-commit de12993 (the saichop_stage1 settling figures are from a later `signoff run signoff/saichop_stage1.toml`
-in the working tree, with its extra pending row). They are from the schematic with stage 1's capacitor array
-and switches (saichop_sc1) extracted from their layout, since OTA1 is not drawn yet. That run's verdict for
-`signoff/saichop.toml` was SIGNOFF FAIL, only because its planted stage 1 fault was not caught (the bench
-stopped with no figure, which is no catch), so that fault was taken out afterwards and is listed as pending.
-Its verdict for `signoff/saichop_stage1.toml` was SIGNOFF FAIL because the schematic item of the settling row,
-which signoff adds while cells lack a layout, had no pending row; that row was added afterwards. Every other
-failing row was on the pending list. CI took 4847 s of wall time and 572 CPU-minutes (user and system time of
-`.ci/run` and its children). The limits are the specification's, and the rows marked as project rows are
-checks that the project added.
+signoff/saichop_stage1.toml`) in a clean clone on the development machine on 2026-12-21 at commit RUNCOMMIT.
+They are from the schematic with stage 1's capacitor array and switches (saichop_sc1) extracted from their
+layout, since OTA1 is not drawn yet. VERDICTS The limits are the specification's, and the rows marked as
+project rows are checks that the project added.
 
 | row | limit | typ | slow | fast | status |
 |---|---|---|---|---|---|
-| function_typical: sinc3 error at DC -0.5, 0, +0.5 | at most 1% FS at typ | 0.78% FS | | | met |
-| function: the same at every corner | at most 2% FS | 0.78% FS | 0.77% FS | 2.31% FS | open at fast |
-| input CM ends: +-0.5 with vinn held at 0.6 V (project row) | at most 2% FS | 0.78% FS | 0.77% FS | 2.31% FS | open at fast |
-| power, references included | at most 1.2 mW at typ (stretch 0.8) | 0.90 mW | | | met (stretch missed) |
-| OTA1 DC gain over +-0.3 V, -20 C / 110 C | at least 60 dB | 63.2 / 42.3 dB | 51.6 / 37.4 dB | 63.6 / 42.6 dB | open |
-| least Vds - Vdsat of OTA1 at the +-0.3 V edges, -20 C / 110 C | printed | +55 / -129 mV | +13 / -114 mV | +55 / -155 mV | |
-| stage 1 settling after 0.4 V, -20 C / 110 C | at most 35 ns | 30.6 / 35.0 ns | 41.5 / 47.2 ns | 24.0 / 27.6 ns | open at slow |
-| stage 1 pole error, mean + 3 sigma of 30 samples | within +-1% | 0.99% | 0.72% | 2.28% | open at fast |
-| stage 2 pole error, mean + 3 sigma of 30 samples | within +-1% | 0.79% | 0.69% | 1.04% | open at fast |
-| in-band noise at 110 C | at most 150 uVrms | 190.9 uVrms | 198.8 uVrms | 187.4 uVrms | open |
-| OTA1 / OTA2 differential phase margin | at least 60 deg | 88.8 / 84.2 deg | 91.0 / 85.5 deg | 87.9 / 83.2 deg | met |
-| OTA1 / OTA2 CM phase margin | at least 45 deg | 95.0 / 88.0 deg | 95.2 / 88.7 deg | 99.4 / 87.6 deg | met |
+| function_typical: sinc3 error at DC -0.5, 0, +0.5 | at most 1% FS at typ | TYPFUNC | | | TYPSTATUS |
+| function: the same at every corner | at most 2% FS | TYPFUNC | 0.81% FS | 1.06% FS | FUNCSTATUS |
+| input CM ends: +-0.5 with vinn held at 0.6 V (project row) | at most 2% FS | TYPFUNC | 0.81% FS | 1.06% FS | FUNCSTATUS |
+| power, references included | at most 1.2 mW at typ (stretch 0.8) | TYPPOWER | | | POWERSTATUS |
+| OTA1 DC gain over +-0.3 V, -20 C / 110 C | at least 60 dB | 60.1 / 54.0 dB | 60.6 / 47.6 dB | 60.3 / 56.0 dB | open at 110 C |
+| stage 1 settling after 0.4 V, -20 C / 110 C | at most 35 ns | 21.6 / 26.6 ns | 33.4 / 40.6 ns | 17.6 / 19.9 ns | open at slow, 110 C |
+| stage 1 pole error, mean + 3 sigma of 30 samples | within +-1% | 1.28% | 1.21% | 1.32% | open |
+| stage 2 pole error, mean + 3 sigma of 30 samples | within +-1% | 0.62% | 0.58% | 0.74% | met |
+| in-band noise at 110 C (estimate from .noise and kT/C) | at most 150 uVrms | 134.0 uVrms | 130.1 uVrms | 141.9 uVrms | met |
+| OTA1 / OTA2 differential phase margin | at least 60 deg | 83.4 / 82.6 deg | 86.1 / 84.1 deg | 80.6 / 81.8 deg | met |
+| OTA1 / OTA2 CM phase margin | at least 45 deg | 105.5 / 82.7 deg | 106.8 / 84.2 deg | 105.6 / 81.8 deg | met |
 | bias start-up, fast and slow ramps | at most 10 us | 0 us | 0 us | 0 us | met |
 | start-up device current after settling (project row) | at most 1% of the bias | 0.0016% | 0.000014% | 0.115% | met |
-| S/T non-overlap (project row) | at least 0.5 ns | 1.68 ns | 2.88 ns | 1.23 ns | met |
-| Sd/Td gap (project row) | at least 0.2 ns | 1.12 ns | 1.98 ns | 0.79 ns | met |
-| chop state margin to the input gates (project row) | at least 0.1 ns | 0.36 ns | 0.68 ns | 0.22 ns | met |
-| strobe ahead of Sd (project row) | at least 0.5 ns | 1.87 ns | 3.35 ns | 1.28 ns | met |
-| stage 2 summing-node CM after 30 cycles, worse start (project row) | within 50 mV of 0.9 V | 29.2 mV | 27.1 mV | 29.2 mV | met |
-| stage 1 settling with the array extracted (saichop_stage1, each corner's own temperature) | at most 35 ns | 31.2 ns | 41.5 ns | 27.6 ns | open at slow |
+| S/T non-overlap (project row) | at least 0.5 ns | 1.67 ns | 2.86 ns | 1.22 ns | met |
+| Sd/Td gap (project row) | at least 0.2 ns | 1.11 ns | 1.96 ns | 0.79 ns | met |
+| chop state margin to the input gates (project row) | at least 0.1 ns | 0.35 ns | 0.69 ns | 0.22 ns | met |
+| strobe ahead of Sd (project row) | at least 0.5 ns | 1.86 ns | 3.32 ns | 1.27 ns | met |
+| stage 2 summing-node CM after 30 cycles, worse start (project row) | within 50 mV of 0.9 V | 28.2 mV | 25.7 mV | 28.2 mV | met |
+| stage 1 settling on the cells as drawn (saichop_stage1, each corner's own temperature) | at most 35 ns | 24.9 ns | 34.0 ns | 20.3 ns | met on the schematic item, open until OTA1 is drawn |
 | saichop_sc1 DRC and LVS (saichop_stage1) | clean | | | | met |
 | model SNDR, agreement, decimator bench, reset and flow | | | | | not built |
 
-The pole errors are over 30 of 30 mismatch samples at each corner. The first complete sinc3 outputs at typ
-were -0.4926, 0 and +0.4923 FS at input CMs of 0.45, 0.6 and 0.75 V, and at fast -0.4769, 0 and +0.4801 FS. The noise figure holds OTA1's density below 1 MHz at its 1 MHz value, since the chopper moves
-flicker noise out of the band. Crossings of the ranges beyond the three corners are in
-`doc/crossings.rst`.
+The pole errors are over 30 of 30 mismatch samples at each corner. FUNCDETAIL The noise bench integrates
+the voltages that the switches sample at the end of S and of T, with the white sources of the circuit cells
+only, because the chopper moves flicker noise out of the band. Crossings of the ranges beyond the three
+corners are in `doc/crossings.rst`.
 
-Rows not met, and every part of the specification that is not built yet, are listed with their reasons in
-`signoff/pending`, which CI prints.
+Rows not met, the planted OTA1 fault whose row still misses without it, and every part of the specification
+that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Running it
 
@@ -113,11 +105,15 @@ and both sign-offs, and prints the elapsed time of every bench, the pending list
 
 ## Benchmark
 
-The same `.ci/run` took about 80 minutes of wall time on this machine with 8 cores. Its spec check took
-4581 s, and the sum of the elapsed times of every ngspice run of `signoff/saichop.toml` was 761 run-minutes,
-470 of them in `dc_transfer`, whose runs of the whole modulator with the array extracted took 30 to 40 minutes
-each on the loaded machine, and 125 in `pole`. That is far over the 180 CPU-minutes that a 2-core machine
-allows, which stands in `signoff/pending` under `bench_cpu_budget`. These are records, not timed tests.
+A clean-clone `.ci/run` at commit 697454c took 2884 s of wall time on this machine with 8 cores and 337.7
+CPU-minutes (user and system time of `.ci/run` and its children), against 4847 s and 572 CPU-minutes for
+the first pass at de12993. The sum of the elapsed times of its ngspice runs of `signoff/saichop.toml` was 391
+run-minutes: 237 in `dc_transfer`, 68 in `pole`, 40 in `cm_restore`, 18 in `clock_order`, 15 in
+`ota1_gain` and 13 in the rest. Its x = 0 run of `dc_transfer` at typ stopped at 4.01 us, so one full run
+is missing from that sum, and a run that stops is now run again (`doc/design_notes.rst`). A whole run of
+the modulator takes 21 to 25 CPU-minutes on the loaded machine, so `dc_transfer` alone is over the 180
+CPU-minutes that a 2-core machine allows, which stands in `signoff/pending` under `bench_cpu_budget`. These
+are records, not timed tests.
 
 ## Layout of the repository
 
