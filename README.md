@@ -38,17 +38,18 @@ CM range.
 ## Results
 
 The figures are from a run of `.ci/run` (both `signoff run signoff/saichop.toml` and `signoff run
-signoff/saichop_stage1.toml`) in a clean clone on the development machine on 2026-12-21 at commit 697454c.
+signoff/saichop_stage1.toml`) in a clean clone on the development machine on 2026-12-21 at commit 697454c, and the typ DC transfer and power from the clean-clone run at c42e48f, whose spec check
+was open with every failing row on the pending list.
 They are from the schematic with stage 1's capacitor array and switches (saichop_sc1) extracted from their
-layout, since OTA1 is not drawn yet. In that run the x = 0 run of `dc_transfer` at typ stopped at 4.01 us, so the typ figures of the DC transfer and the power were not measured, and the verdict for `signoff/saichop.toml` was SIGNOFF FAIL for that and for its planted OTA1 fault, which signoff could not count while its row misses at 110 C. Both were dealt with afterwards (a stalled run is run again, and the fault is listed as pending). The verdict for `signoff/saichop_stage1.toml` was SIGNOFF OPEN. The limits are the specification's, and the rows marked as
+layout, since OTA1 is not drawn yet. In the 697454c run the x = 0 run of `dc_transfer` at typ stopped at 4.01 us, and the verdict for `signoff/saichop.toml` was SIGNOFF FAIL for that and for its planted OTA1 fault, which signoff could not count while its row misses at 110 C. Both were dealt with afterwards (a stalled run is run again, and the fault is listed as pending). The verdict for `signoff/saichop_stage1.toml` was SIGNOFF OPEN. The limits are the specification's, and the rows marked as
 project rows are checks that the project added.
 
 | row | limit | typ | slow | fast | status |
 |---|---|---|---|---|---|
-| function_typical: sinc3 error at DC -0.5, 0, +0.5 | at most 1% FS at typ | not measured | | | open |
-| function: the same at every corner | at most 2% FS | not measured | 0.81% FS | 1.06% FS | met at slow and fast |
-| input CM ends: +-0.5 with vinn held at 0.6 V (project row) | at most 2% FS | not measured | 0.81% FS | 1.06% FS | met at slow and fast |
-| power, references included | at most 1.2 mW at typ (stretch 0.8) | not measured | | | open |
+| function_typical: sinc3 error at DC -0.5, 0, +0.5 | at most 1% FS at typ | 0.93% FS | | | met |
+| function: the same at every corner | at most 2% FS | 0.93% FS | 0.81% FS | 1.06% FS | met |
+| input CM ends: +-0.5 with vinn held at 0.6 V (project row) | at most 2% FS | 0.93% FS | 0.81% FS | 1.06% FS | met |
+| power, references included | at most 1.2 mW at typ (stretch 0.8) | 1.05 mW | | | met (stretch missed) |
 | OTA1 DC gain over +-0.3 V, -20 C / 110 C | at least 60 dB | 60.1 / 54.0 dB | 60.6 / 47.6 dB | 60.3 / 56.0 dB | open at 110 C |
 | stage 1 settling after 0.4 V, -20 C / 110 C | at most 35 ns | 21.6 / 26.6 ns | 33.4 / 40.6 ns | 17.6 / 19.9 ns | open at slow, 110 C |
 | stage 1 pole error, mean + 3 sigma of 30 samples | within +-1% | 1.28% | 1.21% | 1.32% | open |
@@ -67,7 +68,7 @@ project rows are checks that the project added.
 | saichop_sc1 DRC and LVS (saichop_stage1) | clean | | | | met |
 | model SNDR, agreement, decimator bench, reset and flow | | | | | not built |
 
-The pole errors are over 30 of 30 mismatch samples at each corner. The first complete sinc3 outputs were -0.4960, +0.0001 and +0.4919 FS at slow and -0.4895, 0 and +0.4894 FS at fast, at input CMs of 0.45, 0.6 and 0.75 V. The noise bench integrates
+The pole errors are over 30 of 30 mismatch samples at each corner. The first complete sinc3 outputs were -0.4918, 0 and +0.4907 FS at typ (the x = 0 run stopped at a clock rise and was run again with steps of at most 2 ns), -0.4960, +0.0001 and +0.4919 FS at slow and -0.4895, 0 and +0.4894 FS at fast, at input CMs of 0.45, 0.6 and 0.75 V. The noise bench integrates
 the voltages that the switches sample at the end of S and of T, with the white sources of the circuit cells
 only, because the chopper moves flicker noise out of the band. Crossings of the ranges beyond the three
 corners are in `doc/crossings.rst`.
