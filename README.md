@@ -114,7 +114,8 @@ run-minutes: 237 in `dc_transfer`, 68 in `pole`, 40 in `cm_restore`, 18 in `cloc
 is missing from that sum, and a run that stops is now run again (`doc/design_notes.rst`). A whole run of
 the modulator takes 21 to 25 CPU-minutes on the loaded machine, so `dc_transfer` alone is over the 180
 CPU-minutes that a 2-core machine allows, which stands in `signoff/pending` under `bench_cpu_budget`. These
-are records, not timed tests.
+are records, not timed tests. The clean-clone `.ci/run` at c42e48f, with that run done again, took 4370 s of
+wall time and 387.8 CPU-minutes, and ended with exit 0 and SIGNOFF OPEN for both configurations.
 
 ## Layout of the repository
 
