@@ -115,32 +115,30 @@ def test_worst_error_in_both_orders():
         dc_transfer.worst_error(cases, {"a": -0.5})
 
 
-def test_a_failing_ngspice_run_fails(tmp_path, monkeypatch):
+def fake_ngspice(tmp_path, monkeypatch, script):
+    """Put a shell script named ngspice first on PATH and set the environment that signoff gives a command."""
     tools = tmp_path / "bin"
     tools.mkdir()
-    (tools / "ngspice").write_text("#!/bin/sh\nexit 1\n")
+    (tools / "ngspice").write_text("#!/bin/sh\n" + script)
     (tools / "ngspice").chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
     for name, value in (("SIGNOFF_DIR", str(tmp_path / "runs")), ("SIGNOFF_VDD", "1.2"),
                         ("SIGNOFF_HEADER", "/header.spice"), ("SIGNOFF_NETLIST", "/cells.spice")):
         monkeypatch.setenv(name, value)
+
+
+def test_a_failing_ngspice_run_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "exit 1\n")
     with pytest.raises(MeasureError, match="exit code 1"):
         dc_transfer.run_cases({"a": (0.5, 0.6)})
 
 
 def test_a_stalled_run_is_run_once_more_with_shorter_steps(tmp_path, monkeypatch):
     print("dc_transfer: a stall, then a failing retry")
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    (tools / "ngspice").write_text(
-        "#!/bin/sh\n"
+    fake_ngspice(
+        tmp_path, monkeypatch,
         "if grep -q '^tran 1n [0-9]*n 0 2n$' run.sp; then echo retried > retried.txt; echo 'fatal'; exit 1; fi\n"
         "echo 'doAnalyses: TRAN:  Timestep too small; time = 4.01e-06'; exit 1\n")
-    (tools / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
-    for name, value in (("SIGNOFF_DIR", str(tmp_path / "runs")), ("SIGNOFF_VDD", "1.2"),
-                        ("SIGNOFF_HEADER", "/header.spice"), ("SIGNOFF_NETLIST", "/cells.spice")):
-        monkeypatch.setenv(name, value)
     with pytest.raises(MeasureError, match="exit code 1 in dc_a"):
         dc_transfer.run_cases({"a": (0.5, 0.6)})
     folder = tmp_path / "runs" / "dc_a"
@@ -152,14 +150,7 @@ def test_a_stalled_run_is_run_once_more_with_shorter_steps(tmp_path, monkeypatch
 
 
 def test_a_failure_other_than_a_stall_is_not_retried(tmp_path, monkeypatch):
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    (tools / "ngspice").write_text("#!/bin/sh\necho run >> count.txt; echo 'Error: unable to open'; exit 1\n")
-    (tools / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
-    for name, value in (("SIGNOFF_DIR", str(tmp_path / "runs")), ("SIGNOFF_VDD", "1.2"),
-                        ("SIGNOFF_HEADER", "/header.spice"), ("SIGNOFF_NETLIST", "/cells.spice")):
-        monkeypatch.setenv(name, value)
+    fake_ngspice(tmp_path, monkeypatch, "echo run >> count.txt; echo 'Error: unable to open'; exit 1\n")
     with pytest.raises(MeasureError, match="exit code 1"):
         dc_transfer.run_cases({"a": (0.5, 0.6)})
     assert (tmp_path / "runs" / "dc_a" / "count.txt").read_text() == "run\n"
