@@ -3,6 +3,7 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := saichop_sc1
+SCHEMATIC_PICTURES := saichop_ota1
 PYTHON_EXE ?= python3
 CELLS := saichop_frontend saichop_ota1 saichop_ota2 saichop_sc1 saichop_sc2 \
          saichop_comparator saichop_clockgen saichop_bias
@@ -46,11 +47,20 @@ build/extracted/%_merged.spice: build/layout/%.gds build/xschem/%.spice scripts/
 	signoff extract signoff/saichop_stage1.toml $* > build/layout/$*.extract.log 2>&1 || { cat build/layout/$*.extract.log; exit 1; }
 	python3 scripts/merge_fingers.py build/extracted/$*.spice $@
 
-# pictures of the drawn cells for the documents, committed with this rule as their generator
-plots: $(LAYOUTS:%=doc/%_layout.png)
+# pictures of the drawn cells and schematics for the documents, committed with these rules as their generator
+plots: $(LAYOUTS:%=doc/%_layout.png) $(SCHEMATIC_PICTURES:%=doc/%_schematic.png)
 
 doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
+# export one schematic page as SVG, which xschem writes without a display
+build/xschem/%.svg: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	PDK=ihp-sg13g2 xschem -x -q --rcfile $(XSCHEMRC) --svg --plotfile $@ $< > build/xschem/$*.svg.log 2>&1
+	@test -s $@ || { echo "$@: xschem wrote no picture"; exit 1; }
+
+doc/%_schematic.png: build/xschem/%.svg scripts/schematic_png.py
+	$(PYTHON_EXE) scripts/schematic_png.py $< $@
 
 # one bench at one corner
 sim: netlists layout

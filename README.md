@@ -28,6 +28,11 @@ Magic's nets and capacitances with a tenth of its transistor instances.
 
 ![saichop_sc1 layout](doc/saichop_sc1_layout.png)
 
+OTA1, the folded cascode of stage 1, is pictured from its schematic with its bias and replica branches and its
+switched-capacitor CMFB.
+
+![saichop_ota1 schematic](doc/saichop_ota1_schematic.png)
+
 ## Input range
 
 The inputs are sense lines that move one at a time. Hold one line at 0.6 V and move the other from 0.3 V to
@@ -101,7 +106,7 @@ make test
 signoff` runs the whole sign-off of `signoff/saichop.toml`. `signoff/saichop_stage1.toml` holds the drawn
 stage 1 cells to DRC, LVS and the settling row with the array extracted. `make crossings` runs each block's
 shortest bench at the crossings of the supply, temperature and process ranges (`benches/crossings.toml`),
-outside CI, and `make plots` redraws the layout picture in `doc/`. CI (`.ci/run`) builds, runs the tests
+outside CI, and `make plots` redraws the pictures of the layout and the schematic in `doc/`. CI (`.ci/run`) builds, runs the tests
 and both sign-offs, and prints the elapsed time of every bench, the pending list and its own CPU time.
 
 ## Benchmark
