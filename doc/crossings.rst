@@ -47,11 +47,10 @@ asks) and ``loops`` (both OTAs), and ``pole`` with 5 mismatch samples at ``slow_
 Results
 -------
 
-The figures below come from two ``make crossings`` runs on the development machine. The first was stopped
-during ``clock_order`` at ``fast_cold`` to free the machine for CI, and the second ran the rest of the
-shortest benches that do not hold OTA1, whose redesign was under way. Each figure is from the schematic, with saichop_sc1 extracted from its layout where the
-bench contains stage 1. The command of each line is ``signoff sim benches/crossings.toml BENCH --corner
-CROSSING``.
+The figures below come from several runs on the development machine. Each figure is from the schematic,
+with saichop_sc1 extracted from its layout where the bench contains stage 1. The command of each line is
+``signoff sim benches/crossings.toml BENCH --corner CROSSING``, and the last paragraphs of this section
+say which run made which lines.
 
 .. list-table::
    :header-rows: 1
@@ -74,11 +73,11 @@ CROSSING``.
      - met
    * - ``slow_hot``
      - ``stage1_step``
-     - 41.5 ns at -20 C and 47.2 ns at 110 C
-     - ``stage1_settling`` missed, as at slow
+     - 0.40 V step in 33.4 ns at -20 C and 40.6 ns at 110 C (the -0.65 V step in 36.9 and 44.4 ns)
+     - ``stage1_settling`` missed at 110 C, as at slow
    * - ``slow_hot``
      - ``loops``
-     - OTA1 89.7 deg differential and 94.8 deg CM, OTA2 84.9 and 89.0 deg, output CMs 0.500 and 0.600 V
+     - OTA1 84.8 deg differential and 105.2 deg CM, OTA2 83.9 and 83.7 deg, output CMs 0.540 and 0.600 V
      - met
    * - ``fast_cold``
      - ``ron_sweep``
@@ -92,6 +91,14 @@ CROSSING``.
      - ``clock_order``
      - S/T non-overlap 1.09 ns, Sd/Td gap 0.71 ns, chop state margin 0.20 ns, strobe margin 1.16 ns
      - met
+   * - ``fast_cold``
+     - ``stage1_step``
+     - 0.40 V step in 17.6 ns at -20 C and 19.9 ns at 110 C (the -0.66 V step in 20.0 and 20.6 ns)
+     - met
+   * - ``fast_cold``
+     - ``loops``
+     - OTA1 81.4 deg differential and 102.0 deg CM, OTA2 81.5 and 81.5 deg, output CMs 0.540 and 0.600 V
+     - met
    * - ``fast_hot_low``
      - ``ron_sweep``
      - input path 142 ohm, C3 switch 96 ohm, summing-node switch 142 ohm
@@ -103,6 +110,14 @@ CROSSING``.
    * - ``fast_hot_low``
      - ``clock_order``
      - S/T non-overlap 1.55 ns, Sd/Td gap 1.02 ns, chop state margin 0.32 ns, strobe margin 1.70 ns
+     - met
+   * - ``fast_hot_low``
+     - ``stage1_step``
+     - 0.40 V step in 19.3 ns at -20 C, 0.36 V step in 30.5 ns at 110 C (the largest steps, -0.66 and -0.58 V, in 25.3 and 28.6 ns)
+     - met
+   * - ``fast_hot_low``
+     - ``loops``
+     - OTA1 86.5 deg differential and 102.8 deg CM, OTA2 84.4 and 82.3 deg, output CMs 0.540 and 0.600 V
      - met
    * - ``fast_wcs_passives``
      - ``ron_sweep``
@@ -116,6 +131,14 @@ CROSSING``.
      - ``clock_order``
      - S/T non-overlap 1.36 ns, Sd/Td gap 0.87 ns, chop state margin 0.25 ns, strobe margin 1.41 ns
      - met
+   * - ``fast_wcs_passives``
+     - ``stage1_step``
+     - 0.40 V step in 25.3 ns at -20 C and 27.4 ns at 110 C (the -0.66 V step in 22.3 and 29.3 ns)
+     - met
+   * - ``fast_wcs_passives``
+     - ``loops``
+     - OTA1 82.8 deg differential and 103.8 deg CM, OTA2 83.3 and 82.3 deg, output CMs 0.540 and 0.600 V
+     - met
    * - ``slow_bcs_passives``
      - ``ron_sweep``
      - input path 354 ohm, C3 switch 237 ohm, summing-node switch 354 ohm
@@ -128,17 +151,38 @@ CROSSING``.
      - ``clock_order``
      - S/T non-overlap 2.58 ns, Sd/Td gap 1.78 ns, chop state margin 0.59 ns, strobe margin 3.01 ns
      - met
+   * - ``slow_bcs_passives``
+     - ``stage1_step``
+     - 0.40 V step in 23.0 ns at -20 C and 34.7 ns at 110 C (the -0.66 and -0.65 V steps in 25.9 and 37.6 ns)
+     - met, 0.3 ns under the limit at 110 C
+   * - ``slow_bcs_passives``
+     - ``loops``
+     - OTA1 84.5 deg differential and 108.0 deg CM, OTA2 82.6 and 83.4 deg, output CMs 0.540 and 0.600 V
+     - met
    * - ``slow_hot``
      - ``pole``
      - 5 samples, stage 1 pole error 1.91 to 2.40% (mean plus 3 sigma 2.74%), stage 2 0.41 to 0.74% (0.94%)
      - ``stage1_pole_error`` missed
 
-The rows down to ``startup`` at ``fast_cold`` come from that first run. The rest come from ``make crossings CROSSINGS="fast_cold fast_hot_low fast_wcs_passives slow_bcs_passives"
-CROSSING_BENCHES="ron_sweep startup clock_order"`` on 2026-12-21, after ``clock_order`` moved to a 0.2 ns
-maximum step and the array to its merged extraction, and the same run's ``pole`` part at ``slow_hot``.
-The pole figures are from the first-cut OTA1, whose gain falls when hot (``signoff/pending``,
-``stage1_pole_error``).
+The ``ron_sweep``, ``startup`` and ``clock_order`` lines down to ``startup`` at ``fast_cold`` come from a
+first ``make crossings`` run, which was stopped during ``clock_order`` at ``fast_cold``. The rest of those
+three benches come from ``make crossings CROSSINGS="fast_cold fast_hot_low fast_wcs_passives
+slow_bcs_passives" CROSSING_BENCHES="ron_sweep startup clock_order"`` on 2026-12-21, after
+``clock_order`` moved to a 0.2 ns maximum step and the array to its merged extraction, and the ``pole``
+line from the same run's part at ``slow_hot``. The pole figures are from the first-cut OTA1, whose gain
+falls when hot (``signoff/pending``, ``stage1_pole_error``), and were not run again on the OTA1 of
+attempt 7.
 
-Not run yet: ``stage1_step`` and ``loops`` at ``fast_cold``, ``fast_hot_low``, ``fast_wcs_passives`` and
-``slow_bcs_passives``. Stage 1's miss at ``slow_hot`` has the cause of its miss at slow (``signoff/pending``,
-``stage1_settling``).
+The ``stage1_step`` and ``loops`` lines at every crossing come from the OTA1 of attempt 7 (Design notes,
+Open limits), run on 2026-12-21 one at a time with ``signoff sim benches/crossings.toml BENCH --corner
+CROSSING -j 2 --out build/crossings/BENCH-CROSSING``. They replace the ``slow_hot`` lines of the first
+run, which were made on the first-cut OTA1 (41.5 and 47.2 ns, and an OTA1 output CM of 0.500 V).
+
+The settling row names its two temperatures, so ``stage1_step`` runs at -20 and 110 C at every crossing
+and only the process, supply and passives of the crossing apply. Its figures at ``slow_hot`` and
+``fast_cold`` are therefore those of the slow and fast sign-off corners. The only miss is at ``slow_hot``
+and 110 C, 40.6 ns against 35 ns, with the cause of the miss at slow (Design notes, Open limits, stage 1
+settling). ``slow_bcs_passives`` meets the row with 0.3 ns to spare at 110 C, and its -0.65 V step,
+which the row does not judge, takes 37.6 ns there. At ``fast_hot_low`` and 110 C the step nearest 0.4 V
+is 0.36 V, inside the 0.05 V that the measurement accepts. ``loops`` meets both margins of both OTAs at
+every crossing, and holds OTA1's output CM at 0.540 V.

@@ -256,6 +256,15 @@ Replica biases raise the stage 1 pole error at typ
   Fix: not done. The triode devices under the replicas (MBP4, MBN4) trade this margin at 27 C against
   the margin at 110 C. The pole bench was not run on 30 samples or at slow.
 
+Stage 1 settling at the crossings of the ranges
+  Seen: ``signoff sim benches/crossings.toml stage1_step --corner slow_hot -j 2`` gives 40.6 ns at 110 C
+  against 35 ns, and ``--corner slow_bcs_passives`` gives 34.7 ns there, 0.3 ns inside the limit. The
+  three fast crossings settle in 30.5 ns or less (schematic, with saichop_sc1 extracted).
+  Cause: the settling row fixes its temperatures at -20 and 110 C, so ``slow_hot`` repeats the slow
+  corner and shows its miss (Open limits, stage 1 settling). With best-case passives at slow the stage
+  is only just fast enough.
+  Fix: not done. Both cases wait for the headroom that the settling row needs at slow and 110 C.
+
 Benches
 -------
 
