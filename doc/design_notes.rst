@@ -609,8 +609,10 @@ Stall at a clock rise with the merged array
   circuit was quiet. With a largest step of 2 ns or 1 ns the same run went past the rise to 4.3 us.
   Fix: ``scripts/dc_transfer.py`` runs a run that stopped on a time step once more with steps of at most
   2 ns and keeps the stalled log as ``stalled.log`` (``tests/test_dc_transfer.py``). A run that fails
-  again, or fails any other way, still fails the bench. Whether the whole x = 0 run at typ then goes
-  through is shown by the next CI run.
+  again, or fails any other way, still fails the bench. In the clean-clone CI run at c42e48f the x = 0 run
+  at typ stopped at 4.01 us again and its rerun went through (0.93% FS). That rerun started only once the
+  other two runs of the corner had ended, which cost about 30 minutes of wall time, so the rerun now starts
+  as soon as the stalled run stops.
 
 Extracted array doubled the modulator's transistor count
   Seen: a 5 us slice of the x = +0.5 ``dc_transfer`` deck at typ and reltol 3e-4 (scratch copy of the run
@@ -624,6 +626,20 @@ Extracted array doubled the modulator's transistor count
   capacitances are Magic's, and the models configuration simulates this netlist through its
   ``extracted`` key. The analog configuration keeps Magic's own netlist, so stage 1's settling row is
   still signed off on it.
+
+cm_restore on stage 2 alone does not give the modulator's CM
+  Seen: ``cm_restore`` runs the whole modulator twice for 3.12 us a corner, about 7.5 CPU-minutes, and gave
+  28.2, 25.7 and 28.2 mV at typ, slow and fast in the clean-clone CI run at c42e48f.
+  Attempt: stage 2 alone on bench phases (``benches/stage_phases.inc``), its input at 0.54 V through 200 ohm,
+  the decision held at 1 so the DAC switches the references every transfer, and the comparator as its
+  load. ``signoff sim signoff/saichop.toml cm_restore --corner C`` took 39 CPU-seconds at typ and gave
+  6.0, 8.4 and 4.7 mV at typ, slow and fast (schematic). With the input at 0.64 V the fast figure was
+  3.9 mV. With a stage 1 on the same bench phases driving stage 2, typ took 113 CPU-seconds and gave
+  0.7 mV.
+  Cause: not isolated. The block bench leaves out the clock generator's own edges and the decisions that
+  the running loop makes, and the offset that remains after 30 cycles moves with them.
+  Fix: none kept. The row stays on the whole modulator, because the block bench does not reproduce the
+  offset that the modulator shows.
 
 Reset preamble length
   The DR-8 runs, at typ with the first-cut OTA1 and the merged array netlist, each from a scratch run

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -33,6 +34,7 @@ OUTPUT = 4
 # stopped at a clock rise that a 5 ns step had landed on, at reltol 3e-4 and 2e-4 alike.
 STALL = re.compile(r"timestep too small", re.I)
 RETRY_MAX_STEP = "2n"
+POLL_SECONDS = 2
 SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                          r"unable to open|undefined parameter", re.I | re.M)
 
@@ -119,19 +121,9 @@ def decimate(folder, bits, chops):
     return outputs
 
 
-def run_ngspice(folders):
-    """Run the deck of each folder in parallel; returns the exit code by name."""
-    runs = {}
-    for name, folder in folders.items():
-        log = open(folder / "run.log", "w")
-        runs[name] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                       stderr=subprocess.STDOUT), log)
-    codes = {}
-    for name, (process, log) in runs.items():
-        codes[name] = process.wait()
-        log.close()
-        print(f"dc_transfer: run {name} finished with exit code {codes[name]}", flush=True)
-    return codes
+def start_ngspice(folder):
+    log = open(folder / "run.log", "w")
+    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
 
 
 def stalled_run(folder):
@@ -149,6 +141,35 @@ def tighten(folder):
     (folder / "run.log").rename(folder / "stalled.log")
 
 
+def run_ngspice(folders):
+    """Run the deck of each folder in parallel, and a run that stops on a time step once more with shorter
+    steps as soon as it stops; returns the exit code by name."""
+    runs = {name: start_ngspice(folder) for name, folder in folders.items()}
+    retried = set()
+    codes = {}
+    while runs:
+        for name, (process, log) in list(runs.items()):
+            code = process.poll()
+            if code is None:
+                continue
+            log.close()
+            del runs[name]
+            print(f"dc_transfer: run {name} finished with exit code {code}", flush=True)
+
+            # rerun a stalled run at once with shorter steps
+            if code != 0 and name not in retried and stalled_run(folders[name]):
+                tighten(folders[name])
+                retried.add(name)
+                print(f"dc_transfer: {name} stopped on a time step, run again with steps of at most "
+                      f"{RETRY_MAX_STEP}s", flush=True)
+                runs[name] = start_ngspice(folders[name])
+            else:
+                codes[name] = code
+        if runs:
+            time.sleep(POLL_SECONDS)
+    return codes
+
+
 def run_cases(cases, reset_cycles=RESET_CYCLES, skip=0):
     """Run the deck once a case, in parallel, and print each sinc3 output; returns the outputs by case."""
     base = run_folder()
@@ -162,15 +183,6 @@ def run_cases(cases, reset_cycles=RESET_CYCLES, skip=0):
         folders[name] = base / f"dc_{name}"
         write_deck(folders[name], {"xin": xin, "vicm": vicm, "resetcycles": reset_cycles}, stop)
     codes = run_ngspice(folders)
-
-    # rerun the stalled runs with shorter steps
-    stalled = [name for name, code in codes.items() if code != 0 and stalled_run(folders[name])]
-    if stalled:
-        for name in stalled:
-            tighten(folders[name])
-        print(f"dc_transfer: {', '.join(stalled)} stopped on a time step, run again with steps of at most "
-              f"{RETRY_MAX_STEP}s", flush=True)
-        codes.update(run_ngspice({name: folders[name] for name in stalled}))
 
     errors = [f"ngspice exit code {code} in {folders[name].name}" for name, code in codes.items() if code != 0]
     if errors:

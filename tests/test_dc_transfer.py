@@ -154,3 +154,20 @@ def test_a_failure_other_than_a_stall_is_not_retried(tmp_path, monkeypatch):
     with pytest.raises(MeasureError, match="exit code 1"):
         dc_transfer.run_cases({"a": (0.5, 0.6)})
     assert (tmp_path / "runs" / "dc_a" / "count.txt").read_text() == "run\n"
+
+
+def test_a_stalled_run_is_rerun_while_the_others_still_run(tmp_path, monkeypatch):
+    print("dc_transfer: run a stalls at once, run b waits for a's rerun")
+    fake_ngspice(
+        tmp_path, monkeypatch,
+        "case $(pwd) in\n"
+        "*dc_a) if grep -q ' 0 2n$' run.sp; then touch rerun.txt; exit 0; fi\n"
+        "       echo 'doAnalyses: TRAN:  Timestep too small; time = 4.01e-06'; exit 1 ;;\n"
+        "*) for step in $(seq 100); do [ -f ../dc_a/rerun.txt ] && exit 0; sleep 0.1; done; exit 3 ;;\n"
+        "esac\n")
+    folders = {}
+    for name in ("a", "b"):
+        folders[name] = tmp_path / f"dc_{name}"
+        folders[name].mkdir()
+        (folders[name] / "run.sp").write_text("title\ntran 1n 16150n 0 5n\n.end\n")
+    assert dc_transfer.run_ngspice(folders) == {"a": 0, "b": 0}
