@@ -58,8 +58,8 @@ xcomparator vddd 0 y2n y2p strobe qtest qbtest saichop_comparator
 
 .control
 save v(clk) v(rst) v(dacp) v(y1p) v(y1n) v(y2p) v(y2n)
-* the 13th sample phase after the injected step (tinject 235 ns) ends the run
-tran 1n 1545n 0 5n
+* the 9th sample phase after the injected step (tinject 235 ns) ends the run
+tran 1n 1145n 0 5n
 set wr_singlescale
 wrdata ring.txt v(clk) v(rst) v(dacp) v(y1p,y1n) v(y2p,y2n) v(y1p) v(y1n) v(y2p) v(y2n)
 .endc

@@ -627,6 +627,17 @@ Extracted array doubled the modulator's transistor count
   ``extracted`` key. The analog configuration keeps Magic's own netlist, so stage 1's settling row is
   still signed off on it.
 
+Pole ring shortened to nine held states
+  Seen: ``pole`` took 68 of the 391 elapsed run-minutes of the clean-clone CI run at 697454c (30 samples at
+  each corner, 1.545 us a sample).
+  Fix: the ring is held for nine states (``RING_CYCLES`` 8) and the run stops at 1.145 us, a quarter fewer
+  time points. The fit still starts at the third state. Refitting the six samples of
+  ``signoff sim signoff/saichop.toml pole --corner typ --samples 6 -j 2`` (schematic, 27 CPU-seconds a
+  sample on a lightly loaded machine) with the first 13, 10, 9 and 8 states moved stage 1's pole error by
+  +0.02 to +0.04% from 13 states to 9 (0.887 to 0.904%, 1.002 to 1.017%, 1.033 to 1.055% for three of
+  them), because a slow part of the start is left in a shorter fit, and stage 2's by less than 0.005%.
+  The shorter fit reads slightly worse, never better.
+
 cm_restore on stage 2 alone does not give the modulator's CM
   Seen: ``cm_restore`` runs the whole modulator twice for 3.12 us a corner, about 7.5 CPU-minutes, and gave
   28.2, 25.7 and 28.2 mV at typ, slow and fast in the clean-clone CI run at c42e48f.

@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, crossings, fail, read_columns, resonator_pole, run_folder  # noqa: E402
 
-RING_CYCLES = 12
+RING_CYCLES = 8
 HOLD_DELAY = 25e-9
 # The first two held states are left out of the fit, so a slow start cannot bias the pole.
 FIT_START = 2
