@@ -5,7 +5,8 @@ saichop stage 2 summing-node CM restored from a displaced start
 * reset only in the first cycle, so the shorting switches never equalise the nodes after the start
 .param trelease={tdelay + 3*tclk/4}
 .param startcm=0.5
-.options reltol=3e-4 trtol=20 abstol=1e-10 vntol=1e-5
+* as dc_transfer: reltol 1e-3 with steps of at most 2 ns moved the CM by less than 1 mV against 3e-4
+.options reltol=1e-3 trtol=20 abstol=1e-10 vntol=1e-5
 
 .include bench_sources.inc
 
@@ -28,7 +29,7 @@ xloadchop chop 0 cparasitic C=10f
 save v(xmodulator.xstage2.sump) v(xmodulator.xstage2.sumn)
 
 * start both nodes 0.4 V below their CM
-tran 1n 3.12u 0 5n
+tran 1n 3.12u 0 2n
 * take the CM at the end of the transfer phase of cycle 30
 meas tran sum_p find v(xmodulator.xstage2.sump) at=3.108u
 meas tran sum_n find v(xmodulator.xstage2.sumn) at=3.108u
@@ -40,7 +41,7 @@ set low_error = "$&error"
 * start both nodes 0.1 V above their CM
 alterparam startcm=1.0
 reset
-tran 1n 3.12u 0 5n
+tran 1n 3.12u 0 2n
 meas tran sum_p find v(xmodulator.xstage2.sump) at=3.108u
 meas tran sum_n find v(xmodulator.xstage2.sumn) at=3.108u
 let cm = (sum_p + sum_n)/2

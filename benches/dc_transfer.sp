@@ -8,8 +8,9 @@ saichop modulator at a DC input
 .param resetcycles=32
 .param trelease={tdelay + resetcycles*tclk + 3*tclk/4}
 * The sinc3 output needs decisions, not 1e-4 waveforms, and the run must fit its CPU budget.
-* At reltol 1e-3 Newton stalled at vdd somewhere in most 16 us runs; 3e-4 with abstol and vntol relaxed ran through.
-.options reltol=3e-4 trtol=20 abstol=1e-10 vntol=1e-5
+* At reltol 1e-3 with steps of up to 5 ns Newton stalled at vdd somewhere in most 16 us runs; steps of at most
+* 2 ns ran through at typ.
+.options reltol=1e-3 trtol=20 abstol=1e-10 vntol=1e-5
 
 .include bench_sources.inc
 
@@ -32,7 +33,7 @@ xloadchop chop 0 cparasitic C=10f
 .control
 save v(clk) v(rst) v(bit) v(chop) i(vvdd) i(vvddd) i(vvrefp) i(vvrefn)
 * 32 reset cycles, 128 counted cycles and one spare (the script sets the stop time from resetcycles)
-tran 1n 16.15u 0 5n
+tran 1n 16.15u 0 2n
 set wr_singlescale
 wrdata waves.txt v(clk) v(rst) v(bit) v(chop) i(vvdd) i(vvddd) i(vvrefp) i(vvrefn)
 .endc

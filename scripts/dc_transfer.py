@@ -33,7 +33,7 @@ OUTPUT = 4
 # A run that stops on a time step is run once more with a shorter largest step. The x = 0 run at typ
 # stopped at a clock rise that a 5 ns step had landed on, at reltol 3e-4 and 2e-4 alike.
 STALL = re.compile(r"timestep too small", re.I)
-RETRY_MAX_STEP = "2n"
+RETRY_MAX_STEP = "1n"
 POLL_SECONDS = 2
 SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                          r"unable to open|undefined parameter", re.I | re.M)

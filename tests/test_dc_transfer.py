@@ -94,7 +94,7 @@ def test_deck_copy_sets_the_parameters_and_the_stop_time(tmp_path, monkeypatch):
     dc_transfer.write_deck(tmp_path, {"xin": -0.5, "vicm": 0.45, "resetcycles": 64}, 19.35e-6)
     deck = (tmp_path / "run.sp").read_text()
     assert ".param xin=-0.5\n" in deck and ".param vicm=0.45\n" in deck and ".param resetcycles=64\n" in deck
-    assert "tran 1n 19350n 0 5n" in deck
+    assert "tran 1n 19350n 0 2n" in deck
     assert ".include /header.spice" in deck
     assert "bench_sources.inc" in deck and "../" not in deck
 
@@ -137,7 +137,7 @@ def test_a_stalled_run_is_run_once_more_with_shorter_steps(tmp_path, monkeypatch
     print("dc_transfer: a stall, then a failing retry")
     fake_ngspice(
         tmp_path, monkeypatch,
-        "if grep -q '^tran 1n [0-9]*n 0 2n$' run.sp; then echo retried > retried.txt; echo 'fatal'; exit 1; fi\n"
+        "if grep -q '^tran 1n [0-9]*n 0 1n$' run.sp; then echo retried > retried.txt; echo 'fatal'; exit 1; fi\n"
         "echo 'doAnalyses: TRAN:  Timestep too small; time = 4.01e-06'; exit 1\n")
     with pytest.raises(MeasureError, match="exit code 1 in dc_a"):
         dc_transfer.run_cases({"a": (0.5, 0.6)})
@@ -145,8 +145,8 @@ def test_a_stalled_run_is_run_once_more_with_shorter_steps(tmp_path, monkeypatch
     assert (folder / "retried.txt").is_file()
     assert "Timestep too small" in (folder / "stalled.log").read_text()
     deck = (folder / "run.sp").read_text()
-    assert "tran 1n 16150n 0 2n" in deck
-    assert ".options reltol=3e-4 trtol=20" in deck
+    assert "tran 1n 16150n 0 1n" in deck
+    assert ".options reltol=1e-3 trtol=20" in deck
 
 
 def test_a_failure_other_than_a_stall_is_not_retried(tmp_path, monkeypatch):
@@ -161,7 +161,7 @@ def test_a_stalled_run_is_rerun_while_the_others_still_run(tmp_path, monkeypatch
     fake_ngspice(
         tmp_path, monkeypatch,
         "case $(pwd) in\n"
-        "*dc_a) if grep -q ' 0 2n$' run.sp; then touch rerun.txt; exit 0; fi\n"
+        "*dc_a) if grep -q ' 0 1n$' run.sp; then touch rerun.txt; exit 0; fi\n"
         "       echo 'doAnalyses: TRAN:  Timestep too small; time = 4.01e-06'; exit 1 ;;\n"
         "*) for step in $(seq 100); do [ -f ../dc_a/rerun.txt ] && exit 0; sleep 0.1; done; exit 3 ;;\n"
         "esac\n")
@@ -169,5 +169,5 @@ def test_a_stalled_run_is_rerun_while_the_others_still_run(tmp_path, monkeypatch
     for name in ("a", "b"):
         folders[name] = tmp_path / f"dc_{name}"
         folders[name].mkdir()
-        (folders[name] / "run.sp").write_text("title\ntran 1n 16150n 0 5n\n.end\n")
+        (folders[name] / "run.sp").write_text("title\ntran 1n 16150n 0 2n\n.end\n")
     assert dc_transfer.run_ngspice(folders) == {"a": 0, "b": 0}
