@@ -161,17 +161,19 @@ say which run made which lines.
      - met
    * - ``slow_hot``
      - ``pole``
-     - 5 samples, stage 1 pole error 1.91 to 2.40% (mean plus 3 sigma 2.74%), stage 2 0.41 to 0.74% (0.94%)
+     - 5 samples, stage 1 pole error 0.92 to 1.13% (mean plus 3 sigma 1.30%), stage 2 0.25 to 0.54% (0.71%)
      - ``stage1_pole_error`` missed
 
 The ``ron_sweep``, ``startup`` and ``clock_order`` lines down to ``startup`` at ``fast_cold`` come from a
 first ``make crossings`` run, which was stopped during ``clock_order`` at ``fast_cold``. The rest of those
 three benches come from ``make crossings CROSSINGS="fast_cold fast_hot_low fast_wcs_passives
 slow_bcs_passives" CROSSING_BENCHES="ron_sweep startup clock_order"`` on 2026-12-21, after
-``clock_order`` moved to a 0.2 ns maximum step and the array to its merged extraction, and the ``pole``
-line from the same run's part at ``slow_hot``. The pole figures are from the first-cut OTA1, whose gain
-falls when hot (``signoff/pending``, ``stage1_pole_error``), and were not run again on the OTA1 of
-attempt 7.
+``clock_order`` moved to a 0.2 ns maximum step and the array to its merged extraction.
+
+The ``pole`` line comes from the OTA1 of attempt 7 with the nine-state ring, ``signoff sim
+benches/crossings.toml pole --corner slow_hot --samples 5 -j 2 --out build/crossings/pole-slow_hot`` on
+2026-12-21. Stage 1 misses its row there as it does at typ, slow and fast (``signoff/pending``,
+``stage1_pole_error``).
 
 The ``stage1_step`` and ``loops`` lines at every crossing come from the OTA1 of attempt 7 (Design notes,
 Open limits), run on 2026-12-21 one at a time with ``signoff sim benches/crossings.toml BENCH --corner
