@@ -120,7 +120,8 @@ shows them.
      - serious
      - The input CM range is stated (one line at 0.6 V, the other from 0.3 to 0.9 V). ``dc_transfer`` now
        holds vinn at 0.6 V, so its +-0.5 inputs run at input CMs of 0.75 and 0.45 V. No CM cancellation on
-       C1 is built, and OTA1's input stage is still the first cut's.
+       C1 is built. OTA1's input cascode is stacked on its tail, so its gate follows the summing-node CM
+       and the pair keeps its tail at both ends (design notes, OTA1 attempt 7).
      - ``dc_transfer`` at every corner in CI, with the project row ``input_cm_range`` on its two CM ends.
 
 The review of the first transistor-level cut found ten more faults.
