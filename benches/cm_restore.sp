@@ -40,6 +40,7 @@ set low_error = "$&error"
 
 * start both nodes 0.1 V above their CM
 alterparam startcm=1.0
+rusage time
 reset
 tran 1n 3.12u 0 2n
 meas tran sum_p find v(xmodulator.xstage2.sump) at=3.108u
@@ -54,5 +55,6 @@ if $low_error > error
   let worst = $low_error
 end
 echo "stage2_sum_cm_error_v = $&worst"
+rusage time
 .endc
 .end

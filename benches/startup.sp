@@ -95,5 +95,6 @@ if settle_s > worst
 end
 let bias_settle_us = worst*1e6
 echo "bias_settle_us = $&bias_settle_us"
+rusage time
 .endc
 .end
