@@ -87,9 +87,11 @@ part is not built yet (those items stand in ``signoff/pending``).
      - The first CI estimate was 125 to 170 CPU-minutes, with dc_transfer in two waves and a 15-minute
        serial mismatch chain.
      - moderate
-     - No bench may take more than 8 CPU-minutes at any corner. The pole bench rings 12 cycles, and decks
-       save only the nodes that their measures read.
-     - CI prints the CPU time of every bench and its own wall time.
+     - No bench may take more than 8 CPU-minutes at any corner. The pole bench holds nine states of its
+       ring, the whole-modulator benches run at reltol 1e-3 with steps of at most 2 ns, and decks save only
+       the nodes that their measures read. The budget is still exceeded (``signoff/pending``).
+     - Every deck prints ngspice's analysis CPU time, and CI prints each bench's CPU minutes and their sum
+       beside the elapsed time, then the CPU time of the whole run and its wall time.
 
 A second reading of the plan found two more cases. They were checked with the shortest simulation that
 shows them.
