@@ -2,7 +2,7 @@
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := saichop_sc1
+LAYOUTS := saichop_sc1 saichop_ota1
 PYTHON_EXE ?= python3
 CELLS := saichop_frontend saichop_ota1 saichop_ota2 saichop_sc1 saichop_sc2 \
          saichop_comparator saichop_clockgen saichop_bias
@@ -30,6 +30,13 @@ build/xschem/%.spice: xschem/%.sch
 
 layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/extracted/%_merged.spice)
 
+# a drawn cell's schematic without its wire loads, for LVS and the benches on its extraction
+# The cparasitic loads stand in for wiring that the layout draws, and LVS refuses them as ideal elements.
+# The schematic keeps them for the runs that simulate it.
+build/xschem/drawn/%.spice: build/xschem/%.spice
+	@mkdir -p build/xschem/drawn
+	grep -v ' cparasitic ' $< > $@
+
 # draw one cell from its Magic script
 # Magic exits 0 when a script stops on an error, so the cell's size line in the log must be there.
 build/layout/%.gds: layout/%.tcl layout/saichop_draw.tcl
@@ -45,6 +52,8 @@ build/layout/%.gds: layout/%.tcl layout/saichop_draw.tcl
 build/extracted/%_merged.spice: build/layout/%.gds build/xschem/%.spice scripts/merge_fingers.py
 	signoff extract signoff/saichop_stage1.toml $* > build/layout/$*.extract.log 2>&1 || { cat build/layout/$*.extract.log; exit 1; }
 	python3 scripts/merge_fingers.py build/extracted/$*.spice $@
+
+build/extracted/saichop_ota1_merged.spice: build/xschem/drawn/saichop_ota1.spice
 
 # pictures of the drawn cells for the documents, committed with this rule as their generator
 plots: $(LAYOUTS:%=doc/%_layout.png)
