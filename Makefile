@@ -46,12 +46,14 @@ build/layout/%.gds: layout/%.tcl layout/saichop_draw.tcl
 	@grep -q '^$*: ' build/layout/$*.log || { echo "$@: the script did not finish, see build/layout/$*.log"; rm -f $@; exit 1; }
 
 # extract one drawn cell and merge its fingers
-# Magic gives every finger of a switch as its own device, which doubles the transistor count that the
-# modulator benches evaluate. The merged netlist has the same nets, devices and capacitances. The analog
-# configuration extracts, because it signs the array off on Magic's netlist as it stands.
+# Magic gives every finger as its own device, which doubles the transistor count that the modulator
+# benches evaluate. The merged netlist has the same nets, devices and capacitances, and its devices take
+# their schematic names where nets and length single one out, so the benches' operating-point probes
+# reach them. The analog configuration extracts, because it signs the cells off on Magic's netlist as it
+# stands.
 build/extracted/%_merged.spice: build/layout/%.gds build/xschem/%.spice scripts/merge_fingers.py
 	signoff extract signoff/saichop_stage1.toml $* > build/layout/$*.extract.log 2>&1 || { cat build/layout/$*.extract.log; exit 1; }
-	python3 scripts/merge_fingers.py build/extracted/$*.spice $@
+	python3 scripts/merge_fingers.py build/extracted/$*.spice $@ build/xschem/$*.spice
 
 build/extracted/saichop_ota1_merged.spice: build/xschem/drawn/saichop_ota1.spice
 

@@ -2,7 +2,7 @@
 
 import re
 import sys
-from collections import OrderedDict
+from collections import Counter, OrderedDict
 from pathlib import Path
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
@@ -43,9 +43,33 @@ def parse_device(line):
     return words[0], words[1:5], words[5], params
 
 
-def merge(lines):
+def identity(model, gate, bulk, ends, length):
+    """What names a device across views: its model, nets and length in nm."""
+    return model, gate, bulk, tuple(sorted(ends)), round(value(length) * 1e9)
+
+
+def schematic_names(lines):
+    """{identity: (name, drain)} of the schematic's MOS devices that no other schematic device shares."""
+    names, count = {}, Counter()
+    for line in lines:
+        words = line.split()
+        if len(words) < 6 or not words[0].upper().startswith("X") or not MOS.match(words[5]):
+            continue
+        params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        if "l" not in params:
+            raise MergeError(f"schematic MOS line without l: {line.strip()}")
+        drain, gate, source, bulk = words[1:5]
+        key = identity(words[5], gate, bulk, (drain, source), params["l"])
+        count[key] += 1
+        names[key] = (words[0], drain)
+    return {key: named for key, named in names.items() if count[key] == 1}
+
+
+def merge(lines, names=None):
     """Lines with every set of fingers that share model, gate, bulk, both channel ends and every parameter
-    but width and junctions replaced by one device with ng fingers. Other lines are kept in place."""
+    but width and junctions replaced by one device with ng fingers. Other lines are kept in place. A merged
+    device takes the name and the drain of the one schematic device in names with its nets and length, so
+    that probes of the schematic's devices reach it."""
     groups = OrderedDict()
     out = []
     for line in lines:
@@ -68,6 +92,10 @@ def merge(lines):
             group["area"][pin] += value(params.get(area, "0"))
             group["perimeter"][pin] += value(params.get(perimeter, "0"))
 
+    names = names or {}
+    identities = {key: identity(key[0], key[1], key[2], key[3], dict(key[4])["l"]) for key in groups}
+    shared = Counter(identities.values())
+    taken = {group["name"].upper() for group in groups.values()}
     merged = []
     for item in out:
         if isinstance(item, str):
@@ -75,7 +103,12 @@ def merge(lines):
             continue
         model, gate, bulk, (first, second), rest = item
         group = groups[item]
-        words = [group["name"], first, gate, second, bulk, model, f"w={group['w']:.6g}"]
+        name, drain = names.get(identities[item], (None, None)) if shared[identities[item]] == 1 else (None, None)
+        if not name or name.upper() in taken:
+            name = group["name"]
+        elif drain == second:
+            first, second = second, first
+        words = [name, first, gate, second, bulk, model, f"w={group['w']:.6g}"]
         words += [f"{key}={text}" for key, text in rest if key != "ng"]
         words += [f"ng={group['count']}",
                   f"ad={group['area'][first]:.6g}", f"as={group['area'][second]:.6g}",
@@ -86,23 +119,30 @@ def merge(lines):
 
 
 def main():
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: merge_fingers.py EXTRACTED.spice MERGED.spice")
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit("usage: merge_fingers.py EXTRACTED.spice MERGED.spice [SCHEMATIC.spice]")
     source, target = Path(sys.argv[1]), Path(sys.argv[2])
-    if not source.is_file():
-        raise SystemExit(f"error: {source} not found")
+    schematic = Path(sys.argv[3]) if len(sys.argv) == 4 else None
+    for path in (source, schematic):
+        if path and not path.is_file():
+            raise SystemExit(f"error: {path} not found")
     lines = source.read_text().splitlines()
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise SystemExit(f"error: {source} holds no subcircuit")
     if any(line.startswith("+") for line in lines):
         raise SystemExit(f"error: {source} has continuation lines, which this script does not read")
     try:
-        merged, fingers, devices = merge(lines)
+        names = schematic_names(schematic.read_text().splitlines()) if schematic else {}
+        merged, fingers, devices = merge(lines, names)
     except MergeError as error:
-        raise SystemExit(f"error: {source}: {error}")
+        raise SystemExit(f"error: {error}")
     if not fingers:
         raise SystemExit(f"error: {source} holds no MOS device")
-    print(f"merge_fingers: {fingers} fingers in {source.name} merged into {devices} devices")
+    if schematic and not names:
+        raise SystemExit(f"error: {schematic} holds no MOS device")
+    named = sum(line.split()[0] in {name for name, _ in names.values()} for line in merged if line.strip())
+    print(f"merge_fingers: {fingers} fingers in {source.name} merged into {devices} devices, "
+          f"{named} of them named as in {schematic.name if schematic else 'no schematic'}")
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("* merged from Magic's extraction by scripts/merge_fingers.py\n"
                       + "\n".join(merged) + "\n")
