@@ -20,10 +20,12 @@ def main():
     view.load_layout(str(gds), 0)
     view.load_layer_props(str(LAYER_PROPERTIES))
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
-    width = 800
-    height = int(width * box.height() / box.width())
+
+    # crop to the cell, so a long cell gives a short picture
+    box = view.active_cellview().cell.dbbox().enlarged(5, 5)
+    scale = 800 / max(box.width(), box.height())
+    width, height = int(box.width() * scale), int(box.height() * scale)
+    view.zoom_box(box)
     view.save_image(str(png), width, height)
     print(f"layout_png: {gds.name} ({box.width():.0f} x {box.height():.0f} um) to {png}")
 
