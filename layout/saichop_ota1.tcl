@@ -165,10 +165,23 @@ proc group {x_left instances} {
     lassign [pack $segments] lanes lane_of
     set smallest 100
     foreach item $placed { set smallest [expr {min($smallest, [lindex $item 1] / 2.0)}] }
-    if {$lanes > 0 && ($lanes - 1) * 0.4 > $smallest - 0.335} { error "$lanes lanes do not fit across [expr {2 * $smallest}] um" }
+    # the outermost lane keeps its via pads 0.21 um from the gate bar
+    set outermost [expr {$smallest - 0.435}]
+    if {$lanes > 0 && ($lanes - 1) * 0.4 > $outermost} { error "$lanes lanes do not fit across [expr {2 * $smallest}] um" }
+
+    # The supply lane goes between the two sides of a pair and the lanes spread over the body, because
+    # coupling between the sides counts twice for a differential signal.
+    set middle [expr {$lanes / 2}]
+    if {$lanes >= 3 && [dict exists $lane_of $bulk]} {
+        set supply [dict get $lane_of $bulk]
+        dict for {net lane} $lane_of {
+            if {$lane == $supply} { dict set lane_of $net $middle } elseif {$lane == $middle} { dict set lane_of $net $supply }
+        }
+    }
+    set lane_pitch [expr {$lanes > 1 ? min(2.0, 2 * $outermost / ($lanes - 1)) : 0.8}]
     foreach segment $segments {
         lassign $segment net x1 x2
-        set ys [expr {$y + ([dict get $lane_of $net] - ($lanes - 1) / 2.0) * 0.8}]
+        set ys [expr {$y + ([dict get $lane_of $net] - ($lanes - 1) / 2.0) * $lane_pitch}]
         rect metal2 [expr {$x1 - 0.15}] [expr {$ys - 0.2}] [expr {$x2 + 0.15}] [expr {$ys + 0.2}]
         foreach xs $stripes($net) {
             rect via1 [expr {$xs - 0.1}] [expr {$ys - 0.15}] [expr {$xs + 0.1}] [expr {$ys + 0.15}]
@@ -204,6 +217,12 @@ proc group {x_left instances} {
         drop $xd $yl $gate
     }
 
+    set names {}
+    foreach item $placed {
+        set name [lindex $item 0]
+        if {![string match dummy* $name]} { lappend names [regsub {_[0-9]+$} $name ""] }
+    }
+    puts [format "group %s: %.1f to %.1f um" [join [lsort -unique $names] " "] $x_left [expr {$ring_right + 0.6}]]
     return [expr {$ring_right + 1.2}]
 }
 
@@ -245,7 +264,7 @@ proc capacitors {x_left caps} {
 # channel tracks, top to bottom: nets dropped from above, shared nets, nets dropped from below
 set tracks {
     sump vss sumn dinp dinn tail ibias rtail rdin xci sinkp sinkn xcn rsink s t
-    vcn vbp vci rfold vcp foldp foldn vbcm cmc outp outn vrefp vrefn
+    vcn vbp vci rfold foldp vcp foldn vbcm outp cmc outn vrefp vrefn
     rp1 rp2 rp3 rp4 rp5 xp rn1 rn2 rn3 rn4 rn5 xn
     sb tb xcp vdd
 }
