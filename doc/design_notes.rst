@@ -707,6 +707,96 @@ Array layout slows stage 1
   Fix: the bus changes above cut the summing-node load. The row ``stage1_settling`` of
   ``signoff/saichop_stage1.toml`` runs with the array extracted at every corner.
 
+OTA1 wire loads refused by LVS
+  Seen: the first ``signoff run signoff/saichop_stage1.toml --only drc,lvs`` with saichop_ota1 drawn: "the
+  schematic holds ideal elements, which can't be drawn: XCP1, XCP2, XCP3, XCP4, XCP5 and 16 more".
+  Cause: the 21 cparasitic loads of OTA1's schematic stand in for wiring, and LVS takes them as elements
+  that the layout would have to draw.
+  Fix: ``make layout`` writes OTA1's netlist without them to ``build/xschem/drawn/saichop_ota1.spice``, and
+  both configurations name that file as OTA1's schematic. The xschem schematic keeps its loads for the runs
+  that simulate it. The same command then matched 107 devices and 45 nets on each side.
+
+NWell notch between OTA1's PMOS groups
+  Seen: the same command, five NW.b errors (NWell space 0.62 um) below the channel.
+  Cause: neighbouring guard rings were 0.6 um apart, which left 0.28 um between their wells.
+  Fix: groups are placed 1.2 um apart (0.88 um between wells), and DRC passes.
+
+Spacing and area errors in the first OTA1 drawing
+  Seen: the kit's two KLayout decks, run flat on a scratch build of the first script: M1.e between each end
+  dummy's metal1 tie and its ring, M3.b and M2.b where via pads stood out of the gate lanes and tabs, and
+  M2.d on the far gate bar of every 0.5 um CMFB switch.
+  Cause: a wide metal1 tie 0.185 um from the ring needs 0.22 um, 0.5 and 0.6 um pads on 0.3 um lanes left
+  notches, and a lone gate bar of a narrow device is 0.08 um2 against 0.144.
+  Fix: the ties stop 0.31 um from the ring, the gate lanes are 0.6 um wide at a 0.9 um pitch, and a narrow
+  device gets a metal2 patch on its far gate bar. When the source and drain lanes were later spread over
+  the bodies, ``signoff run signoff/saichop_stage1.toml --only drc,lvs`` found M2.b, M2.e and M3.b errors
+  at the outermost lanes, whose via pads came within 0.11 um of the gate bars. The outermost lane now
+  stays 0.435 um inside the body edge, and DRC passes.
+
+Probes of OTA1's devices lost on the extraction
+  Seen: ``signoff sim signoff/saichop.toml ota1_gain --corner typ``, first run on the extracted OTA1:
+  "Error: no such vector margin_mi1" at both temperatures, so the row had no value.
+  Cause: the deck reads Vds and Vdsat of the signal-path devices by their schematic names, and Magic
+  numbers its devices.
+  Fix: ``scripts/merge_fingers.py`` gives a merged device the name and drain of the one schematic device
+  with its nets and length. That covers 42 of OTA1's 87 merged devices and every device that the deck
+  reads. The rest are CMFB switches on nets that the extraction leaves unnamed, dummies and capacitors.
+
+Coupling between the two sides of OTA1
+  Seen: ``make layout``, the first merged extraction of saichop_ota1: 31.7 fF between foldp and foldn,
+  22.6 fF between outp and outn, and 17.9 fF from cmc to outp against 3.5 fF to outn.
+  Cause: the two sides of each pair had neighbouring tracks in the channel and neighbouring lanes across the
+  folding sources.
+  Fix: a bias track runs between foldp and foldn, cmc runs between outp and outn, and the source and drain
+  lanes spread over each body with the supply lane between the two sides. The extraction then gives 6.1 fF
+  between the folding nodes, which carry 95 fF of wiring each, and 17.9 and 21.7 fF from cmc to the two
+  outputs.
+
+OTA1 gain staircase not settled at slow and -20 C
+  Seen: ``signoff sim signoff/saichop.toml ota1_gain --corner slow -j 2`` on the extracted OTA1: no value
+  at -20 C, because the summing-node error does not fall from -0.2925 V (+217.4 uV) to -0.388 V
+  (+211.6 uV) of output. The schematic gives 60.63 dB there (the same command on a scratch copy of the
+  configuration without OTA1's ``[[cell]]``), and 47.5 dB at 110 C in both views.
+  Cause: the staircase flips the output by up to 0.73 V in every transfer phase, and at slow and -20 C
+  neither view is static 1 ns before the clock rise. Over the last 5 ns of the phase that ends at
+  -0.388 V, the summing node still moves by 45 uV on the schematic and by 189 uV on the extraction, whose
+  folding nodes carry 95 fF of wiring each.
+  Fix: none in the layout. The same deck with a 200 ns clock (ngspice on a scratch copy of the run folder)
+  gives a staircase that falls at every step and 60.72 dB on the extraction, so the gain is there and the
+  bench needs longer phases to read it at slow. The deck is unchanged, because that doubles its run time.
+
+Operating point of stage1_step at slow on the extracted OTA1
+  Seen: ``signoff run signoff/saichop_stage1.toml --only spec -j 2``: at slow the operating point of
+  ``stage1_step`` fails gmin and source stepping and falls back to a transient one, which signoff notes.
+  With OTA1 from its schematic (scratch copy of the configuration) dynamic gmin stepping completes.
+  Cause: not isolated.
+  Fix: none yet. The settling figure at slow, 28.2 ns, comes from that run.
+
+Stage 1 on the extracted OTA1
+  Figures with saichop_sc1 and saichop_ota1 extracted, against the schematic OTA1 (the clean-clone CI at
+  697454c unless marked). The models configuration simulates the merged extraction and the analog one
+  Magic's own.
+
+  ===========================================================  ====================  ====================
+  figure and command                                           schematic OTA1        extracted OTA1
+  ===========================================================  ====================  ====================
+  ``ota1_gain`` typ, -20 C / 110 C                             60.1 / 54.0 dB        60.21 / 54.01 dB
+  ``ota1_gain`` fast, -20 C / 110 C                            60.3 / 56.0 dB        60.32 / 55.21 dB
+  ``ota1_gain`` slow, -20 C / 110 C                            60.6 / 47.6 dB        no value / 47.49 dB
+  ``stage1_step`` typ, -20 C / 110 C                           21.6 / 26.6 ns        16.4 / 27.1 ns
+  ``pole --samples 4 -j 2`` typ, stage 1 mean + 3 sigma        1.17% (scratch)       1.20%
+  ``signoff/saichop_stage1.toml`` ``stage1_step`` typ          24.9 ns               23.8 ns
+  the same at slow                                             34.0 ns               28.2 ns
+  the same at fast                                             20.3 ns               20.3 ns
+  ===========================================================  ====================  ====================
+
+  The commands are ``signoff sim CONFIG BENCH --corner CORNER`` on ``signoff/saichop.toml`` unless named.
+  The schematic pole figure is from a scratch copy of the configuration without OTA1's ``[[cell]]``, whose
+  mismatch draws differ from the project's. The settling time is the last exit from the 0.1% band, so it
+  moves in steps of a ringing period when the ringing changes. A corner of the extracted ``stage1_step``
+  took 78, 84 and 58 CPU-seconds at typ, slow and fast in the analog configuration (Magic's 280 fingers),
+  and ``ota1_gain`` 72 CPU-seconds a temperature at typ in the models configuration.
+
 Planted faults
 --------------
 

@@ -20,13 +20,22 @@ translated title), Chapter 3.
 
 Every analog block is a transistor-level xschem schematic in `xschem/`, on the kit's sg13_lv MOS, cap_cmim
 and rppd. The stages and the modulator are SPICE in `spice/`, and the decimator is SystemVerilog in `rtl/`.
-Stage 1's capacitor array and switches (saichop_sc1) are drawn in Magic by `layout/saichop_sc1.tcl`: 66 units
-of 250 fF in common centroid inside a ring of dummies, with the switches below them. OTA1 is not drawn yet.
-`make layout` also extracts the array and merges each switch's fingers into one device
-(`scripts/merge_fingers.py`), and the benches of `signoff/saichop.toml` simulate that netlist, which has
-Magic's nets and capacitances with a tenth of its transistor instances.
+Stage 1 is drawn in Magic. Its capacitor array and switches (saichop_sc1, `layout/saichop_sc1.tcl`) are 66
+units of 250 fF in common centroid inside a ring of dummies, with the switches below them. OTA1
+(saichop_ota1, `layout/saichop_ota1.tcl`) is laid out along one channel of metal3 tracks, with its NMOS above
+the channel and its PMOS below, each group of devices in its own guard ring. The input pair, the input and
+NMOS cascodes, the folding sources and the sinks are in common centroid (the PMOS cascodes interdigitated),
+with a dummy at each end, and the CMFB switches and capacitors sit at the right. The cparasitic wire loads of OTA1's
+schematic are not drawn, so LVS and the benches on its extraction take the schematic without them
+(`build/xschem/drawn/`). `make layout` also extracts both cells and merges each device's fingers into one
+device with its schematic name (`scripts/merge_fingers.py`), and the benches of `signoff/saichop.toml`
+simulate those netlists, which have Magic's nets and capacitances with far fewer transistor instances.
 
 ![saichop_sc1 layout](doc/saichop_sc1_layout.png)
+
+![saichop_ota1 layout](doc/saichop_ota1_layout.png)
+
+Both pictures are drawn by `make plots` from the layouts that `make layout` writes.
 
 ## Input range
 
@@ -41,7 +50,9 @@ The figures are from a run of `.ci/run` (both `signoff run signoff/saichop.toml`
 signoff/saichop_stage1.toml`) in a clean clone on the development machine on 2026-12-21 at commit 697454c, and the typ DC transfer and power from the clean-clone run at c42e48f, whose spec check
 was open with every failing row on the pending list.
 They are from the schematic with stage 1's capacitor array and switches (saichop_sc1) extracted from their
-layout, since OTA1 is not drawn yet. In the 697454c run the x = 0 run of `dc_transfer` at typ stopped at 4.01 us, and the verdict for `signoff/saichop.toml` was SIGNOFF FAIL for that and for its planted OTA1 fault, which signoff could not count while its row misses at 110 C. Both were dealt with afterwards (a stalled run is run again, and the fault is listed as pending). The verdict for `signoff/saichop_stage1.toml` was SIGNOFF OPEN. The limits are the specification's, and the rows marked as
+layout, since OTA1 was not drawn at those commits. OTA1 has been drawn since, DRC and LVS clean in
+`signoff/saichop_stage1.toml`, and the figures of rows 1 to 3 with it extracted are in `doc/design_notes.rst`
+(Layout, "Stage 1 on the extracted OTA1") until the next clean-clone run. In the 697454c run the x = 0 run of `dc_transfer` at typ stopped at 4.01 us, and the verdict for `signoff/saichop.toml` was SIGNOFF FAIL for that and for its planted OTA1 fault, which signoff could not count while its row misses at 110 C. Both were dealt with afterwards (a stalled run is run again, and the fault is listed as pending). The verdict for `signoff/saichop_stage1.toml` was SIGNOFF OPEN. The limits are the specification's, and the rows marked as
 project rows are checks that the project added.
 
 | row | limit | typ | slow | fast | status |
