@@ -831,6 +831,15 @@ CMFB reference unit on the wrong rail
   operating point at typ and slow (more than 1 uA through a stage 1 output tie) and gives 142.2 uVrms at
   fast, so it is no catch either.
 
+Schematic fault hidden by the extracted OTA1
+  Seen: ``signoff run signoff/saichop.toml --only faults -j 2`` with OTA1 extracted. In the patched copy the
+  row ``ota1_dc_gain`` gave the figures of the clean OTA1 (60.16 dB at typ and -20 C, and no value at slow
+  and -20 C, as without the patch). The run was stopped during its clean pass, which runs every row.
+  Cause: the fault's build (``make netlists``) rewrites OTA1's schematic netlist only, and the models
+  configuration now simulates OTA1's merged extraction, which the patch does not reach.
+  Fix: none yet. The fault needs a form that reaches the drawn OTA1, for example the same slip in the
+  reference list of the CMFB switches in ``layout/saichop_ota1.tcl`` built with ``make layout``.
+
 Open limits
 -----------
 
