@@ -2,7 +2,7 @@
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := saichop_sc1
+LAYOUTS := saichop_sc1 saichop_ota1
 SCHEMATIC_PICTURES := saichop_ota1
 PYTHON_EXE ?= python3
 CELLS := saichop_frontend saichop_ota1 saichop_ota2 saichop_sc1 saichop_sc2 \
@@ -31,6 +31,13 @@ build/xschem/%.spice: xschem/%.sch
 
 layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/extracted/%_merged.spice)
 
+# a drawn cell's schematic without its wire loads, for LVS and the benches on its extraction
+# The cparasitic loads stand in for wiring that the layout draws, and LVS refuses them as ideal elements.
+# The schematic keeps them for the runs that simulate it.
+build/xschem/drawn/%.spice: build/xschem/%.spice
+	@mkdir -p build/xschem/drawn
+	grep -v ' cparasitic ' $< > $@
+
 # draw one cell from its Magic script
 # Magic exits 0 when a script stops on an error, so the cell's size line in the log must be there.
 build/layout/%.gds: layout/%.tcl layout/saichop_draw.tcl
@@ -40,12 +47,16 @@ build/layout/%.gds: layout/%.tcl layout/saichop_draw.tcl
 	@grep -q '^$*: ' build/layout/$*.log || { echo "$@: the script did not finish, see build/layout/$*.log"; rm -f $@; exit 1; }
 
 # extract one drawn cell and merge its fingers
-# Magic gives every finger of a switch as its own device, which doubles the transistor count that the
-# modulator benches evaluate. The merged netlist has the same nets, devices and capacitances. The analog
-# configuration extracts, because it signs the array off on Magic's netlist as it stands.
+# Magic gives every finger as its own device, which doubles the transistor count that the modulator
+# benches evaluate. The merged netlist has the same nets, devices and capacitances, and its devices take
+# their schematic names where nets and length single one out, so the benches' operating-point probes
+# reach them. The analog configuration extracts, because it signs the cells off on Magic's netlist as it
+# stands.
 build/extracted/%_merged.spice: build/layout/%.gds build/xschem/%.spice scripts/merge_fingers.py
 	signoff extract signoff/saichop_stage1.toml $* > build/layout/$*.extract.log 2>&1 || { cat build/layout/$*.extract.log; exit 1; }
-	python3 scripts/merge_fingers.py build/extracted/$*.spice $@
+	python3 scripts/merge_fingers.py build/extracted/$*.spice $@ build/xschem/$*.spice
+
+build/extracted/saichop_ota1_merged.spice: build/xschem/drawn/saichop_ota1.spice
 
 # pictures of the drawn cells and schematics for the documents, committed with these rules as their generator
 plots: $(LAYOUTS:%=doc/%_layout.png) $(SCHEMATIC_PICTURES:%=doc/%_schematic.png)
