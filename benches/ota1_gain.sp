@@ -1,7 +1,9 @@
 saichop OTA1 gain from a charge staircase in stage 1
 .include ../spice/saichop_stage1.spice
 .include ../spice/saichop_stage2.spice
-.param tclk=100n
+* DC gain needs settled phases: at slow and -20 C the extracted stage 1 was still moving at the end of a
+* 50 ns transfer phase
+.param tclk=200n
 .param tdelay=10n
 .param trelease={tdelay + 2*tclk + 3*tclk/4}
 .param tfirst={trelease + 0.25*tclk}
@@ -11,7 +13,7 @@ saichop OTA1 gain from a charge staircase in stage 1
 .options reltol=1e-5 vntol=1e-8
 * decisions that alternate with the chop state grow the output by 50 mV a cycle, alternating in sign
 .param xin=0.722
-.param qdelay=100n
+.param qdelay={tclk}
 
 .include bench_sources.inc
 
@@ -56,7 +58,7 @@ save @n.xstage1.xota.xmns1.nsg13_lv_nmos[vds] @n.xstage1.xota.xmns1.nsg13_lv_nmo
 save @n.xstage1.xota.xmns2.nsg13_lv_nmos[vds] @n.xstage1.xota.xmns2.nsg13_lv_nmos[vdss]
 save @n.xstage1.xota.xmnf1.nsg13_lv_nmos[vds] @n.xstage1.xota.xmnf1.nsg13_lv_nmos[vdss]
 save @n.xstage1.xota.xmnf2.nsg13_lv_nmos[vds] @n.xstage1.xota.xmnf2.nsg13_lv_nmos[vdss]
-tran 0.1n 1412n 0 0.5n
+tran 0.1n 2812n 0 0.5n
 set wr_singlescale
 wrdata staircase.txt v(clk) v(rst) v(y1p,y1n) v(xstage1.sump,xstage1.sumn)
 

@@ -823,7 +823,11 @@ OTA1 gain staircase not settled at slow and -20 C
   folding nodes carry 95 fF of wiring each.
   Fix: none in the layout. The same deck with a 200 ns clock (ngspice on a scratch copy of the run folder)
   gives a staircase that falls at every step and 60.72 dB on the extraction, so the gain is there and the
-  bench needs longer phases to read it at slow. The deck is unchanged, because that doubles its run time.
+  bench needs longer phases to read it at slow. ``ota1_gain`` now runs a 200 ns clock, because the row is a
+  DC gain, and ``scripts/ota_gain.py`` skips the first clock rise after reset release whatever the period.
+  ``signoff sim signoff/saichop.toml ota1_gain --corner C -j 2`` (extracted OTA1) gives 60.45 / 53.81 dB at
+  typ, 60.82 / 48.70 dB at slow and 60.51 / 55.00 dB at fast at -20 / 110 C, in about 155 CPU-seconds a
+  corner. With the 100 ns clock the same runs gave 60.21 / 54.01, no value / 47.49 and 60.32 / 55.21 dB.
 
 Operating point of stage1_step at slow on the extracted OTA1
   Seen: ``signoff run signoff/saichop_stage1.toml --only spec -j 2``: at slow the operating point of

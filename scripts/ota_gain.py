@@ -23,8 +23,9 @@ def transfer_ends(time, clock, reset, vdd):
     release = crossings(time, reset, vdd / 2, "fall")
     if len(release) != 1:
         raise MeasureError(f"expected one reset release, found {len(release)}")
+    # the first rise ends the transfer phase that reset release cut short
     rises = crossings(time, clock, vdd / 2, "rise")
-    ends = rises[rises > release[0] + 50e-9] - SETTLED_LEAD
+    ends = rises[rises > release[0]][1:] - SETTLED_LEAD
     if len(ends) < 4:
         raise MeasureError(f"only {len(ends)} transfer phases after reset release")
     return ends

@@ -157,3 +157,17 @@ def test_an_output_that_saturates_beyond_the_span_is_not_judged():
     assert ota_gain.lowest_gain_db(output, summing, 0.3) == pytest.approx(20 * math.log10(2000), abs=0.01)
     with pytest.raises(MeasureError, match="does not fall"):
         ota_gain.lowest_gain_db(output, summing, 0.5)
+
+
+def test_transfer_ends_skip_the_phase_that_reset_release_cuts_short():
+    for period in (100e-9, 200e-9):
+        print(f"ota_gain: transfer ends with a {period * 1e9:.0f} ns clock")
+        time = np.arange(0, 12 * period, period / 200)
+        clock = np.where(((time - 10e-9) % period) < period / 2, 1.2, 0.0)
+        clock[time < 10e-9] = 0.0
+        release_at = 10e-9 + 2.75 * period
+        reset = np.where(time < release_at, 1.2, 0.0)
+        ends = ota_gain.transfer_ends(time, clock, reset, 1.2)
+        # the rise at 3 periods is skipped, the next one ends the first counted phase
+        assert ends[0] == pytest.approx(10e-9 + 4 * period - ota_gain.SETTLED_LEAD, abs=period / 100)
+        assert np.diff(ends) == pytest.approx(np.full(len(ends) - 1, period), abs=period / 100)
