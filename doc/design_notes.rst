@@ -901,8 +901,11 @@ Schematic fault hidden by the extracted OTA1
   and -20 C, as without the patch). The run was stopped during its clean pass, which runs every row.
   Cause: the fault's build (``make netlists``) rewrites OTA1's schematic netlist only, and the models
   configuration now simulates OTA1's merged extraction, which the patch does not reach.
-  Fix: none yet. The fault needs a form that reaches the drawn OTA1, for example the same slip in the
-  reference list of the CMFB switches in ``layout/saichop_ota1.tcl`` built with ``make layout``.
+  Fix: the patch makes the same slip in the schematic and in the reference list of the CMFB switches in
+  ``layout/saichop_ota1.tcl``, and the fault builds with ``make netlists layout``. In a scratch copy with
+  the patch, ``signoff run signoff/saichop_stage1.toml --only drc,lvs`` passes both checks, the merged
+  extraction has MNRp3 and MNRn3 on vdd, and ``signoff sim signoff/saichop.toml ota1_gain --corner typ -j 2``
+  (100 ns clock) gives 59.23 dB at -20 C and 40.45 dB at 110 C, against 60.21 and 54.01 dB without it.
 
 Open limits
 -----------
