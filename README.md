@@ -118,7 +118,8 @@ signoff` runs the whole sign-off of `signoff/saichop.toml`. `signoff/saichop_sta
 stage 1 cells to DRC, LVS and the settling row with the array extracted. `make crossings` runs each block's
 shortest bench at the crossings of the supply, temperature and process ranges (`benches/crossings.toml`),
 outside CI, and `make plots` redraws the pictures of the layout and the schematic in `doc/`. CI (`.ci/run`) builds, runs the tests
-and both sign-offs, and prints the elapsed time of every bench, the pending list and its own CPU time.
+and both sign-offs, and prints the CPU minutes and elapsed time of every bench with their sums (from the
+analysis time that each deck prints with `rusage time`), the pending list, and its own CPU and wall time.
 
 ## Benchmark
 
