@@ -621,6 +621,23 @@ The whole modulator runs too slowly for its CPU budget
   0.08% FS at slow, and power by less than 0.1%. The stalls at slow came 3 ns after a clock fall, the one at typ at a
   clock rise. Their cause is still not isolated, so the rerun stays.
 
+Leaner clock generator, not kept
+  Attempt 5 at the modulator's CPU time. A clock generator of 130 transistors in place of 188 (S and T
+  from NANDs gated by tdb and sdb, one weak delay a plate phase, two-phase latches for the reset register
+  and the chop state, a NOR decision latch) met every ``clock_order`` row at typ, slow and fast (1.36,
+  0.58, 0.59 and 1.49 ns at typ, 0.95, 0.38, 0.39 and 0.97 ns at fast, schematic). A 2.5 us slice of the
+  modulator at typ took 90 CPU-seconds against 127 with this generator, and a typ ``dc_transfer`` run 5.5
+  to 6 CPU-minutes against 8.2 at reltol 1e-3.
+  Seen: with it, ``signoff sim signoff/saichop.toml dc_transfer --corner C -j 3`` at reltol 1e-3 and 2 ns
+  steps stopped with 'Timestep too small ... node vdd' in two of three runs at typ (3.71 and 4.01 us) and
+  at slow (5.21 and 7.41 us), and both slow runs stopped again with 1 ns steps (3.71 and 4.61 us). A first
+  version stopped every slow run about 1.8 ns after a clock rise, as Td fell from a slow delay ramp, until
+  an inverter squared that ramp. The fast runs went through (-0.4892, -0.0005 and +0.4888 FS).
+  Cause: not isolated, as for the generator that stays. Every stop is at node vdd within 2 ns of a clock
+  edge, where the generator switches.
+  Fix: none. The generator of the entries above stays, because the leaner one fails more often at the
+  tolerance that makes the runs affordable.
+
 Stall at a clock rise with the merged array
   Seen: the clean-clone ``.ci/run`` at 697454c. The x = 0 run of ``dc_transfer`` at typ stopped with
   'Timestep too small ... node vdd' at 4.010 us, a clock rise, while the other eight runs went through.
