@@ -5,8 +5,8 @@ saichop stage 2 summing-node CM restored from a displaced start
 * reset only in the first cycle, so the shorting switches never equalise the nodes after the start
 .param trelease={tdelay + 3*tclk/4}
 .param startcm=0.5
-* as dc_transfer: reltol 1e-3 with steps of at most 2 ns moved the CM by less than 1 mV against 3e-4
-.options reltol=1e-3 trtol=20 abstol=1e-10 vntol=1e-5
+* At reltol 1e-3 the run stopped on a time step at slow with OTA1 extracted, with 2 ns and with 1 ns steps.
+.options reltol=3e-4 trtol=20 abstol=1e-10 vntol=1e-5
 
 .include bench_sources.inc
 
@@ -29,7 +29,7 @@ xloadchop chop 0 cparasitic C=10f
 save v(xmodulator.xstage2.sump) v(xmodulator.xstage2.sumn)
 
 * start both nodes 0.4 V below their CM
-tran 1n 3.12u 0 2n
+tran 1n 3.12u 0 5n
 * take the CM at the end of the transfer phase of cycle 30
 meas tran sum_p find v(xmodulator.xstage2.sump) at=3.108u
 meas tran sum_n find v(xmodulator.xstage2.sumn) at=3.108u
@@ -42,7 +42,7 @@ set low_error = "$&error"
 alterparam startcm=1.0
 rusage time
 reset
-tran 1n 3.12u 0 2n
+tran 1n 3.12u 0 5n
 meas tran sum_p find v(xmodulator.xstage2.sump) at=3.108u
 meas tran sum_n find v(xmodulator.xstage2.sumn) at=3.108u
 let cm = (sum_p + sum_n)/2

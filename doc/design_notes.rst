@@ -689,9 +689,13 @@ cm_restore on stage 2 alone does not give the modulator's CM
   Cause: not isolated. The block bench leaves out the clock generator's own edges and the decisions that
   the running loop makes, and the offset that remains after 30 cycles moves with them.
   Fix: the row stays on the whole modulator, because the block bench does not reproduce the offset that
-  the modulator shows. The deck now runs at dc_transfer's reltol 1e-3 with steps of at most 2 ns, and
-  ``signoff sim signoff/saichop.toml cm_restore --corner C`` gives 28.0, 26.2 and 27.4 mV at typ, slow and
-  fast (schematic) in 3.5, 3.1 and 3.4 CPU-minutes, against 28.2, 25.7 and 28.2 mV at reltol 3e-4 in CI.
+  the modulator shows. At dc_transfer's reltol 1e-3 with steps of at most 2 ns,
+  ``signoff sim signoff/saichop.toml cm_restore --corner C`` gave 28.0, 26.2 and 27.4 mV at typ, slow and
+  fast (schematic OTA1) in 3.5, 3.1 and 3.4 CPU-minutes, against 28.2, 25.7 and 28.2 mV at reltol 3e-4 in
+  CI. With OTA1 extracted, the clean-clone ``.ci/run`` at f8fab2b stopped the slow run at 0.41 us with
+  'Timestep too small ... node vdd', and a scratch copy of that run stopped again at 2.66 us with 1 ns
+  steps. At reltol 3e-4 with 5 ns steps, as before, and with 2 ns steps, the same copy ran through and
+  gave 26.4 mV in 5.6 and 5.7 CPU-minutes, so the deck is back at reltol 3e-4 with 5 ns steps.
 
 Reset preamble length
   The DR-8 runs, at typ with the first-cut OTA1 and the merged array netlist, each from a scratch run
