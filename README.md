@@ -51,43 +51,44 @@ CM range.
 
 ## Results
 
-The figures are from a run of `.ci/run` (both `signoff run signoff/saichop.toml` and `signoff run
-signoff/saichop_stage1.toml`) in a clean clone on the development machine on 2026-12-21 at commit 697454c, and the typ DC transfer and power from the clean-clone run at c42e48f, whose spec check
-was open with every failing row on the pending list.
-They are from the schematic with stage 1's capacitor array and switches (saichop_sc1) extracted from their
-layout, since OTA1 was not drawn at those commits. OTA1 has been drawn since, DRC and LVS clean in
-`signoff/saichop_stage1.toml`, and the figures of rows 1 to 3 with it extracted are in `doc/design_notes.rst`
-(Layout, "Stage 1 on the extracted OTA1") until the next clean-clone run. In the 697454c run the x = 0 run of `dc_transfer` at typ stopped at 4.01 us, and the verdict for `signoff/saichop.toml` was SIGNOFF FAIL for that and for its planted OTA1 fault, which signoff could not count while its row misses at 110 C. Both were dealt with afterwards (a stalled run is run again, and the fault is listed as pending). The verdict for `signoff/saichop_stage1.toml` was SIGNOFF OPEN. The limits are the specification's, and the rows marked as
-project rows are checks that the project added.
+Every figure below is from one run of `.ci/run` (both `signoff run signoff/saichop.toml` and `signoff run
+signoff/saichop_stage1.toml`) in a clean clone with an empty HOME on the development machine, on
+2026-12-21 at commit 63c9016. It ended with exit 0 and SIGNOFF OPEN for both configurations: every failing
+row is on the pending list. Stage 1 (saichop_sc1 and saichop_ota1) is simulated from its extracted layout,
+with each device's fingers merged, and every other cell from its schematic, so the source column says
+"extracted stage 1" where a bench holds stage 1 and "schematic" where it does not. The limits are the
+specification's, and the rows marked as project rows are checks that the project added.
 
-| row | limit | typ | slow | fast | status |
-|---|---|---|---|---|---|
-| function_typical: sinc3 error at DC -0.5, 0, +0.5 | at most 1% FS at typ | 0.93% FS | | | met |
-| function: the same at every corner | at most 2% FS | 0.93% FS | 0.81% FS | 1.06% FS | met |
-| input CM ends: +-0.5 with vinn held at 0.6 V (project row) | at most 2% FS | 0.93% FS | 0.81% FS | 1.06% FS | met |
-| power, references included | at most 1.2 mW at typ (stretch 0.8) | 1.05 mW | | | met (stretch missed) |
-| OTA1 DC gain over +-0.3 V, -20 C / 110 C | at least 60 dB | 60.1 / 54.0 dB | 60.6 / 47.6 dB | 60.3 / 56.0 dB | open at 110 C |
-| stage 1 settling after 0.4 V, -20 C / 110 C | at most 35 ns | 21.6 / 26.6 ns | 33.4 / 40.6 ns | 17.6 / 19.9 ns | open at slow, 110 C |
-| stage 1 pole error, mean + 3 sigma of 30 samples | within +-1% | 1.28% | 1.21% | 1.32% | open |
-| stage 2 pole error, mean + 3 sigma of 30 samples | within +-1% | 0.62% | 0.58% | 0.74% | met |
-| in-band noise at 110 C (estimate from .noise and kT/C) | at most 150 uVrms | 134.0 uVrms | 130.1 uVrms | 141.9 uVrms | met |
-| OTA1 / OTA2 differential phase margin | at least 60 deg | 83.4 / 82.6 deg | 86.1 / 84.1 deg | 80.6 / 81.8 deg | met |
-| OTA1 / OTA2 CM phase margin | at least 45 deg | 105.5 / 82.7 deg | 106.8 / 84.2 deg | 105.6 / 81.8 deg | met |
-| bias start-up, fast and slow ramps | at most 10 us | 0 us | 0 us | 0 us | met |
-| start-up device current after settling (project row) | at most 1% of the bias | 0.0016% | 0.000014% | 0.115% | met |
-| S/T non-overlap (project row) | at least 0.5 ns | 1.67 ns | 2.86 ns | 1.22 ns | met |
-| Sd/Td gap (project row) | at least 0.2 ns | 1.11 ns | 1.96 ns | 0.79 ns | met |
-| chop state margin to the input gates (project row) | at least 0.1 ns | 0.35 ns | 0.69 ns | 0.22 ns | met |
-| strobe ahead of Sd (project row) | at least 0.5 ns | 1.86 ns | 3.32 ns | 1.27 ns | met |
-| stage 2 summing-node CM after 30 cycles, worse start (project row) | within 50 mV of 0.9 V | 28.2 mV | 25.7 mV | 28.2 mV | met |
-| stage 1 settling on the cells as drawn (saichop_stage1, each corner's own temperature) | at most 35 ns | 24.9 ns | 34.0 ns | 20.3 ns | met on the schematic item, open until OTA1 is drawn |
-| saichop_sc1 DRC and LVS (saichop_stage1) | clean | | | | met |
-| model SNDR, agreement, decimator bench, reset and flow | | | | | not built |
+| row | limit | typ | slow | fast | source | status |
+|---|---|---|---|---|---|---|
+| function_typical: sinc3 error at DC -0.5, 0, +0.5 | at most 1% FS at typ | 0.92% FS | | | extracted stage 1 | met |
+| function: the same at every corner | at most 2% FS | 0.92% FS | 0.78% FS | 1.03% FS | extracted stage 1 | met |
+| input CM ends: +-0.5 with vinn held at 0.6 V (project row) | at most 2% FS | 0.92% FS | 0.78% FS | 1.03% FS | extracted stage 1 | met |
+| power, references included | at most 1.2 mW at typ (stretch 0.8) | 1.05 mW | | | extracted stage 1 | met (stretch missed) |
+| OTA1 DC gain over +-0.3 V, -20 C / 110 C | at least 60 dB | 60.4 / 53.8 dB | 60.8 / 48.7 dB | 60.5 / 55.0 dB | extracted stage 1 | open at 110 C |
+| stage 1 settling after 0.4 V, -20 C / 110 C | at most 35 ns | 16.4 / 27.1 ns | 31.5 / 41.2 ns | 17.6 / 20.3 ns | extracted stage 1 | open at slow, 110 C |
+| stage 1 pole error, mean + 3 sigma of 30 samples | within +-1% | 1.24% | 1.19% | 1.32% | extracted stage 1 | open |
+| stage 2 pole error, mean + 3 sigma of 30 samples | within +-1% | 0.64% | 0.60% | 0.75% | extracted stage 1 | met |
+| in-band noise at 110 C (estimate from .noise and kT/C) | at most 150 uVrms | 133.3 uVrms | 129.4 uVrms | 141.1 uVrms | extracted stage 1 | met |
+| OTA1 / OTA2 differential phase margin | at least 60 deg | 83.2 / 82.6 deg | 85.7 / 84.1 deg | 80.5 / 81.8 deg | extracted stage 1 | met |
+| OTA1 / OTA2 CM phase margin | at least 45 deg | 108.9 / 82.7 deg | 110.9 / 84.2 deg | 108.6 / 81.8 deg | extracted stage 1 | met |
+| bias start-up, fast and slow ramps | at most 10 us | 0 us | 0 us | 0 us | schematic | met |
+| start-up device current after settling (project row) | at most 1% of the bias | 0.0016% | 0.000014% | 0.115% | schematic | met |
+| S/T non-overlap (project row) | at least 0.5 ns | 1.68 ns | 2.86 ns | 1.22 ns | extracted stage 1 | met |
+| Sd/Td gap (project row) | at least 0.2 ns | 1.11 ns | 1.95 ns | 0.78 ns | extracted stage 1 | met |
+| chop state margin to the input gates (project row) | at least 0.1 ns | 0.35 ns | 0.69 ns | 0.22 ns | extracted stage 1 | met |
+| strobe ahead of Sd (project row) | at least 0.5 ns | 1.86 ns | 3.32 ns | 1.27 ns | extracted stage 1 | met |
+| stage 2 summing-node CM after 30 cycles, worse start (project row) | within 50 mV of 0.9 V | 28.9 mV | 26.4 mV | 28.7 mV | extracted stage 1 | met |
+| stage 1 settling, saichop_stage1 at each corner's own temperature | at most 35 ns | 23.8 ns | 28.2 ns | 20.3 ns | stage 1 from Magic's extraction | met, open until the cells around stage 1 are drawn |
+| saichop_sc1 and saichop_ota1 DRC, LVS and the planted layout fault (saichop_stage1) | clean, caught | | | | layout | met |
+| model SNDR, agreement, decimator bench, reset and flow | | | | | | not built |
 
-The pole errors are over 30 of 30 mismatch samples at each corner. The first complete sinc3 outputs were -0.4918, 0 and +0.4907 FS at typ (the x = 0 run stopped at a clock rise and was run again with steps of at most 2 ns), -0.4960, +0.0001 and +0.4919 FS at slow and -0.4895, 0 and +0.4894 FS at fast, at input CMs of 0.45, 0.6 and 0.75 V. The noise bench integrates
-the voltages that the switches sample at the end of S and of T, with the white sources of the circuit cells
-only, because the chopper moves flicker noise out of the band. Crossings of the ranges beyond the three
-corners are in `doc/crossings.rst`.
+The pole errors are over 30 of 30 mismatch samples at each corner. The first complete sinc3 outputs were
+-0.4916, 0 and +0.4908 FS at typ, -0.4975, +0.0004 and +0.4922 FS at slow and -0.4899, 0 and +0.4897 FS at
+fast, at input CMs of 0.45, 0.6 and 0.75 V. The x = 0 run at slow and at fast stopped on a time step and
+was run again with steps of at most 1 ns. The noise bench integrates the voltages that the switches sample
+at the end of S and of T, with the white sources of the circuit cells only, because the chopper moves
+flicker noise out of the band. Crossings of the ranges beyond the three corners are in `doc/crossings.rst`.
 
 Rows not met, the planted OTA1 fault whose row still misses without it, and every part of the specification
 that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
@@ -123,16 +124,16 @@ analysis time that each deck prints with `rusage time`), the pending list, and i
 
 ## Benchmark
 
-A clean-clone `.ci/run` at commit 697454c took 2884 s of wall time on this machine with 8 cores and 337.7
-CPU-minutes (user and system time of `.ci/run` and its children), against 4847 s and 572 CPU-minutes for
-the first pass at de12993. The sum of the elapsed times of its ngspice runs of `signoff/saichop.toml` was 391
-run-minutes: 237 in `dc_transfer`, 68 in `pole`, 40 in `cm_restore`, 18 in `clock_order`, 15 in
-`ota1_gain` and 13 in the rest. Its x = 0 run of `dc_transfer` at typ stopped at 4.01 us, so one full run
-is missing from that sum, and a run that stops is now run again (`doc/design_notes.rst`). A whole run of
-the modulator takes 21 to 25 CPU-minutes on the loaded machine, so `dc_transfer` alone is over the 180
-CPU-minutes that a 2-core machine allows, which stands in `signoff/pending` under `bench_cpu_budget`. These
-are records, not timed tests. The clean-clone `.ci/run` at c42e48f, with that run done again, took 4370 s of
-wall time and 387.8 CPU-minutes, and ended with exit 0 and SIGNOFF OPEN for both configurations.
+The clean-clone `.ci/run` at commit 63c9016 took 1879 s of wall time on this machine with 8 cores. The
+user and system time of `.ci/run` and its children came to 184.9 CPU-minutes. The analysis CPU times that
+the decks print add up to 233.4 CPU-minutes (230.8 in `signoff/saichop.toml`, 2.6 in
+`signoff/saichop_stage1.toml`): 141.3 in `dc_transfer`, 30.0 in `pole`, 29.7 in `cm_restore`, 12.6 in
+`clock_order`, 9.2 in `ota1_gain` and 10.6 in the rest. The two totals disagree, and the cause was not
+found. Either is over the 180 CPU-minutes that a 2-core machine allows, which stands in `signoff/pending`
+under `bench_cpu_budget`. A `dc_transfer` run of the whole modulator takes 8 to 10 CPU-minutes alone on
+the machine and up to 14 while CI loads every core. The previous clean-clone run, at f8fab2b, took 1677 s
+and 158.8 CPU-minutes by `times` (186.4 by the decks), and stopped with an error in `cm_restore` at slow,
+since mended. These are records, not timed tests.
 
 ## Layout of the repository
 
