@@ -55,7 +55,8 @@ def main():
     for (bench, corner), seconds in sorted(cpu.items()):
         bench_cpu[bench] += seconds
         bench_elapsed[bench] += elapsed[bench, corner]
-        print(f"{bench:<14} {corner:<24} {seconds / 60:12.2f} {elapsed[bench, corner] / 60:20.2f}")
+        flag = "  over 8 minutes" if seconds > 480 else ""
+        print(f"{bench:<14} {corner:<24} {seconds / 60:12.2f} {elapsed[bench, corner] / 60:20.2f}{flag}")
     for bench, seconds in sorted(bench_cpu.items()):
         print(f"{bench:<14} {'all corners':<24} {seconds / 60:12.2f} {bench_elapsed[bench] / 60:20.2f}")
     print(f"{'all benches':<14} {'':<24} {sum(bench_cpu.values()) / 60:12.2f} "

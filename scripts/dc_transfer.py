@@ -30,8 +30,8 @@ RESET_CYCLES = 32
 VREFP, VREFN = 0.9, 0.3
 FULL_SCALE = 32768
 OUTPUT = 4
-# A run that stops on a time step is run once more with a shorter largest step. The x = 0 run at typ
-# stopped at a clock rise that a 5 ns step had landed on, at reltol 3e-4 and 2e-4 alike.
+# A run that stops on a time step is run once more with a shorter largest step. At reltol 1e-3 and 2 ns
+# steps some runs stop at node vdd within a few ns of a clock edge, and went through with 1 ns steps.
 STALL = re.compile(r"timestep too small", re.I)
 RETRY_MAX_STEP = "1n"
 POLL_SECONDS = 2
