@@ -409,6 +409,29 @@ Operating point lost at reltol 1e-6
   Cause: the tolerance asked for was tighter than the PSP models converge to from gmin stepping.
   Fix: reltol 1e-5 and vntol 10 nV, which still resolve a summing-node error of a few hundred microvolts.
 
+Stage 1 analog bench held undrawn cells
+  Seen: ``signoff run signoff/saichop_stage1.toml`` met the settling row (23.8, 28.2 and 20.3 ns at typ,
+  slow and fast) but could not sign it off, because its bench held saichop_bias, saichop_frontend,
+  saichop_sc2, saichop_ota2 and saichop_comparator, which have no layout.
+  Cause: the analog configuration shared ``benches/stage1_step.sp`` with the models configuration.
+  Fix: ``benches/stage1_drawn_step.sp`` holds saichop_sc1 and saichop_ota1 alone. OTA1's bias current
+  comes from a bench current source at the value that ``startup`` gives for saichop_bias at each corner
+  (10.0, 6.64 and 17.0 uA at typ, slow and fast), the gate phases from ``benches/stage_phases.inc``, the C1
+  plates from bench sources through 700 ohm (the DAC gate and reference source at slow) with 50 fF of gate
+  junctions, and the next stage's load from 145 fF on each output. The load stays on in T, where stage 2
+  would have let go, so the bench reads slower settling than the modulator. ``signoff sim
+  signoff/saichop_stage1.toml stage1_step --corner C`` (both cells from Magic's extraction) gives the same
+  steps as ``stage1_step`` (-0.133, +0.397 and -0.658 V at typ) and 25.9, 30.8 and 21.9 ns for the 0.4 V
+  step at typ, slow and fast.
+
+Braced parameter expressions in a B source
+  Seen: the first ``benches/stage1_drawn_step.sp`` held every C1 plate at 0.6 V in S, so the steps came out
+  at +-0.18 V with no input term.
+  Cause: ngspice evaluates an expression in braces inside a B source's expression wrongly. In a scratch
+  deck, ``v(a)*{0.6 - xin*0.3}/1.2`` with v(a) = 1.2 V and xin = -0.26 gave 0.785 V against 0.678 V for
+  the same expression in plain parentheses or through a ``.param``.
+  Fix: the input levels are ``.param`` lines (``vinp_level``, ``vinn_level``), and the B sources name them.
+
 Noise
 -----
 

@@ -210,3 +210,63 @@ The review of the first transistor-level cut found ten more faults.
        take from the summing nodes at the end of T, and the script keeps only the white sources of the
        circuit cells, extended flat to DC, with switch noise left to the kT/C sum.
      - ``noise`` at every corner in CI; ``tests/test_noise_sum.py``.
+
+The review of the drawn stage 1 read both cells' netlists, layout scripts and merged extractions, the two fault
+patches and the pole deck, solved the resonator's charge on the extracted capacitances with an ideal OTA,
+reran one pole sample with 25 reset cycles, and ran a clean-clone CI. It found five more faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-23
+     - The array's wiring channel runs full-width tracks in one order for both sides, so couplings of one
+       side have no twin on the other (c3lp to c3rn 25.0 fF against c3ln to c3rp 1.2 fF, outp to c3ln 31.1
+       against outn to c3lp 5.5 fF, outn to sb 24.1 against outp to sb 0.1 fF). With an ideal OTA the unit
+       capacitors alone give 1+p = 0.000% and the extracted wiring 0.472%, about half of the typ mean
+       behind the stage 1 pole error of 1.24%.
+     - serious
+     - The channel is to be mirrored about a vss track, so that each net of one side sees the neighbours
+       of its twin, with switched C3 plates, outputs and clock lines shielded from one another and each
+       track ended at its last drop.
+     - Not built yet (``signoff/pending``, ``ota1_redesign`` and ``stage1_pole_error``). The test that solves
+       the resonator's charge on the extracted capacitances, holding the wiring term under 0.1%, comes with
+       the mirrored channel.
+   * - DR-24
+     - The planted OTA1 fault (a CMFB reference unit on vdd) aims at ``ota1_dc_gain``, which already fails
+       at 110 C, and signoff judges a fault by whole rows, so no circuit fault was caught.
+     - serious
+     - Each planted fault aims at a short row that passes at every corner without it. The CMFB-unit patch
+       stays in ``tests/faults/`` and in ``signoff/pending`` until the gain row is met.
+     - The [[fault]] entries of ``signoff/saichop.toml``, each run at every corner in a patched copy before
+       it was entered (``doc/design_notes.rst``, Planted faults).
+   * - DR-25
+     - Stage 1 is extracted a cell at a time and joined in ``spice/saichop_stage1.spice`` by ideal nets, and
+       OTA1's drawn netlist drops the schematic's wire estimates (15 fF on each summing node, 35 fF on each
+       output), so the wires between the array and OTA1 carry nothing in any bench.
+     - serious
+     - A stage 1 top cell in Magic that places both cells, wires them symmetrically and is extracted as one
+       cell.
+     - Not built yet (``signoff/pending``, ``ota1_redesign``).
+   * - DR-26
+     - The pole bench released reset after one cycle, so OTA1's output CM was still settling (0.62 to
+       0.73 V at typ against 0.54 V) while the ring was fitted. One typ sample read 0.983% with a fit
+       residual of 0.048%, and 0.917% with 0.006% after 25 reset cycles.
+     - moderate
+     - The pole bench starts OTA1's CMFB hold node at its settled level.
+     - ``pole`` at every corner, with the fit residual printed.
+   * - DR-27
+     - The plain folded cascode cannot hold OTA1's gain hot. Seven recorded attempts give 48.7 to 55.0 dB
+       at 110 C extracted, and ideal cascode gates 51.6 to 54.8 dB, because the pair, the input cascode and
+       the folding source share about 0.6 V at 1.08 V. The same gain sets the stage 1 pole error, and the
+       pair in triode the settling at slow and 110 C (41.2 ns).
+     - serious
+     - A gain-boosted folded cascode without the input cascode, aimed at 70 dB or more extracted at every
+       corner and both temperature ends.
+     - Not built yet (``signoff/pending``, ``ota1_redesign``). ``ota1_gain``, ``stage1_step``, ``pole`` and
+       ``loops`` on the extracted stage will cover it.
