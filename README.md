@@ -18,37 +18,6 @@ translated title), Chapter 3.
  x: differential pair crossed, so each + form resonator closes a stable loop
 ```
 
-Every analog block is a transistor-level xschem schematic in `xschem/`, on the kit's sg13_lv MOS, cap_cmim
-and rppd. The stages and the modulator are SPICE in `spice/`, and the decimator is SystemVerilog in `rtl/`.
-Stage 1 is drawn in Magic. Its capacitor array and switches (saichop_sc1, `layout/saichop_sc1.tcl`) are 66
-units of 250 fF in common centroid inside a ring of dummies, with the switches below them. OTA1
-(saichop_ota1, `layout/saichop_ota1.tcl`) is laid out along one channel of metal3 tracks, with its NMOS above
-the channel and its PMOS below, each group of devices in its own guard ring. The input pair, the input and
-NMOS cascodes, the folding sources and the sinks are in common centroid (the PMOS cascodes interdigitated),
-with a dummy at each end, and the CMFB switches and capacitors sit at the right. The cparasitic wire loads of OTA1's
-schematic are not drawn, so LVS and the benches on its extraction take the schematic without them
-(`build/xschem/drawn/`). `make layout` also extracts both cells and merges each device's fingers into one
-device with its schematic name (`scripts/merge_fingers.py`), and the benches of `signoff/saichop.toml`
-simulate those netlists, which have Magic's nets and capacitances with far fewer transistor instances.
-
-![saichop_sc1 layout](doc/saichop_sc1_layout.png)
-
-![saichop_ota1 layout](doc/saichop_ota1_layout.png)
-
-Both pictures are drawn by `make plots` from the layouts that `make layout` writes.
-
-OTA1, the folded cascode of stage 1, is pictured from its schematic with its bias and replica branches and its
-switched-capacitor CMFB.
-
-![saichop_ota1 schematic](doc/saichop_ota1_schematic.png)
-
-## Input range
-
-The inputs are sense lines that move one at a time. Hold one line at 0.6 V and move the other from 0.3 V to
-0.9 V, which gives a differential input of -0.5 to +0.5 of the reference (0.6 V full scale) at an input CM
-of 0.45 to 0.75 V. The sign-off runs the DC transfer that way, so its +-0.5 inputs sit at both ends of that
-CM range.
-
 ## Results
 
 Every figure below is from one run of `.ci/run` (both `signoff run signoff/saichop.toml` and `signoff run
@@ -92,6 +61,39 @@ flicker noise out of the band. Crossings of the ranges beyond the three corners 
 
 Rows not met, the planted OTA1 fault whose row still misses without it, and every part of the specification
 that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
+
+## Input range
+
+The inputs are sense lines that move one at a time. Hold one line at 0.6 V and move the other from 0.3 V to
+0.9 V, which gives a differential input of -0.5 to +0.5 of the reference (0.6 V full scale) at an input CM
+of 0.45 to 0.75 V. The sign-off runs the DC transfer that way, so its +-0.5 inputs sit at both ends of that
+CM range.
+
+## Design
+
+Every analog block is a transistor-level xschem schematic in `xschem/`, on the kit's sg13_lv MOS, cap_cmim
+and rppd. The stages and the modulator are SPICE in `spice/`, and the decimator is SystemVerilog in `rtl/`.
+Stage 1 is drawn in Magic. Its capacitor array and switches (saichop_sc1, `layout/saichop_sc1.tcl`) are 66
+units of 250 fF in common centroid inside a ring of dummies, with the switches below them. OTA1
+(saichop_ota1, `layout/saichop_ota1.tcl`) is laid out along one channel of metal3 tracks, with its NMOS above
+the channel and its PMOS below, each group of devices in its own guard ring. The input pair, the input and
+NMOS cascodes, the folding sources and the sinks are in common centroid (the PMOS cascodes interdigitated),
+with a dummy at each end, and the CMFB switches and capacitors sit at the right. The cparasitic wire loads of OTA1's
+schematic are not drawn, so LVS and the benches on its extraction take the schematic without them
+(`build/xschem/drawn/`). `make layout` also extracts both cells and merges each device's fingers into one
+device with its schematic name (`scripts/merge_fingers.py`), and the benches of `signoff/saichop.toml`
+simulate those netlists, which have Magic's nets and capacitances with far fewer transistor instances.
+
+![saichop_sc1 layout](doc/saichop_sc1_layout.png)
+
+![saichop_ota1 layout](doc/saichop_ota1_layout.png)
+
+Both pictures are drawn by `make plots` from the layouts that `make layout` writes.
+
+OTA1, the folded cascode of stage 1, is pictured from its schematic with its bias and replica branches and its
+switched-capacitor CMFB.
+
+![saichop_ota1 schematic](doc/saichop_ota1_schematic.png)
 
 ## Running it
 
