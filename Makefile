@@ -12,10 +12,14 @@ CONFIG := signoff/saichop.toml
 BENCH ?= dc_transfer
 CORNER ?= typ
 
+LOGIC_DIR := $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),build/logic)
+DECIMATOR := rtl/saichop_decimator.sv
+MODEL := model/saichop_model.sv
+
 CROSSINGS := slow_hot fast_cold fast_hot_low fast_wcs_passives slow_bcs_passives
 CROSSING_BENCHES := ron_sweep startup clock_order stage1_step loops
 
-.PHONY: all netlists layout plots sim signoff test crossings clean
+.PHONY: all netlists layout plots sim signoff test crossings clean decimator_bench decimator_reset decimator_flow
 
 all: netlists layout
 
@@ -97,6 +101,22 @@ crossings: netlists layout
 	@signoff sim benches/crossings.toml pole --corner slow_hot --samples 5 --out build/crossings/pole-slow_hot \
 	    > build/crossings/pole-slow_hot.log 2>&1 || echo "crossing slow_hot: pole failed"
 	@grep -E '^(row |pole )' build/crossings/pole-slow_hot.log || true
+
+# decimator testbench around the model, and its reset test, in Icarus
+decimator_bench:
+	@mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -Wall -o $(LOGIC_DIR)/decimator_bench.vvp -s decimator_bench \
+	    $(DECIMATOR) $(MODEL) benches/sinc3_reference.sv benches/decimator_bench.sv
+	vvp -n $(LOGIC_DIR)/decimator_bench.vvp
+
+decimator_reset:
+	@mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -Wall -o $(LOGIC_DIR)/decimator_reset.vvp -s decimator_reset $(DECIMATOR) benches/decimator_reset.sv
+	vvp -n $(LOGIC_DIR)/decimator_reset.vvp
+
+# decimator through the stock OpenROAD flow, timed at slow and fast
+decimator_flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build
