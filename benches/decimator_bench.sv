@@ -121,9 +121,13 @@ module decimator_bench;
 
         // start the late-chop stream on a low chop state
         if (stream_mode == LATE_CHOP) begin
+            int waited;
+            waited = 0;
             do begin
                 @(posedge clk);
                 #(PERIOD / 4);
+                waited++;
+                if (waited > 4) $fatal(1, "decimator_bench: the model's chop stayed high for 4 cycles after reset");
             end while (model_chop !== 1'b0);
             early_rst_n = 1'b1;
         end
