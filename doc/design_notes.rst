@@ -882,6 +882,257 @@ Stage 1 on the extracted OTA1
   took 78, 84 and 58 CPU-seconds at typ, slow and fast in the analog configuration (Magic's 280 fingers),
   and ``ota1_gain`` 72 CPU-seconds a temperature at typ in the models configuration.
 
+Decimator
+---------
+
+The decimator (``rtl/saichop_decimator.sv``) chops the bitstream back and filters it with a sinc3 by 32 in
+Hogenauer form: three integrators at the input rate and three combs at the output rate. A bit that equals
+chop is read as +1 and any other bit as -1. Every register is 17 bits wide and wraps, which is exact
+because each sinc3 output of a +-1 stream lies within +-32768 and a 17-bit two's complement word holds it.
+The fourth output after reset is the first complete one. It weighs samples 35 to 128, and it is the one
+that ``dc_transfer`` reads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ``clk``
+     - in
+     - 1
+     - 10 MHz sampling clock
+   * - ``rst_n``
+     - in
+     - 1
+     - synchronous reset, active low (the modulator's rst inverted)
+   * - ``bit_in``
+     - in
+     - 1
+     - comparator decision, launched at the rise of clk
+   * - ``chop_in``
+     - in
+     - 1
+     - chop state of the S phase that begins at that rise
+   * - ``out``
+     - out
+     - 17, signed
+     - sinc3 output, full scale +-32768
+   * - ``out_valid``
+     - out
+     - 1
+     - high for one period after each new output
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Bits
+     - Updated
+   * - ``integrator1`` to ``integrator3``
+     - 3 x 17
+     - every fall of clk
+   * - ``comb1_delay`` to ``comb3_delay``
+     - 3 x 17
+     - every 32nd fall
+   * - ``out``, ``out_valid``
+     - 17 + 1
+     - every 32nd fall (``out_valid`` cleared at the others)
+   * - ``phase``
+     - 5
+     - every fall of clk
+
+Every register runs on the fall of clk. The pins bit and chop launch together at the rise and hold until the
+next rise, so the fall lies half a period from either edge and each bit is paired with the chop state that
+was launched with it (design review, DR-9). rst_n clears every register, and the first output comes 32 falls
+after its release.
+
+Testbench and reset test
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``decimator_bench`` (``benches/decimator_bench.sv``) runs the model, ``model/saichop_model.sv``, at the
+modulator's pins and compares every decimator output, in order, with a reference sinc3 of the same
+bitstream. The reference (``benches/sinc3_reference.sv``) convolves the chopped-back stream with the 94
+sinc3 taps directly, so it shares no structure with the integrators and combs. It takes bit and chop at the
+fall, where the model holds them, and it stops the run on an unknown or floating input. Its tests in
+``tests/test_sinc3_reference.py`` drive it in Icarus with streams of known answer: a constant stream gives
+5984, 27808 and then exactly +-32768, three ones in four give 16384, and a step in the stream gives each
+tap sum. Every case holds rst for 32 cycles, releases it a quarter period ahead of a rise and checks 32
+outputs (8 for the full-scale cases):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Stream
+   * - ``dc_minus``, ``dc_zero``, ``dc_plus``
+     - the model at x = -0.5, 0 and +0.5
+   * - ``sine``
+     - the model with a 0.5 sine at fs/512
+   * - ``late_chop``
+     - the model at x = +0.3, with chop moving 0.3 ns after the sampling fall and starting low
+   * - ``plus_full_scale``, ``minus_full_scale``
+     - bit equal to the model's chop state, and its complement
+
+In ``late_chop`` the decimator gets bit and rst_n one period late and chop half a period and 0.3 ns late,
+which is how a clock generator that drives the pin from its chop state at the fall would present them. The
+reference takes the model's pins as launched. A decimator that samples at the rise, or pairs each bit with
+the chop state of another cycle, fails this case even where the other cases pass.
+
+``decimator_reset`` (``benches/decimator_reset.sv``) starts the decimator from unknown registers with
+unknown bit and chop, holds rst_n low for four falls, releases it at the rise that launches the first sample
+of a pseudo-random stream, runs 8 outputs, resets again in the middle of a decimation period with unknown
+inputs and runs 4 more. From the first reset fall on, it counts every unknown bit of ``out`` and
+``out_valid`` at each rise as ``unknown_outputs``. It stops with an error when an output is not cleared in
+reset or when the first output does not come exactly 32 cycles after release.
+
+The planted logic fault (``tests/faults/decimator_chop_one_cycle_late.patch``) pairs each bit with the
+chop state sampled one cycle before it. In a patched copy of the repository, with the ideal loop named
+below, ``signoff sim signoff/saichop.toml decimator_bench --corner typ`` gives ``failures = 146`` of 176
+outputs (every output of every case but ``dc_zero``, where 2 of 32 differ), so the row
+``decimator_bench`` turns from met to missed.
+
+Run them with ``signoff sim signoff/saichop.toml decimator_bench --corner typ`` and
+``signoff sim signoff/saichop.toml decimator_reset --corner typ``, or with ``make decimator_bench`` and
+``make decimator_reset``, which write into ``build/logic/``.
+
+``signoff sim signoff/saichop.toml decimator_bench --corner typ`` gives ``failures = 0`` and
+``outputs_checked = 176``, and ``signoff sim signoff/saichop.toml decimator_reset --corner typ`` gives
+``unknown_outputs = 0`` over 400 checks of 18 output bits. Note that ``model/saichop_model.sv`` was not yet
+in the repository when these figures were made. The bench ran on an ideal second-order loop written with
+the model's ports for that run and not kept, so ``decimator_bench`` must be run again with the model. The
+bench catches each of these slips in the decimator, run by hand on a changed copy of the RTL:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - Failures of 176
+   * - registers on the rise of clk
+     - 71 (every output of ``sine`` and ``late_chop``)
+   * - chop-back sign inverted
+     - 146
+   * - ``integrator3`` one bit short
+     - 82
+   * - third comb fed from the first
+     - 162
+   * - each bit paired with the chop state of the cycle before (the planted fault)
+     - 146
+
+Flow
+~~~~
+
+``flow/run.sh`` (``make decimator_flow``, and the ``decimator_flow`` bench) runs the stock OpenROAD flow of
+the PDK on ihp-sg13g2 with ``flow/config.mk`` in its own folder under ``build/`` and then times the routed
+design again in OpenSTA (``flow/timing.tcl``) at both corners with the parasitics that the flow extracted.
+It fails when the flow fails or when the final database, the SPEF, the GDS, the route log's violation count
+or the slack of either corner is missing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - clock
+     - 100 ns, every register on the fall
+   * - inputs (bit_in, chop_in, rst_n)
+     - launched at the rise, 0 to 20 ns after it
+   * - chop_in, late case
+     - held 0.3 ns after the sampling fall
+   * - outputs
+     - taken at the next fall, ready 20 ns ahead of it
+   * - corners
+     - slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, repaired and timed together
+   * - derate
+     - 0.95 early and 1.05 late, on cells and nets
+   * - floorplan
+     - die 200 um square, core 160 um square 20 um inside it, placement density 0.8
+   * - routing tracks
+     - 0.48 um in x and 0.42 um in y on Metal1 to Metal5, global routing layer adjustment 0.3
+
+The figures of the routed decimator, from ``signoff sim signoff/saichop.toml decimator_flow --corner typ``
+(the bench runs once and prints the worse corner of each slack), are in the table. The design was routed
+with no detailed-route violation, and no endpoint was left unconstrained.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - setup slack
+     - 23.144 ns
+     - 27.133 ns
+   * - hold slack
+     - 0.403 ns
+     - 0.168 ns
+
+The tightest hold path is a register back to itself through the reset gate (``phase[0]``) at fast, and the
+worst setup path runs from bit_in through the three integrators and combs to ``out[16]`` at slow. The
+0.3 ns hold of chop_in after the sampling fall is met with 0.41 ns to spare at fast. Without the derate the
+same design gives 23.508 and 0.176 ns as its worst setup and hold slack, so the derate is applied. The flow
+has 1299 cells after synthesis, and the design fills 76% of the core (18861 um2).
+
+The whole bench took 5 min 42 s on 2 threads and 482.7 CPU-seconds (456.2 user, 26.5 system) by
+``/usr/bin/time``. The flow's steps report 426.3 CPU-seconds between them, of which detailed routing takes
+293 and global routing 71. Pin access, which both of them run, takes about a minute each time. This is
+over the two CPU-minutes aimed at for the flow. The attempts so far are listed at the end of this section.
+
+Chop-back sign held in a parameter
+  Seen: the first cut of ``rtl/saichop_decimator.sv`` had a local parameter that inverted the chop-back
+  sign when set.
+  Cause: a sign that a parameter can flip is a switch in the product, and a planted slip must be a patch.
+  Fix: the parameter is removed, and a bit that equals chop reads +1 in the logic itself.
+  ``python3 -m pytest tests/test_dc_transfer.py`` still passes (14 tests), whose replay of a captured
+  stream reads +32768 when every bit equals chop.
+
+Unknown test of a concatenation in Icarus
+  Seen: the first run of ``tests/test_sinc3_reference.py`` stopped the reference with "unknown input" at
+  known inputs (rst_n 1, bit 0, chop 0).
+  Cause: Icarus Verilog 13.0 returns 1 from ``$isunknown`` of a concatenation of known bits.
+  Fix: each input is tested on its own, and every test passes.
+
+Reset test released before its first sample
+  Seen: the first run of ``make decimator_reset`` gave ``unknown_outputs = 5610``.
+  Cause: the test released rst_n one rise before it drove the stream, so the first fall after release took
+  the unknown bit, and the integrators stayed unknown from then on. The modulator launches its first bit at
+  the rise that follows the release of rst, so the decimator never sees that case.
+  Fix: the test releases rst_n at the rise that launches its first sample, and gives
+  ``unknown_outputs = 0``. Without the reset of ``comb3_delay`` the same test counts 544 unknown bits, and
+  without the reset of ``out``, ``out_valid`` or ``phase`` it stops with an error.
+
+Pin access off the cells' grid
+  Seen: the first flow run spent about six minutes on 2 threads in the pin access of global routing, on
+  641 unique instance patterns, and was stopped soon after.
+  Cause: the platform's routing tracks miss the standard cells' grid, so nearly every placed instance is a
+  pattern of its own.
+  Fix: ``flow/make_tracks.tcl`` puts Metal1 to Metal5 on the cells' pitches. The same design then had 49
+  patterns, and pin access took 33 s on 2 threads.
+
+Flow run time
+  The flow should take about two CPU-minutes, because the whole sign-off is over its CPU budget. Each
+  attempt ran the whole flow once.
+
+  Attempt 1: the platform's routing tracks, die 230 um square, core 190 um square, placement density 0.6.
+  Pin access in global routing ran for about six minutes on 2 threads and the run was stopped (see the
+  entry above).
+
+  Attempt 2: the cells' tracks. ``signoff sim signoff/saichop.toml decimator_flow --corner typ`` took
+  5 min 27 s and 496.2 CPU-seconds by ``/usr/bin/time``, 230 of them in detailed routing (395, 95, 76 and
+  0 violations in its four iterations) and 77 in global routing. The script then stopped on its reading of
+  the violation count, since mended, and the same script run on that folder gave setup slack 22.736 and
+  26.969 ns and hold slack 0.403 and 0.168 ns at slow and fast. The 95 violations left after the second
+  iteration were 71 Metal2 spacings, most of them within one net at a via, and 24 shorts.
+
+  Attempt 3: the same on one thread (``NUM_CORES=1``), 491.6 CPU-seconds in 8 min 19 s by
+  ``/usr/bin/time`` on the flow's make. One thread saves no CPU time.
+
+  Attempt 4: die 200 um square, core 160 um square, placement density 0.8, no repair during global
+  routing, and adders mapped for area in place of the flow's Kogge-Stone map (1299 cells after
+  synthesis). On one thread it took 463.1 CPU-seconds, with 237, 88, 50 and 0 violations. This is the
+  configuration now, whose bench figures are given above (482.7 CPU-seconds on 2 threads).
+
 Planted faults
 --------------
 
