@@ -3,7 +3,6 @@
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$(realpath -m "${SIGNOFF_DIR:-$root/build/flow}")
-platform=$FLOW_HOME/platforms/ihp-sg13g2
 results=$work/results/ihp-sg13g2/saichop_decimator/base
 logs=$work/logs/ihp-sg13g2/saichop_decimator/base
 
@@ -14,6 +13,7 @@ fail() { echo "decimator_flow: $*" >&2; exit 1; }
 for tool in openroad yosys make; do
     command -v "$tool" >/dev/null || fail "missing tool: $tool"
 done
+platform=$FLOW_HOME/platforms/ihp-sg13g2
 
 # Yosys's abc stalls with a long TMPDIR when TERM is unset or dumb, so both are set here.
 export TMPDIR=/tmp
@@ -36,6 +36,7 @@ awk '/CPU time: user/ { for (i = 1; i <= NF; i++) { if ($i == "user") user += $(
      END { printf "decimator_flow: flow steps took %.1f CPU-s (user %.1f, system %.1f)\n", user + sys, user, sys }' \
     "$logs"/*.log
 
+# check the final views
 for file in 6_final.odb 6_final.spef 6_final.gds; do
     [ -s "$results/$file" ] || fail "the flow wrote no $file"
 done
