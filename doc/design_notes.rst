@@ -1133,6 +1133,14 @@ Flow run time
   synthesis). On one thread it took 463.1 CPU-seconds, with 237, 88, 50 and 0 violations. This is the
   configuration now, whose bench figures are given above (482.7 CPU-seconds on 2 threads).
 
+  Attempt 5: attempt 4 with 18 more cells on the flow's don't-use list (the three- and four-input gates,
+  and2, or2, a21o and the wider nor2 and a21oi), to cut the pin access patterns. Synthesis gave 1316 cells,
+  and pin access found 35 unique instance patterns against 49, but it still took 51 CPU-seconds in global
+  routing. The flow's make took 473.3 CPU-seconds by ``/usr/bin/time`` on 2 threads (violations 197, 85,
+  85 and 0), and the slack was within 0.23 ns of attempt 4, so the list was not kept. Pin access and the
+  router's iterations take about the same time whatever the cell mix, and the next lever is the size of
+  the design itself (about 1300 cells for 125 flip-flops).
+
 Planted faults
 --------------
 
