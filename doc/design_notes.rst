@@ -1079,6 +1079,11 @@ The whole bench took 5 min 42 s on 2 threads and 482.7 CPU-seconds (456.2 user, 
 293 and global routing 71. Pin access, which both of them run, takes about a minute each time. This is
 over the two CPU-minutes aimed at for the flow. The attempts so far are listed at the end of this section.
 
+Both testbenches were also run once by hand on the routed netlist that the flow writes
+(``6_final.v``), with the kit's standard-cell models in Icarus and no delays. The reset test gave
+``unknown_outputs = 0`` and the bench ``failures = 0`` of 176, with the same ideal loop. This run is not
+part of the sign-off.
+
 Chop-back sign held in a parameter
   Seen: the first cut of ``rtl/saichop_decimator.sv`` had a local parameter that inverted the chop-back
   sign when set.
