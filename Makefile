@@ -15,7 +15,7 @@ CORNER ?= typ
 CROSSINGS := slow_hot fast_cold fast_hot_low fast_wcs_passives slow_bcs_passives
 CROSSING_BENCHES := ron_sweep startup clock_order stage1_step loops
 
-.PHONY: all netlists layout plots sim signoff test crossings clean
+.PHONY: all netlists layout plots sim signoff test crossings model-sweep clean
 
 all: netlists layout
 
@@ -97,6 +97,15 @@ crossings: netlists layout
 	@signoff sim benches/crossings.toml pole --corner slow_hot --samples 5 --out build/crossings/pole-slow_hot \
 	    > build/crossings/pole-slow_hot.log 2>&1 || echo "crossing slow_hot: pole failed"
 	@grep -E '^(row |pole )' build/crossings/pole-slow_hot.log || true
+
+# SNDR of the model against amplitude and tone frequency, outside CI
+# The model bench extracts the parameters at the corner first, and the sweep runs on its parameter file.
+model-sweep: netlists layout
+	@mkdir -p build/model_sweep
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model_sweep/bench > build/model_sweep/bench.log 2>&1 || \
+	    { tail -20 build/model_sweep/bench.log; exit 1; }
+	python3 scripts/model_sweep.py build/model_sweep/bench/spec/model/$(CORNER)/model/model_params.txt \
+	    --folder build/model_sweep --record doc/model_sweep.csv --command "make model-sweep CORNER=$(CORNER)"
 
 clean:
 	rm -rf build

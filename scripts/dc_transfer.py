@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import (MeasureError, average_power, crossings, fail, read_columns, run_folder,  # noqa: E402
                      sample_logic)
+import model_agreement  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "dc_transfer.sp"
@@ -219,10 +220,21 @@ def main():
     parser.add_argument("--skip", type=int, default=0,
                         help="cycles after reset release left out of the count (1 starts on the other chop state)")
     options = parser.parse_args()
+    model = model_agreement.ModelRuns(INPUTS).start()
     values = run_cases(INPUTS, options.reset_cycles, options.skip)
     print(f"transfer_error_pct_fs = {worst_error(INPUTS, values):.4f}")
     ends = {name: INPUTS[name] for name in CM_ENDS}
     print(f"cm_ends_error_pct_fs = {worst_error(ends, values):.4f}")
+
+    # model against transistors, counted from reset release as the model is
+    model_values = model.result()
+    for name, value in model_values.items():
+        print(f"dc_transfer: model at x {INPUTS[name][0]:+.2f}, sinc3 output {value:+.4f} FS", flush=True)
+    print(f"dc_transfer: model extraction and runs took {model.cpu_seconds / 60:.2f} CPU-minutes", flush=True)
+    if options.skip == 0:
+        print(f"agreement_pct_fs = {model_agreement.agreement_pct_fs(values, model_values):.4f}")
+    else:
+        print("dc_transfer: no agreement figure, because the model counts from reset release", flush=True)
 
 
 if __name__ == "__main__":
