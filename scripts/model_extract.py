@@ -141,32 +141,35 @@ def staircase_levels(time_axis, clock, reset, output, summing, vdd):
 
 
 def gain_table(output, summing, step):
-    """(swing, chord gain) points below the rail, sorted by swing, and the rail's swing.
+    """(swing, chord gain) points below the rail, sorted by swing, the rail's swing, and whether the
+    staircase met the rail.
 
     The chord gain is the output over the summing-node error, both taken from where the error stands at
-    zero output, so the OTA's own offset does not count as a gain loss."""
+    zero output, so the OTA's own offset does not count as a gain loss. The rail is the first level that
+    grows by less than RAIL_SHARE of its step, or whose error no longer opposes the output."""
     output = np.asarray(output, dtype=float)
     summing = np.asarray(summing, dtype=float)
     if len(output) < 4:
         raise MeasureError(f"only {len(output)} staircase levels")
     if np.any(np.sign(output[1:]) == np.sign(output[:-1])):
         raise MeasureError("the staircase does not alternate in sign")
-    growth = np.diff(np.abs(output))
+    growth = np.diff(np.abs(output), prepend=0.0)
     if growth[0] < RAIL_SHARE * step:
-        raise MeasureError(f"the staircase grows by {growth[0]:.4f} V at its first step, expected about {step:.4f} V")
-    railed = np.nonzero(growth < RAIL_SHARE * step)[0]
-    last = int(railed[0]) + 1 if len(railed) else len(output)
+        raise MeasureError(f"the staircase starts at {growth[0]:.4f} V, expected about {step:.4f} V")
+
+    # error at zero output, between the first two levels
+    zero = summing[0] + (summing[1] - summing[0]) * (0 - output[0]) / (output[1] - output[0])
+    with np.errstate(divide="ignore"):
+        gain = -output / (summing - zero)
+    railed = np.nonzero((growth < RAIL_SHARE * step) | ~(gain > 1))[0]
+    last = int(railed[0]) if len(railed) else len(output)
+    if last < 2:
+        raise MeasureError(f"fewer than two levels below the rail, which comes at {output[last]:+.3f} V")
     rail = float(np.max(np.abs(output[:last + 1 if len(railed) else last])))
-    output, summing = output[:last], summing[:last]
-    # error at zero output, between the two smallest levels of opposite sign
-    first, second = np.argsort(np.abs(output))[:2]
-    zero = summing[first] + (summing[second] - summing[first]) * (0 - output[first]) / (output[second] - output[first])
-    gain = -output / (summing - zero)
-    if np.any(gain <= 1):
-        worst = output[np.argmin(gain)]
-        raise MeasureError(f"the summing-node error does not oppose the output at {worst:+.3f} V")
-    order = np.argsort(np.abs(output))
-    return [(float(abs(output[i])), float(gain[i])) for i in order], rail, bool(len(railed))
+    # keep the rail level itself where it still has gain, so the table falls towards the rail
+    beyond = len(railed) and gain[last] > 1 and abs(output[last]) > np.abs(output[:last]).max() + 1e-6
+    kept = last + 1 if beyond else last
+    return [(float(abs(output[i])), float(gain[i])) for i in range(kept)], rail, bool(len(railed))
 
 
 def flips(time_axis, clock, reset, output, vdd):
@@ -218,8 +221,8 @@ def stage_settling(time_axis, clock, reset, output, vdd, rail):
         tau, slope = settling(time_axis, output, phase)
         taus.append(tau)
         slopes.append(slope)
-    if len(taus) < 2:
-        raise MeasureError(f"only {len(taus)} flips of at least {FLIP_MIN} V below the rail")
+    if not taus:
+        raise MeasureError(f"no flip of at least {FLIP_MIN} V below the rail")
     return float(np.median(taus)) * 1e9, float(np.max(slopes)) * 1e-9
 
 

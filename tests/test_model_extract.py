@@ -31,6 +31,13 @@ def test_gain_table_reads_a_known_gain():
     assert all(abs(gain / 1000 - 1) < 1e-6 for _, gain in table)
 
 
+def test_gain_table_stops_where_the_gain_is_lost():
+    output, summing = staircase(1000.0, offset=0.0)
+    summing[3] = -summing[3]
+    table, rail, reached = model_extract.gain_table(output, summing, STEP)
+    assert reached and len(table) == 3 and abs(rail - 4 * STEP) < 1e-9
+
+
 def test_gain_table_without_a_rail():
     output, summing = staircase(300.0, rail=10)
     table, rail, reached = model_extract.gain_table(output, summing, STEP)
@@ -39,7 +46,7 @@ def test_gain_table_without_a_rail():
 
 def test_gain_table_wrong_sign_fails():
     output, summing = staircase(1000.0)
-    with pytest.raises(MeasureError, match="does not oppose"):
+    with pytest.raises(MeasureError, match="fewer than two levels"):
         model_extract.gain_table(output, -summing, STEP)
     with pytest.raises(MeasureError, match="alternate"):
         model_extract.gain_table(np.abs(output), summing, STEP)
@@ -78,7 +85,7 @@ def test_settling_reads_time_constant_and_slew():
 
 def test_settling_needs_flips():
     time, clock, reset, output = flip_waves(2e-9, 0.2e9, steps=(0.1, -0.1, 0.1))
-    with pytest.raises(MeasureError, match="flips"):
+    with pytest.raises(MeasureError, match="no flip"):
         model_extract.stage_settling(time, clock, reset, output, 1.2, rail=5)
 
 
