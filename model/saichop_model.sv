@@ -25,7 +25,6 @@ module saichop_model (
     localparam real OFFSET_GAIN2 = (5.0 + 3.0 + 24.0) / 12.0;
 
     localparam int TABLE = 64;
-    localparam int OSR = 32;
 
     // extracted parameters, the ideal loop by default
     real pole_error1 = 0.0, pole_error2 = 0.0;

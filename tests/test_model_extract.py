@@ -146,3 +146,34 @@ def test_agreement_takes_the_worst_in_either_order():
     assert abs(model_agreement.agreement_pct_fs(transistor, swapped) - 0.42) < 1e-9
     with pytest.raises(MeasureError, match="zero"):
         model_agreement.agreement_pct_fs(transistor, {"minus": 0.0, "plus": 0.0})
+
+
+def test_dc_verdict_takes_the_worst_output_in_either_order():
+    import model_bench
+    full = 32768
+    good = [0, 100, 200] + [int(0.8 * full)] * 10
+    assert model_bench.dc_verdict(good, (0.5, 0.4), (1.0, 0.9)) == (1, pytest.approx(0.0, abs=1e-4))
+    late = good[:-1] + [int(0.785 * full)]
+    early = good[:3] + [int(0.785 * full)] + good[4:]
+    for outputs in (late, early):
+        stable, error = model_bench.dc_verdict(outputs, (0.5, 0.4), (1.0, 0.9))
+        assert stable == 0 and abs(error - 0.015) < 1e-4
+    # a state at its rail is not bounded, whichever stage it is
+    assert model_bench.dc_verdict(good, (1.0, 0.4), (1.0, 0.9))[0] == 0
+    assert model_bench.dc_verdict(good, (0.5, 0.9), (1.0, 0.9))[0] == 0
+    with pytest.raises(MeasureError, match="too few"):
+        model_bench.dc_verdict(good[:6], (0.5, 0.4), (1.0, 0.9))
+
+
+def test_model_noise_record(tmp_path):
+    import model_bench
+    draws = np.random.default_rng(9).normal(0, 1e-3, (2 ** 16, 2))
+    np.savetxt(tmp_path / "draws.txt", draws)
+    measured = model_bench.model_noise_uvrms(tmp_path / "draws.txt")
+    share = 2 / 32 - 2 / math.pi * math.sin(math.pi / 32)
+    expected = 1e3 * math.sqrt(1 / 32 + share / 0.3 ** 2)
+    print(f"model noise {measured:.1f} uVrms, expected {expected:.1f} uVrms")
+    assert abs(measured / expected - 1) < 0.05
+    np.savetxt(tmp_path / "short.txt", draws[:100])
+    with pytest.raises(MeasureError, match="expected 65536 rows"):
+        model_bench.model_noise_uvrms(tmp_path / "short.txt")
