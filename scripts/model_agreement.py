@@ -36,9 +36,7 @@ class ModelRuns:
             seed = int(os.environ.get("SIGNOFF_SEED") or 1)
             folders = model_extract.write_decks(base)
             print(f"dc_transfer: model extraction, {len(folders)} block runs one after another", flush=True)
-            for name, folder in folders.items():
-                self.cpu_seconds += model_extract.wait_runs(model_extract.start_runs({name: folder}),
-                                                            {name: folder}, "dc_transfer")
+            self.cpu_seconds += model_extract.run_decks(folders, 1, "dc_transfer")
             parameters, _ = model_extract.finish(base, folders, vdd, seed)
             binary = model_sim.compile_model(base)
             jobs = {name: model_sim.arguments(binary, base / f"dc_{name}.txt", CYCLES, parameters, dc=xin)

@@ -18,7 +18,8 @@ import pole_error  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-DECKS = {"staircase": BENCHES / "model_staircase.sp", "pole": BENCHES / "pole.sp", "noise": BENCHES / "noise.sp"}
+DECKS = {"staircase": BENCHES / "model_staircase.sp", "pole": BENCHES / "pole.sp", "noise": BENCHES / "noise.sp",
+         "comparator": BENCHES / "model_comparator.sp"}
 # The noise bench's transient only sets the tie levels, so the model's copy takes steps of up to 5 ns in
 # place of 0.2 ns. At typ and 110 C both give 133.30 uVrms, and the transient takes 32 s in place of 62 s.
 NOISE_TRAN = ("tran $&tstep $&tstop 0 0.2n", "tran $&tstep $&tstop 0 5n")
@@ -84,23 +85,26 @@ def write_decks(base):
     write_deck(folders["staircase"], DECKS["staircase"])
     write_deck(folders["pole"], DECKS["pole"])
     write_deck(folders["noise"], DECKS["noise"], NOISE_TEMPERATURE, NOISE_TRAN)
+    write_deck(folders["comparator"], DECKS["comparator"])
     return folders
 
 
-def start_runs(folders):
+def start_run(folder):
+    log = open(folder / "run.log", "w")
+    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
+
+
+def run_decks(folders, limit=3, label="model"):
+    """Run the decks, at most limit at a time; fails on a non-zero exit or an error in a log. Returns the
+    children's CPU seconds."""
+    pending = list(folders.items())
     runs = {}
-    for name, folder in folders.items():
-        log = open(folder / "run.log", "w")
-        runs[name] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                       stderr=subprocess.STDOUT), log)
-    return runs
-
-
-def wait_runs(runs, folders, label="model"):
-    """Wait for every run; fails on a non-zero exit or an error in a log. Returns the child CPU seconds."""
     errors = []
     cpu = 0.0
-    while runs:
+    while pending or runs:
+        while pending and len(runs) < limit:
+            name, folder = pending.pop(0)
+            runs[name] = start_run(folder)
         for name, (process, log) in list(runs.items()):
             code, seconds = reap(process)
             if code is None:
@@ -108,7 +112,7 @@ def wait_runs(runs, folders, label="model"):
             cpu += seconds
             log.close()
             del runs[name]
-            print(f"{label}: block run {name} finished with exit code {code}", flush=True)
+            print(f"{label}: block run {name} finished with exit code {code} in {seconds:.0f} CPU-seconds", flush=True)
             text = (folders[name] / "run.log").read_text(errors="replace")
             found = SPICE_ERROR.search(text)
             if code != 0 or found:
@@ -300,6 +304,38 @@ def noise_from_figures(figures):
             "noise2_vrms": math.sqrt(stage2 * A1 ** 2 / first_order_share(OSR))}
 
 
+# comparator: trip points on a slow ramp
+
+def trip_points(time_axis, strobe, difference, decision, vdd):
+    """(trip going up, trip going down) in volts: the input midway between the strobes on either side of
+    the first change of decision on each half of the ramp."""
+    rises = crossings(time_axis, strobe, vdd / 2, "rise")
+    falls = crossings(time_axis, strobe, vdd / 2, "fall")
+    falls = np.array([next((f for f in falls if f > rise), np.nan) for rise in rises])
+    keep = np.isfinite(falls)
+    if keep.sum() < 8:
+        raise MeasureError(f"only {keep.sum()} strobes")
+    inputs = np.interp(rises[keep], time_axis, difference)
+    decided = np.interp(falls[keep], time_axis, decision) > vdd / 2
+    top = int(np.argmax(inputs))
+    trips = []
+    for half, wanted, label in ((slice(0, top + 1), True, "rising"), (slice(top, None), False, "falling")):
+        values, states = inputs[half], decided[half]
+        if states[0] == wanted or states[-1] != wanted:
+            raise MeasureError(f"the decision does not change once on the {label} ramp")
+        first = int(np.argmax(states == wanted))
+        trips.append(float((values[first - 1] + values[first]) / 2))
+    return trips[0], trips[1]
+
+
+def comparator_parameters(folder, vdd):
+    """Systematic trip point and hysteresis, in volts at the comparator input (y2 of the model)."""
+    time_axis, strobe, difference, decision = read_columns(folder / "trips.txt", 4)
+    up, down = trip_points(time_axis, strobe, difference, decision, vdd)
+    print(f"model: comparator trips at {up * 1e3:+.3f} mV going up and {down * 1e3:+.3f} mV going down", flush=True)
+    return (up + down) / 2, up - down
+
+
 # offsets
 
 def pair_area_um2(netlist, cell, first, second):
@@ -368,8 +404,8 @@ def write_parameters(path, parameters, tables, command):
 def extract(base, vdd, seed, label="model"):
     """Run the block decks under base and write base/model_params.txt; returns its path and the CPU seconds."""
     folders = write_decks(base)
-    print(f"{label}: starting {len(folders)} block runs", flush=True)
-    cpu = wait_runs(start_runs(folders), folders, label)
+    print(f"{label}: {len(folders)} block runs, at most three at a time", flush=True)
+    cpu = run_decks(folders, 3, label)
     return finish(base, folders, vdd, seed), cpu
 
 
@@ -384,8 +420,10 @@ def finish(base, folders, vdd, seed):
     parameters["inband_uvrms"] = figures["inband_uvrms"]
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     parameters.update(pelgrom_offsets(netlist, delvto_mm(os.environ.get("PDK_ROOT", "/opt/pdk"))))
-    # The comparator's hysteresis is not extracted, so the model holds none.
-    parameters["comparator_hysteresis_v"] = 0.0
+    # The model adds its comparator offset to y2, so a trip point above zero enters with a minus sign.
+    trip, hysteresis = comparator_parameters(folders["comparator"], vdd)
+    parameters["comparator_offset_v"] -= trip
+    parameters["comparator_hysteresis_v"] = hysteresis
     parameters["window_ns"] = WINDOW_NS
     parameters["seed"] = seed
     path = base / "model_params.txt"

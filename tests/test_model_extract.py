@@ -177,3 +177,32 @@ def test_model_noise_record(tmp_path):
     np.savetxt(tmp_path / "short.txt", draws[:100])
     with pytest.raises(MeasureError, match="expected 65536 rows"):
         model_bench.model_noise_uvrms(tmp_path / "short.txt")
+
+
+def ramp_waves(up, down, cycles=40, ramp=4e-3, period=100e-9):
+    """Strobes on a triangle input: the decision turns 1 above up on the way up and 0 below down on the
+    way down."""
+    time = np.arange(0, 2 * cycles * period, 0.5e-9)
+    strobe = np.where((time % period) >= period / 2, 1.2, 0.0)
+    difference = np.interp(time, [0, cycles * period, 2 * cycles * period], [-ramp / 2, ramp / 2, -ramp / 2])
+    decision = np.zeros_like(time)
+    state = 0.0
+    for start in np.arange(period / 2, time[-1], period):
+        value = np.interp(start, time, difference)
+        state = 1.2 if (value > up if state == 0 else value > down) else 0.0
+        decision[time >= start + 1e-9] = state
+    return time, strobe, difference, decision
+
+
+def test_trip_points_in_both_orders():
+    up, down = model_extract.trip_points(*ramp_waves(1e-3, -0.5e-3), 1.2)
+    print(f"trips {up * 1e3:+.3f} and {down * 1e3:+.3f} mV")
+    assert abs(up - 1e-3) < 0.15e-3 and abs(down + 0.5e-3) < 0.15e-3
+    up, down = model_extract.trip_points(*ramp_waves(-0.5e-3, -1.5e-3), 1.2)
+    assert abs(up + 0.5e-3) < 0.15e-3 and abs(down + 1.5e-3) < 0.15e-3
+
+
+def test_trip_points_need_a_change():
+    time, strobe, difference, decision = ramp_waves(1e-3, -0.5e-3)
+    with pytest.raises(MeasureError, match="does not change"):
+        model_extract.trip_points(time, strobe, difference, np.zeros_like(time), 1.2)
