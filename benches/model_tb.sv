@@ -53,7 +53,8 @@ module model_tb;
             $fwrite(file, "%0d\n", bit_out == chop);
             if (noise_file != 0) $fwrite(noise_file, "%.6e %.6e\n", model.draw1, model.draw2);
             if (cycle < trace)
-                $display("model_tb: cycle %0d y1 %.6f y2 %.6f bit %0d chop %0d", cycle, model.y1, model.y2, bit_out, chop);
+                $display("model_tb: cycle %0d y1 %.6f y2 %.6f bit %0d chop %0d",
+                         cycle, model.y1, model.y2, bit_out, chop);
             if (magnitude(model.y1) > largest1) largest1 = magnitude(model.y1);
             if (magnitude(model.y2) > largest2) largest2 = magnitude(model.y2);
         end

@@ -81,7 +81,8 @@ module saichop_model (
                         gain_points2 = gain_points2 + 1;
                     end
                 end else begin
-                    if (fields != 2) $fatal(1, "saichop_model: %s:%0d: expected one number after %s", path, number, key);
+                    if (fields != 2)
+                        $fatal(1, "saichop_model: %s:%0d: expected one number after %s", path, number, key);
                     found = found + 1;
                     // Icarus 13 fails on a case statement over strings, so the keys are compared in turn.
                     if (key == "pole_error1") pole_error1 = first;

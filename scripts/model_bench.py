@@ -88,8 +88,9 @@ def main():
     # DC at 0.8 of the reference
     largest1, largest2, outputs, _ = results["dc_0p8"]
     stable, error = dc_verdict(outputs, (largest1, largest2), (parameters["clip1"], parameters["clip2"]))
-    print(f"model: DC {DC_INPUT} over {DC_COUNT} cycles, largest states {largest1:.3f} V (rail {parameters['clip1']:.3f}) "
-          f"and {largest2:.3f} V (rail {parameters['clip2']:.3f}), worst sinc3 error {error * 100:.3f}% FS", flush=True)
+    print(f"model: DC {DC_INPUT} over {DC_COUNT} cycles, largest states {largest1:.3f} V "
+          f"(rail {parameters['clip1']:.3f}) and {largest2:.3f} V (rail {parameters['clip2']:.3f}), "
+          f"worst sinc3 error {error * 100:.3f}% FS", flush=True)
 
     # the model's noise against the noise bench's figure
     noise = model_noise_uvrms(folder / "noise_draws.txt")

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, crossings, read_columns, resonator_pole  # noqa: E402
+from measure import MeasureError, crossings, read_columns  # noqa: E402
 from ota_gain import transfer_ends  # noqa: E402
 import pole_error  # noqa: E402
 

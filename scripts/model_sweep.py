@@ -85,7 +85,8 @@ def main():
     power = spectrum.power_spectrum(record)
     frequencies = np.arange(len(power)) * spectrum.SAMPLE_RATE / COUNT
     np.savetxt(folder / "spectrum_m6dbfs.txt", np.column_stack([frequencies, 10 * np.log10(power + 1e-30)]),
-               fmt="%.6g", header=f"frequency_hz power_dbfs, -6 dBFS at {SPECTRUM_TONE:g} Hz, written by {options.command}")
+               fmt="%.6g",
+               header=f"frequency_hz power_dbfs, -6 dBFS at {SPECTRUM_TONE:g} Hz, written by {options.command}")
     lines = [line.split(",") for line in rows[1:] if line.startswith("amplitude")]
     with open(folder / "sndr_vs_amplitude.txt", "w") as out:
         out.write(f"# level_dbfs sndr_db ideal_sndr_db (nan where a run failed), written by {options.command}\n")
