@@ -100,10 +100,13 @@ crossings: netlists layout
 
 # SNDR of the model against amplitude and tone frequency, outside CI
 # The model bench extracts the parameters at the corner first, and the sweep runs on its parameter file.
+# signoff sim exits 1 when a row misses, so the sweep goes on, and fails itself when no parameter file
+# was written.
 model-sweep: netlists layout
 	@mkdir -p build/model_sweep
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model_sweep/bench > build/model_sweep/bench.log 2>&1 || \
-	    { tail -20 build/model_sweep/bench.log; exit 1; }
+	    echo "model bench: a row missed or the bench stopped, see build/model_sweep/bench.log"
+	@grep -E '^(row |model $(CORNER):)' build/model_sweep/bench.log || true
 	python3 scripts/model_sweep.py build/model_sweep/bench/spec/model/$(CORNER)/model/model_params.txt \
 	    --folder build/model_sweep --record doc/model_sweep.csv --command "make model-sweep CORNER=$(CORNER)"
 

@@ -497,6 +497,261 @@ Leakage shot noise integrated on the frozen summing node
   Fix: the script leaves those sources out and fails when the kept density at 1 kHz is more than 1.5
   times its value at 1 MHz (``tests/test_noise_sum.py``).
 
+Model
+-----
+
+The real-number model (``model/saichop_model.sv``) runs the loop of the architecture once a clock cycle, on
+the rise of clk, with the states in volts differential and full scale at 0.6 V:
+
+.. code-block:: text
+
+   v     = sign(y2 + comparator offset + v_prev * hysteresis / 2)
+   u     = chop * 0.6 V * x + n1
+   y1[n] = -(1 - e1) y1[n-1] - a1 (u - 0.6 V * v) + (C1 + C3)/C2 * Vos1
+   y2[n] = -(1 - e2) y2[n-1] - (b2 (y1[n-1] + n2) - a2 * 0.6 V * v) + (C1b + Cdb + C3b)/C2b * Vos2
+
+with a1 = 0.3, b2 = 5/12 and a2 = 1/4. Each new state then passes through its stage's static output and
+its settling. The static output applies the gain loss (1 + Ctotal/C2) (1/A(|y|) - 1/A(ring)), where A is
+the chord gain against swing and ring is the swing at which the pole bench took the pole error e, which
+already holds the loss at that swing. It then clips at the stage's rail. Settling slews at the stage's
+slew rate until the remaining step is slew times the time constant, then decays with that time constant
+over the 48.78 ns transfer phase. bit and chop launch together at the rise, chop being the chop state of
+the sample phase that begins there, and rst (32 cycles in every bench) clears both states and starts the
+chop state at 0, as the clock generator does. The model's states are the prototype's, and the circuit's
+stage outputs are their negatives because the pairs are crossed. Without ``+model_params=FILE`` the model
+is the ideal loop, and a missing, unknown or garbled entry stops it with ``$fatal``.
+
+Parameters
+~~~~~~~~~~
+
+The model bench (``python3 scripts/model_bench.py``, bench ``model``) runs four block decks at the
+corner, at most three at a time, and writes ``model_params.txt`` in its run folder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Source
+   * - chord gain of OTA1 and OTA2 against swing, each stage's rail
+     - ``benches/model_staircase.sp``: both stages of ``pole`` with alternating decisions and the DAC on
+       0.9 and 0.3 V, so each output grows by a times 0.6 V a transfer, seven transfers at 10 MHz. The
+       rail is the first level that grows by less than half its step or whose summing-node error no longer
+       opposes the output
+   * - time constant and slew rate of each stage
+     - the same staircase: the median time from 10% to 1% of each flip of at least 0.3 V below the rail,
+       and the largest 1 ns slope
+   * - pole error of each stage
+     - ``benches/pole.sp`` as it stands, one run with nominal devices, fitted by ``scripts/pole_error.py``
+   * - input-referred noise of each stage
+     - ``benches/noise.sp`` at 110 C with steps of up to 5 ns in its transient, summed by
+       ``scripts/noise_sum.py``. Stage 1 takes kT/C and OTA1 as white noise at the input (32 times the
+       in-band power a sample), stage 2 takes OTA2 and its own kT/C at its input, undoing the referral
+       through a1/|1+z^-1|. Draws are Gaussian, seeded with SIGNOFF_SEED
+   * - input offsets of OTA1, OTA2 and the comparator
+     - a Pelgrom estimate, not mismatch samples: 3 sqrt(2) times the kit's NMOS threshold coefficient
+       (3.9 mV um) over the square root of each input device's gate area, the input pair alone. All three
+       take the same sign. The comparator's nominal trip point is added
+   * - comparator trip point and hysteresis
+     - ``benches/model_comparator.sp``: the comparator alone, strobed at 10 MHz, its inputs at 0.6 V
+       through 200 ohm and 1 pF, ramped from -4 to +4 mV and back in steps of 0.2 mV. The trip point
+       is the mean of the two crossings and the hysteresis their difference
+
+The 110 C noise is the noise row's figure at the same corner, so the model carries the largest in-band
+noise of the corner at every temperature. With steps of up to 5 ns the noise deck gives 133.30 uVrms at
+typ and 110 C, the same as the bench's 0.2 ns, and its transient takes 32 s in place of 62 s.
+
+Figures
+~~~~~~~
+
+``signoff sim signoff/saichop.toml model --corner CORNER``, stage 1 extracted (merged fingers), the other
+cells from their schematics, seed 1. The SNDR rows are the model's:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - stage 1 pole error, ringing swing
+     - 0.938%, 0.171 V
+     - 0.686%, 0.172 V
+     - 1.109%, 0.170 V
+   * - stage 2 pole error, ringing swing
+     - 0.268%, 0.148 V
+     - 0.226%, 0.148 V
+     - 0.372%, 0.147 V
+   * - OTA1 chord gain at 0.18, 0.53 V; stage 1 rail
+     - 58.6, 56.8 dB; 1.035 V
+     - 60.0, 62.2 dB; 0.615 V
+     - 57.6, 54.2 dB; 0.989 V
+   * - OTA2 chord gain at 0.15, 0.45 V; stage 2 rail
+     - 65.9, 65.3 dB; 0.935 V
+     - 66.4 dB at 0.30 V; 0.449 V
+     - 65.0, 62.7 dB; none up to 0.939 V
+   * - time constant, slew of stage 1
+     - 1.65 ns, 0.268 V/ns
+     - 1.87 ns, 0.266 V/ns
+     - 1.65 ns, 0.225 V/ns
+   * - time constant, slew of stage 2
+     - 2.35 ns, 0.143 V/ns
+     - 1.61 ns, 0.057 V/ns (one flip)
+     - 3.00 ns, 0.139 V/ns
+   * - in-band noise at 110 C (noise bench), of the model's draws
+     - 133.3, 131.9 uVrms
+     - 129.3, 127.9 uVrms
+     - 141.1, 139.6 uVrms
+   * - 3 sigma offsets OTA1, OTA2, comparator (Pelgrom)
+     - 2.62, 3.90, 8.27 mV
+     - 2.62, 3.90, 8.27 mV
+     - 2.62, 3.90, 8.27 mV
+   * - comparator trips, up and down
+     - 0.0 and 0.0 mV
+     - -0.2 and +0.2 mV
+     - -0.4 and +0.4 mV
+   * - ``sndr_db``, 15 kHz, -6 dBFS, 2^18 samples
+     - 53.84 dB
+     - 53.81 dB
+     - 54.09 dB
+   * - SNDR at 1, 50, 100 kHz, 2^16 samples
+     - 54.08, 53.42, 54.32 dB
+     - 53.89, 53.44, 54.60 dB
+     - 53.94, 53.54, 54.77 dB
+   * - tone level at 15 kHz
+     - -6.16 dBFS
+     - -6.12 dBFS
+     - -6.19 dBFS
+   * - DC 0.8: largest states, worst sinc3 error, ``dc_0p8_stable``
+     - 0.565 and 0.507 V, 1.77% FS, 0
+     - 0.571 and 0.449 V (rail), 1.34% FS, 0
+     - 0.562 and 0.470 V, 2.05% FS, 0
+   * - CPU-minutes of the bench (its own count, extraction included)
+     - 3.23
+     - 2.97
+     - 3.32
+
+``/usr/bin/time`` gave 3.13 and 3.48 CPU-minutes for the whole ``signoff sim`` at slow and fast, and 3.24
+at typ before the comparator deck joined the extraction (10 CPU-seconds). The SNDR is taken with a
+Hann window over the coherent tone's bin and the two beside it, DC bins 0 to 2 left out, and the band's
+noise made up for the bins left out (``scripts/spectrum.py``). The ideal loop gives 55.21 dB at 15 kHz
+(``tests/test_model.py``, the bench's known-answer test). The 15 kHz record was also run at typ with
+single parts of the model removed, from the same parameter file (scratch runs of ``benches/model_tb.sv``
+in Icarus): 54.48 dB without the noise, 53.98 dB without the pole errors, 54.79 dB without the offsets,
+54.75 dB without the comparator offset alone and 54.16 dB without the OTA offsets alone. Seed 7 in place
+of 1 with every part gave 54.45 dB, so single figures move by about 0.3 dB with the seed.
+
+At typ the comparator's trips fall between the strobes at -0.1 and +0.1 mV, so no hysteresis is resolved
+at the ramp's 0.2 mV steps. At slow and fast the decision changes before the input crosses zero in both
+directions, a hysteresis of -0.4 and -0.8 mV, so the latch leans away from its last decision, and the
+model carries that.
+
+DC 0.8 misses at every corner on its sinc3 error, which is the gain error that the pole errors give (see
+below), not a loop that runs away. At slow stage 2 also reaches its rail of 0.449 V.
+
+Checks against the model
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sign of the injected charge (DR-1) is a test: ``tests/test_model.py`` runs the model from reset with
+the input at 0 and a decision of 1, the pole bench's injection, and requires the first stage outputs
+(the negatives of the model's states) to take the sign that ``scripts/pole_error.py`` expects of the
+bench, -0.18 V and -0.15 V. The same file checks that +0.5 and -0.5 read back with their own signs, which
+fails for a chop paired one cycle off (DR-9).
+
+The model's noise is a printed figure: the bench records the draws of its DC 0.8 run (2^16 cycles), refers
+stage 2's to the input through |1+z^-1|/a1 and prints their in-band rms as ``noise_uvrms`` beside the noise
+bench's figure. The table above gives both.
+
+Sweeps
+~~~~~~
+
+``make model-sweep`` (outside CI) runs the model bench at ``CORNER`` (typ unless given) and then
+``scripts/model_sweep.py`` on its parameter file. It sweeps the amplitude from -60 to 0 dBFS in 6 dB steps
+at 15 kHz and the tone from 1 to 150 kHz at -6 dBFS, each point with 2^16 samples and beside the ideal
+loop. Every point goes into ``doc/model_sweep.csv``, with the reason where a run gave no figure, and the
+-6 dBFS spectrum and the SNDR against amplitude go into ``build/model_sweep/spectrum_m6dbfs.txt`` and
+``build/model_sweep/sndr_vs_amplitude.txt`` for plots. A point of 2^16 samples scatters by about 1 dB (the
+ideal loop reads 54.2 dB at 15 kHz, against 55.2 dB over 2^18), so the sweep shows trends and the locked
+figure stays the bench's 2^18-sample record. At typ the model follows the ideal loop within 3 dB from -60
+to -6 dBFS and overloads at 0 dBFS (35.8 dB, the ideal loop 30.4 dB), and it reads 53.4 to 55.0 dB over
+the tones at -6 dBFS.
+
+DC gain error from the pole errors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The transistor DC transfer reads -0.4916 and +0.4908 at x = -0.5 and +0.5 at typ, a gain error of
+about -1.7%. The chopped input sits at fs/2, at the resonators' poles, so a pole error lowers the loop
+gain there: the ideal loop with a stage 1 pole error near 1% and a stage 2 pole error near 0.6% gives
+-2.1%. The model with the typ parameters above (0.94% and 0.27%) gives -0.4915, 0 and +0.4908 over the
+first complete sinc3 output, and -0.5000 and +0.5004 with both pole errors set to zero (scratch runs of
+``benches/model_tb.sv``, 128 cycles after reset release).
+
+``dc_transfer`` compares its three first complete outputs with the model's, fed the same inputs with the
+same reset preamble, and prints the worst difference as ``agreement_pct_fs``. The model's own extraction
+(``scripts/model_agreement.py``) runs one deck at a time in a thread beside the three modulator runs, so
+the bench holds four simulators while the extraction runs. ``signoff sim signoff/saichop.toml dc_transfer
+--corner typ`` (stage 1 extracted) gave:
+
+=======  ===========  ===========
+x        transistors  model
+=======  ===========  ===========
+-0.5     -0.4916      -0.4915
+0        0            0.0000
++0.5     +0.4908      +0.4908
+=======  ===========  ===========
+
+so ``agreement_pct_fs`` is 0.012% FS against the row's 2%. The model's extraction and runs took 2.16
+CPU-minutes of the bench's 45.3 (``/usr/bin/time``, 14 to 15 CPU-minutes a modulator run on the loaded
+machine). That run was made before the comparator deck joined the extraction. Only typ was run.
+
+Icarus stopped on a case statement over strings
+  Seen: the model read the test parameter file of an ideal loop and gave a different bitstream than
+  without it, with 'VVP ERROR: %cmp/u operand width mismatch' on every key.
+  Cause: Icarus 13 fails on a case statement whose selector is a string.
+  Fix: the keys are compared in an if chain (``tests/test_model.py`` checks that the file of an ideal loop
+  gives the ideal loop's bits).
+
+Staircase too slow for the model's budget
+  Seen: the first staircase deck (200 ns clock, reltol 1e-4, 14 transfers of a times 0.3 V) took 222
+  CPU-seconds at typ, and 151 s at 100 ns with 10 transfers.
+  Cause: the time goes into the switching edges, about 11 s a cycle at reltol 1e-4.
+  Fix: reltol 1e-3, steps of a times 0.6 V and seven transfers, which reach the rails: 51 s at typ, with
+  gains within 0.5 dB of the reltol 1e-4 run.
+
+OTA2 loses its gain at 0.45 V at slow
+  Seen: the model bench at slow stopped with 'the summing-node error does not oppose the output at
+  +0.449 V'. Stage 2's staircase went 0.150, 0.299, 0.449, 0.547 V, with the error at 0.449 V on the
+  wrong side of its zero-output value.
+  Cause: at 1.08 V and -20 C OTA2 runs out of headroom at about 0.45 V differential, and stage 1 at
+  about 0.6 V, so the staircase meets both rails long before the levels stop growing.
+  Fix: the rail is also the first level whose error no longer opposes the output. The loop's stage 2
+  swing is 0.32 V at -6 dBFS, but DC 0.8 reaches this rail.
+
+No second circuit fault on the model's row
+  Two slips in stage 2 were tried, each in a patched copy with ``signoff sim signoff/saichop.toml model
+  --corner typ``:
+
+  - C3b one unit short on the p side (23 units against 24, in the schematic of saichop_sc2): the pole
+    bench reads stage 2's pole error at 4.52% (0.27% clean), and the model bench then stops in
+    ``scripts/noise_sum.py``, which rejects a netlist whose C3 differs between the sides (0.567 and 0.592
+    pF). A run with no figure is no catch. The clean typ parameters with that pole error give 53.47 dB
+    (a scratch run in Icarus) against 53.84 dB.
+  - OTA2's tail at half its width (2 fingers of 4 um): OTA2's chord gain falls from 66.0 to 45.3 dB,
+    stage 2's rail from 0.935 to 0.672 V, its time constant rises from 2.35 to 5.86 ns and its pole error
+    from 0.27% to 2.27%, and the model gives 53.96 dB against 53.84 dB.
+
+  Stage 2's errors reach the band shaped by stage 1, so neither slip moves the SNDR beyond its scatter
+  with the seed, and the row misses without either. Neither is entered as a fault, and neither was run at
+  slow or fast.
+
+Model SNDR (row 4, at least 54 dB)
+  Attempt 1: the model as described above without the comparator deck gives 53.84, 53.88 and 53.95 dB
+  at typ, slow and fast.
+
+  Attempt 2: with the comparator's trip point and hysteresis, 53.84, 53.81 and 54.09 dB, so the row misses
+  at typ and slow by 0.16 and 0.19 dB. The ideal loop leaves 1.2 dB over the row, and the noise of the
+  noise bench at 110 C, the pole errors and the 3 sigma offsets take it (see Figures). The model was not
+  changed to meet the row, and no circuit was changed in either attempt.
+
 Bias
 ----
 

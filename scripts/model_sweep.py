@@ -46,7 +46,7 @@ def main():
     parser.add_argument("--record", default="doc/model_sweep.csv", help="table of results")
     parser.add_argument("--command", default="make model-sweep", help="command named in the table")
     options = parser.parse_args()
-    folder = Path(options.folder)
+    folder = Path(options.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     parameters = Path(options.parameters).resolve()
     if not parameters.is_file():
