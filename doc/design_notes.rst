@@ -701,7 +701,9 @@ x        transistors  model
 
 so ``agreement_pct_fs`` is 0.012% FS against the row's 2%. The model's extraction and runs took 2.16
 CPU-minutes of the bench's 45.3 (``/usr/bin/time``, 14 to 15 CPU-minutes a modulator run on the loaded
-machine). That run was made before the comparator deck joined the extraction. Only typ was run.
+machine). That run was made before the comparator deck joined the extraction. The model's part alone was
+run again with the comparator deck, from a scratch folder with that run's header and netlist, and gave the
+same three outputs in 2.44 CPU-minutes. Only typ was run.
 
 Icarus stopped on a case statement over strings
   Seen: the model read the test parameter file of an ideal loop and gave a different bitstream than
