@@ -19,7 +19,8 @@ MODEL := model/saichop_model.sv
 CROSSINGS := slow_hot fast_cold fast_hot_low fast_wcs_passives slow_bcs_passives
 CROSSING_BENCHES := ron_sweep startup clock_order stage1_step loops
 
-.PHONY: all netlists layout plots sim signoff test crossings clean decimator_bench decimator_reset decimator_flow
+.PHONY: all netlists layout plots sim signoff test crossings model-sweep clean decimator_bench decimator_reset \
+        decimator_flow
 
 all: netlists layout
 
@@ -117,6 +118,18 @@ decimator_reset:
 # decimator through the stock OpenROAD flow, timed at slow and fast
 decimator_flow:
 	bash flow/run.sh
+
+# SNDR of the model against amplitude and tone frequency, outside CI
+# The model bench extracts the parameters at the corner first, and the sweep runs on its parameter file.
+# signoff sim exits 1 when a row misses, so the sweep goes on, and fails itself when no parameter file
+# was written.
+model-sweep: netlists layout
+	@mkdir -p build/model_sweep
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model_sweep/bench > build/model_sweep/bench.log 2>&1 || \
+	    echo "model bench: a row missed or the bench stopped, see build/model_sweep/bench.log"
+	@grep -E '^(row |model $(CORNER):)' build/model_sweep/bench.log || true
+	python3 scripts/model_sweep.py build/model_sweep/bench/spec/model/$(CORNER)/model/model_params.txt \
+	    --folder build/model_sweep --record doc/model_sweep.csv --command "make model-sweep CORNER=$(CORNER)"
 
 clean:
 	rm -rf build
