@@ -777,6 +777,18 @@ Model SNDR (row 4, at least 54 dB)
   noise bench at 110 C, the pole errors and the 3 sigma offsets take it (see Figures). The model was not
   changed to meet the row, and no circuit was changed in either attempt.
 
+  Attempt 3: the noise draws are sized from the noise bench at the corner's own temperature, as every other
+  parameter is, in place of 110 C at every corner (the noise row's temperature). The noise bench then gives
+  116.9 uVrms at typ (27 C) and 101.2 uVrms at slow (-20 C). ``signoff sim signoff/saichop.toml model
+  --corner C`` gives 54.39 dB at typ and 53.81 dB at slow. Fast runs at 110 C and is unchanged (54.09 dB).
+  Scratch runs of the model in Icarus on the slow parameter file (2^18 samples, 15 kHz) show what holds
+  slow under the row: 54.67 dB without the three offsets, 54.60 dB without the comparator's 8.27 mV,
+  54.41 dB without the two OTA offsets, 54.19 dB without noise, 53.98 dB without pole errors and 53.96 dB
+  without hysteresis. With each offset at 3 sigma, the eight sign combinations give 53.68 to 54.83 dB,
+  and the model's own choice (all three positive) gives 53.81 dB. Seed 7 in place of 1 gives 54.20 dB.
+  The row misses at slow by 0.19 dB with three offsets held at 3 sigma together, which stays listed with
+  this figure.
+
 Bias
 ----
 

@@ -95,7 +95,7 @@ def main():
     # the model's noise against the noise bench's figure
     noise = model_noise_uvrms(folder / "noise_draws.txt")
     print(f"model: in-band noise of the model's draws {noise:.1f} uVrms against {parameters['inband_uvrms']:.1f} uVrms "
-          f"from the noise bench at {model_extract.NOISE_TEMPERATURE} C", flush=True)
+          f"from the noise bench at {os.environ['SIGNOFF_TEMP']} C", flush=True)
 
     end = os.times()
     cpu = (end.user - start.user) + (end.system - start.system) + (end.children_user - start.children_user) + \

@@ -23,8 +23,6 @@ DECKS = {"staircase": BENCHES / "model_staircase.sp", "pole": BENCHES / "pole.sp
 # The noise bench's transient only sets the tie levels, so the model's copy takes steps of up to 5 ns in
 # place of 0.2 ns. At typ and 110 C both give 133.30 uVrms, and the transient takes 32 s in place of 62 s.
 NOISE_TRAN = ("tran $&tstep $&tstop 0 0.2n", "tran $&tstep $&tstop 0 5n")
-# the noise row's temperature, so the model carries the worst in-band noise of the corner
-NOISE_TEMPERATURE = 110
 POLL_SECONDS = 1
 SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                          r"unable to open|undefined parameter", re.I | re.M)
@@ -47,22 +45,17 @@ MISMATCH_LIB = "sg13g2_moslv_mismatch.lib"
 DELVTO = re.compile(r"^\.param\s+sg13g2_lv_nmos_delvto_mm\s*=\s*([0-9.eE+-]+)", re.M)
 
 
-def corner_header(folder, temperature=None):
-    """The corner's header, copied, with its temperature replaced when one is given."""
-    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    if temperature is not None:
-        text, count = re.subn(r"^\.temp\s+\S+$", f".temp {temperature:g}", text, flags=re.M)
-        if count != 1:
-            raise MeasureError("the corner header holds no single .temp line")
+def corner_header(folder):
+    """The corner's header, copied."""
     path = folder / "header.spice"
-    path.write_text(text)
+    path.write_text(Path(os.environ["SIGNOFF_HEADER"]).read_text())
     return path
 
 
-def write_deck(folder, deck, temperature=None, replace=None):
+def write_deck(folder, deck, replace=None):
     """A block deck with the corner header and the cells, its includes made absolute."""
     folder.mkdir(parents=True, exist_ok=True)
-    header = corner_header(folder, temperature)
+    header = corner_header(folder)
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     shutil.copyfile(netlist, folder / "cells.spice")
     lines = deck.read_text().splitlines()
@@ -84,7 +77,7 @@ def write_decks(base):
     folders = {name: base / f"extract_{name}" for name in DECKS}
     write_deck(folders["staircase"], DECKS["staircase"])
     write_deck(folders["pole"], DECKS["pole"])
-    write_deck(folders["noise"], DECKS["noise"], NOISE_TEMPERATURE, NOISE_TRAN)
+    write_deck(folders["noise"], DECKS["noise"], replace=NOISE_TRAN)
     write_deck(folders["comparator"], DECKS["comparator"])
     return folders
 
@@ -279,7 +272,7 @@ def noise_figures(text):
 
 def noise_parameters(folder):
     """Per-sample noise at each stage's input, from the noise bench's in-band figures."""
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_TEMP=str(NOISE_TEMPERATURE))
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     done = subprocess.run([sys.executable, str(ROOT / "scripts" / "noise_sum.py")], capture_output=True,
                           text=True, env=environment, cwd=folder)
     (folder / "noise_sum.log").write_text(done.stdout + done.stderr)
@@ -414,7 +407,7 @@ def finish(base, folders, vdd, seed):
     parameters.update(pole_parameters(folders["pole"], vdd))
     noise, figures = noise_parameters(folders["noise"])
     parameters.update(noise)
-    print(f"model: noise at {NOISE_TEMPERATURE} C, in band {figures['inband_uvrms']:.2f} uVrms, per sample "
+    print(f"model: noise at {os.environ['SIGNOFF_TEMP']} C, in band {figures['inband_uvrms']:.2f} uVrms, per sample "
           f"{noise['noise1_vrms'] * 1e6:.1f} uVrms at stage 1 and {noise['noise2_vrms'] * 1e6:.1f} uVrms at stage 2",
           flush=True)
     parameters["inband_uvrms"] = figures["inband_uvrms"]
