@@ -60,18 +60,5 @@ unconstrained=$(grep -cE '^Warning: There (is|are) [0-9]+ unconstrained endpoint
 [ "$unconstrained" -eq 0 ] || fail "unconstrained endpoints, see $timing"
 
 # take the worst of both corners
-setup="" hold=""
-while read -r word corner kind value; do
-    [ "$word" = corner ] || continue
-    [[ $value =~ ^-?[0-9]+\.[0-9]+$ ]] || fail "$corner $kind slack '$value' in $timing is not a number"
-    echo "decimator_flow: $corner corner, $kind slack $value ns"
-    case $kind in
-        setup) setup=$(awk -v a="${setup:-$value}" -v b="$value" 'BEGIN { print (a + 0 < b + 0) ? a : b }') ;;
-        hold) hold=$(awk -v a="${hold:-$value}" -v b="$value" 'BEGIN { print (a + 0 < b + 0) ? a : b }') ;;
-    esac
-done < "$timing"
-[ "$(grep -cE '^corner (slow|fast) (setup|hold) ' "$timing")" -eq 4 ] || fail "no slack of both corners in $timing"
-
-echo "setup_slack_ns = $setup"
-echo "hold_slack_ns = $hold"
+python3 "$root/scripts/flow_slack.py" "$timing" || fail "no slack of both corners in $timing"
 echo "route_violations = $violations"
