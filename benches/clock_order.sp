@@ -38,6 +38,6 @@ save v(xmodulator.s) v(xmodulator.t) v(xmodulator.sd) v(xmodulator.td) v(xmodula
 tran 0.05n 810n 0 0.2n
 set wr_singlescale
 wrdata phases.txt v(xmodulator.s) v(xmodulator.t) v(xmodulator.sd) v(xmodulator.td) v(xmodulator.ich) v(xmodulator.icx) v(xmodulator.xclockgen.ch) v(xmodulator.strobe)
-rusage time
+shell python3 $ROOT/scripts/process_cpu.py
 .endc
 .end

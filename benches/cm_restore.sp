@@ -40,7 +40,6 @@ set low_error = "$&error"
 
 * start both nodes 0.1 V above their CM
 alterparam startcm=1.0
-rusage time
 reset
 tran 1n 3.12u 0 5n
 meas tran sum_p find v(xmodulator.xstage2.sump) at=3.108u
@@ -55,6 +54,6 @@ if $low_error > error
   let worst = $low_error
 end
 echo "stage2_sum_cm_error_v = $&worst"
-rusage time
+shell python3 $ROOT/scripts/process_cpu.py
 .endc
 .end

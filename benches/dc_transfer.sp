@@ -36,6 +36,6 @@ save v(clk) v(rst) v(bit) v(chop) i(vvdd) i(vvddd) i(vvrefp) i(vvrefn)
 tran 1n 16.15u 0 2n
 set wr_singlescale
 wrdata waves.txt v(clk) v(rst) v(bit) v(chop) i(vvdd) i(vvddd) i(vvrefp) i(vvrefn)
-rusage time
+shell python3 $ROOT/scripts/process_cpu.py
 .endc
 .end

@@ -188,6 +188,6 @@ wrdata loop_ota1_diff.txt ota1_diff
 wrdata loop_ota1_cm.txt ota1_cm
 wrdata loop_ota2_diff.txt ota2_diff
 wrdata loop_ota2_cm.txt ota2_cm
-rusage time
+shell python3 $ROOT/scripts/process_cpu.py
 .endc
 .end

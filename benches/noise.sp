@@ -191,7 +191,6 @@ alterparam cmc2_start = $&vbcm2
 alterparam rtie = $&ropen
 
 * Run the clocked network, and read every tied level at the end of S and of T.
-rusage time
 reset
 save v(sum1p) v(sum1n) v(y1p) v(y1n) v(xota1.cmc) v(xsc1.c3lp) v(sum2p) v(sum2n) v(y2p) v(y2n) v(xota2.cmc) v(xsc2.b1lp) v(xsc2.c3lp)
 tran $&tstep $&tstop 0 0.2n
@@ -259,7 +258,6 @@ alterparam rtie = 1e-3
 
 * transfer network
 alterparam transfer = 1
-rusage time
 reset
 op
 let i_sum1p = v.xtie_sum1p.vlevel#branch
@@ -285,7 +283,6 @@ write noise_stage2_T.raw
 
 * sampling network
 alterparam transfer = 0
-rusage time
 reset
 op
 let i_sum1p = v.xtie_sum1p.vlevel#branch
@@ -308,6 +305,6 @@ write noise_stage1_S.raw
 noise v(sample2s) vprobe2 dec 20 1k 10g 1
 setplot previous
 write noise_stage2_S.raw
-rusage time
+shell python3 $ROOT/scripts/process_cpu.py
 .endc
 .end

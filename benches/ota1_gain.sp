@@ -81,6 +81,6 @@ let margin_mnf2 = abs(@n.xstage1.xota.xmnf2.nsg13_lv_nmos[vds]) - abs(@n.xstage1
 set wr_vecnames
 wrdata margins.txt margin_mi1 margin_mi2 margin_mic1 margin_mic2 margin_mt margin_mps1 margin_mps2 margin_mpc1 margin_mpc2 margin_mnc1 margin_mnc2 margin_mns1 margin_mns2 margin_mnf1 margin_mnf2
 unset wr_vecnames
-rusage time
+shell python3 $ROOT/scripts/process_cpu.py
 .endc
 .end

@@ -62,6 +62,6 @@ save v(clk) v(rst) v(dacp) v(y1p) v(y1n) v(y2p) v(y2n)
 tran 1n 1145n 0 5n
 set wr_singlescale
 wrdata ring.txt v(clk) v(rst) v(dacp) v(y1p,y1n) v(y2p,y2n) v(y1p) v(y1n) v(y2p) v(y2n)
-rusage time
+shell python3 $ROOT/scripts/process_cpu.py
 .endc
 .end

@@ -101,6 +101,6 @@ foreach level 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9
   end
 end
 echo "sum_switch_ohm = $worst"
-rusage time
+shell python3 $ROOT/scripts/process_cpu.py
 .endc
 .end

@@ -95,6 +95,6 @@ if settle_s > worst
 end
 let bias_settle_us = worst*1e6
 echo "bias_settle_us = $&bias_settle_us"
-rusage time
+shell python3 $ROOT/scripts/process_cpu.py
 .endc
 .end

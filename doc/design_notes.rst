@@ -754,6 +754,24 @@ Operating point lost in some runs
   still undefined at t = 0, because giving them an ``.ic`` would tie the benches to the inner nets of those
   cells.
 
+CPU time read from the processes
+  Seen: in one CI run the ``rusage time`` figures of the decks added up to 386 minutes, against 319
+  CPU-minutes of user and system time for the whole ``.ci/run`` by ``times``.
+  Cause: ngspice's "Total analysis time" follows wall time on this machine. A small RC deck pinned to one
+  core beside a busy loop printed 29.7 s of analysis time, while ``/usr/bin/time`` gave 14.8 s of user and
+  0.3 s of system time, so every figure grew with the load.
+  Fix: every deck ends its ``.control`` block with ``shell python3 $ROOT/scripts/process_cpu.py``, which
+  prints the user and system time of the ngspice process above it from ``/proc/PID/stat``. On the same
+  pinned deck it printed 14.76 s, and on an unpinned stall copy of ``cm_restore`` at slow 38.49 s against
+  38.75 s by ``/usr/bin/time`` (the rest is start-up before the netlist is read). ``scripts/dc_transfer.py``
+  prints the CPU time of itself and of every child that it waited for (``RUSAGE_CHILDREN``), which holds
+  its ngspice runs, their reruns and the decimator replays. ``scripts/bench_times.py`` adds these figures
+  up by bench and corner, prints the longest ngspice run and every run over 8 CPU-minutes, and fails when a
+  log has no figure, two figures or a garbled one (``tests/test_bench_times.py``). The budget itself is
+  still held to the ``times`` line of ``.ci/run``, which also counts ``signoff``, the builds and the post
+  scripts. ``signoff sim`` adds about 4.5 CPU-seconds of its own to every run (5.5 s for a ``ron_sweep``
+  whose ngspice took 1.0 s).
+
 Layout
 ------
 

@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -50,6 +51,7 @@ def write_deck(folder, params, stop):
     body = []
     for line in lines[1:]:
         name = line[len(".param "):].split("=")[0] if line.startswith(".param ") else None
+        line = line.replace("$ROOT", str(ROOT))
         if line.startswith(".include "):
             line = f".include {(DECK.parent / line.split()[1]).resolve()}"
         elif name in params:
@@ -225,8 +227,20 @@ def main():
     print(f"cm_ends_error_pct_fs = {worst_error(ends, values):.4f}")
 
 
+def report_cpu():
+    """Print the CPU time of this command and of every child that it waited for, as bench_times reads it."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children_seconds = children.ru_utime + children.ru_stime
+    own_seconds = own.ru_utime + own.ru_stime
+    print(f"command CPU seconds: {children_seconds + own_seconds:.2f} (children {children_seconds:.2f}, "
+          f"own {own_seconds:.2f})", flush=True)
+
+
 if __name__ == "__main__":
     try:
         main()
     except (MeasureError, subprocess.CalledProcessError, OSError, KeyError) as error:
+        report_cpu()
         fail(str(error))
+    report_cpu()
