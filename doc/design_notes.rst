@@ -772,6 +772,29 @@ CPU time read from the processes
   scripts. ``signoff sim`` adds about 4.5 CPU-seconds of its own to every run (5.5 s for a ``ron_sweep``
   whose ngspice took 1.0 s).
 
+cm_restore moved to stage 2 alone
+  Seen: ``cm_restore`` ran the whole modulator for two 3.12 us runs a corner.
+  ``/usr/bin/time signoff sim signoff/saichop.toml cm_restore --corner slow`` took 11.8 CPU-minutes on the
+  loaded development machine (26.4 mV, extracted stage 1).
+  Fix: the bench holds stage 2 alone, on the gate phases of ``benches/stage_phases.inc``, with its inputs at
+  the 0.54 V output CM of stage 1 through 200 ohm, its bias from ``saichop_bias`` (a diode in place of OTA1
+  on the first output), the decision held at 1 so that Cdb takes both references in every transfer, and the
+  comparator as its load, strobed from the first sample phase after release. The row and its two starts
+  are unchanged. The same command at each corner (schematic, reltol 1e-3 and 5 ns steps):
+
+  ======  =========================  ==========================
+  corner  stage2_sum_cm_error_v      ngspice CPU seconds
+  ======  =========================  ==========================
+  typ     6.2 mV                     45.3
+  slow    8.6 mV                     45.7
+  fast    4.8 mV                     40.3
+  ======  =========================  ==========================
+
+  Both starts end within 0.03 mV of each other at every corner, so the CM has been restored and what
+  remains is the offset of the stage. The block bench leaves out the decisions of the running loop and
+  the edges of the clock generator, and the modulator read 26 to 28 mV at the same row (earlier entry),
+  so the figure shows the restore and not the CM of the running modulator.
+
 Layout
 ------
 
