@@ -795,6 +795,23 @@ cm_restore moved to stage 2 alone
   the edges of the clock generator, and the modulator read 26 to 28 mV at the same row (earlier entry),
   so the figure shows the restore and not the CM of the running modulator.
 
+Planted fault on the stage 2 CM restore
+  The patch ``tests/faults/sc2_cdb_on_vrefp.patch`` labels the input pins of the four Cdb switches that
+  close in S with vrefp in place of vcm in ``xschem/saichop_sc2.sch``, a slip that a designer could make
+  in the pin labels. Cdb then samples 0.9 V in S and the references (CM 0.6 V) in T, which pulls the
+  summing-node CM of stage 2 down every cycle. ``signoff sim signoff/saichop.toml cm_restore --corner C``
+  in a patched copy after ``make netlists layout`` (schematic):
+
+  ======  ===============  ==========  ===========================
+  corner  without          with        CM after 30 cycles, with
+  ======  ===============  ==========  ===========================
+  typ     6.2 mV           84.7 mV     0.8153 V
+  slow    8.6 mV           94.7 mV     0.8053 V
+  fast    4.8 mV           64.0 mV     0.8360 V
+  ======  ===============  ==========  ===========================
+
+  Both starts end at the same CM with the fault too, so the row misses at every corner by at least 14 mV.
+
 Layout
 ------
 
