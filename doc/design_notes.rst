@@ -812,6 +812,32 @@ Planted fault on the stage 2 CM restore
 
   Both starts end at the same CM with the fault too, so the row misses at every corner by at least 14 mV.
 
+clock_order moved to the clock generator alone
+  Seen: ``clock_order`` ran the whole modulator for 810 ns a corner, 3.2 CPU-minutes at typ (earlier
+  entry), although its rows read only the clock generator's outputs.
+  Fix: the bench holds the clock generator alone. clk and rst come from ``benches/bench_sources.inc``
+  (50 ohm, 200 ps edges), and q and qb from bench sources through 50 ohm that return to zero as the
+  StrongARM's outputs do, with the decisions 1, 0, 0, 1, 0 after release. Every output is loaded with the
+  gate charge of the switches that it drives in the modulator, counted per net in the schematic netlists
+  of saichop_frontend, saichop_sc1, saichop_sc2, saichop_ota1 and saichop_ota2, and for the strobe the
+  comparator's clock devices. A scratch deck at typ and 27 C swung each gate size from 0 to 1.2 V with its
+  channel ends at 0.6 V and integrated the gate current. The deck lists each net's gates and capacitance
+  (for example 397 fF on S and T, 415 fF on their complements, 272 fF on Sd, 126 fF on Td, 92 fF on the
+  DAC gates). The extracted wiring of the array is left out, which makes the edges slightly faster.
+  ``/usr/bin/time signoff sim signoff/saichop.toml clock_order --corner C`` (schematic) gave, against the
+  clean-clone CI run at 63c9016 on the whole modulator:
+
+  ======  ==================================  ==================================  ===========
+  corner  block bench (S/T, Sd/Td, chop,      whole modulator in CI               ngspice CPU
+          strobe, ns)                                                             seconds
+  ======  ==================================  ==================================  ===========
+  typ     1.680, 1.114, 0.367, 1.876          1.68, 1.11, 0.35, 1.86              73.9
+  slow    2.884, 1.972, 0.675, 3.362          2.86, 1.95, 0.69, 3.32              65.0
+  fast    1.224, 0.798, 0.237, 1.291          1.22, 0.78, 0.22, 1.27              61.0
+  ======  ==================================  ==================================  ===========
+
+  Every figure is within 0.04 ns of the modulator's, and every row keeps its margin.
+
 Layout
 ------
 
