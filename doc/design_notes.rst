@@ -838,6 +838,32 @@ clock_order moved to the clock generator alone
 
   Every figure is within 0.04 ns of the modulator's, and every row keeps its margin.
 
+Pole ring fitted while OTA1's output CM settled
+  Seen: the pole bench releases reset after one cycle, and the operating point leaves OTA1's CMFB hold
+  node cmc far below its running level (0.150, 0.196 and 0.210 V at typ, slow and fast), so stage 1's
+  output CM was still 0.647 to 0.684 V at the injected step against 0.54 V by design, and the fit
+  residual was 0.03 to 0.07%.
+  Cause: cmc is reached only through capacitors and switches, so the operating point leaves it at a gmin
+  level, and the CMFB loop needs about 20 cycles to pull it in.
+  Fix: the bench starts cmc with ``.ic`` at the level that the same deck reaches after 25 reset cycles.
+  Scratch copies of the typ, slow and fast run folders with 25 reset cycles read 0.3187, 0.3382 and
+  0.3003 V at the end of T in cycle 25 (0.3191, 0.3388 and 0.3005 V in cycle 20). No single level serves
+  every corner, because they lie 38 mV apart, but they fall linearly with the corners' supplies, so the deck
+  takes the level as 0.319 - 0.158 (vdd - 1.2) V. ``signoff sim signoff/saichop.toml pole --corner C
+  --samples 0`` (no mismatch, extracted stage 1) gave:
+
+  ======  ====================================  ====================================
+  corner  before: stage 1, CM at step,          after: stage 1, CM at step,
+          residual                              residual
+  ======  ====================================  ====================================
+  typ     0.938%, 0.684 V, 0.044%               0.900%, 0.526 V, 0.0017%
+  slow    0.686%, 0.647 V, 0.070%               0.702%, 0.522 V, 0.015%
+  fast    1.109%, 0.642 V, 0.030%               1.098%, 0.536 V, 0.0033%
+  ======  ====================================  ====================================
+
+  Stage 2 moved by at most 0.004%. The run time did not change (about 42 CPU-seconds a sample at typ).
+  The 30 mismatch samples were not rerun.
+
 Layout
 ------
 
