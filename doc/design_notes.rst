@@ -796,9 +796,9 @@ cm_restore moved to stage 2 alone
   so the figure shows the restore and not the CM of the running modulator.
 
 Planted fault on the stage 2 CM restore
-  The patch ``tests/faults/sc2_cdb_on_vrefp.patch`` labels the input pins of the four Cdb switches that
-  close in S with vrefp in place of vcm in ``xschem/saichop_sc2.sch``, a slip that a designer could make
-  in the pin labels. Cdb then samples 0.9 V in S and the references (CM 0.6 V) in T, which pulls the
+  The patch ``tests/faults/sc2_cdb_on_vrefp.patch`` labels the inputs of the two Cdb transmission gates
+  that close in S with vrefp in place of vcm in ``xschem/saichop_sc2.sch``, a slip that a designer could
+  make in the pin labels. Cdb then samples 0.9 V in S and the references (CM 0.6 V) in T, which pulls the
   summing-node CM of stage 2 down every cycle. ``signoff sim signoff/saichop.toml cm_restore --corner C``
   in a patched copy after ``make netlists layout`` (schematic):
 
