@@ -8,9 +8,9 @@ saichop modulator at a DC input
 .param resetcycles=32
 .param trelease={tdelay + resetcycles*tclk + 3*tclk/4}
 * The sinc3 output needs decisions, not 1e-4 waveforms, and the run must fit its CPU budget.
-* At reltol 1e-3 with steps of up to 5 ns Newton stalled at vdd somewhere in most 16 us runs. With steps of
-* at most 2 ns most runs go through, and scripts/dc_transfer.py reruns one that stops with 1 ns steps.
-.options reltol=1e-3 trtol=20 abstol=1e-10 vntol=1e-5
+* Solve with KLU. At some clock edges Newton failed with Sparse 1.3 at every step size down to 1e-21 s
+* ('timestep too small' at vdd), where KLU went through on the same trajectory.
+.options klu reltol=1e-3 trtol=20 abstol=1e-10 vntol=1e-5
 
 .include bench_sources.inc
 

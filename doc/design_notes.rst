@@ -864,6 +864,48 @@ Pole ring fitted while OTA1's output CM settled
   Stage 2 moved by at most 0.004%. The run time did not change (about 42 CPU-seconds a sample at typ).
   The 30 mismatch samples were not rerun.
 
+Stalls at vdd were failures of the linear solver
+  Seen: whole-modulator runs at reltol 1e-3 stopped with 'Timestep too small ... trouble with node "vdd"'
+  at instants that moved with any change of the deck, and a stopped run was run again with 1 ns steps. A
+  scratch copy of the whole-modulator ``cm_restore`` run at slow, set back to reltol 1e-3 with steps of at
+  most 2 ns as in the clean-clone CI at f8fab2b (which stopped at 0.41 us), stopped at 412.08 ns every
+  time, also with every node saved. ngspice cut the step twelve times, from 75 ps to 2.5e-21 s, and spent 1212
+  Newton iterations on that point.
+  Cause: the saved nodes show a clock rise in progress (Td falling, the strobe at 0.94 V, the StrongARM's xp
+  falling by 0.54 V in the last 75 ps step), but no current that jumps: the vdd and vddd supply currents
+  stay between 0.42 and 0.58 mA and vdd at 1.0798 V over the last eight points. The same copy with
+  ``.options klu`` (KLU in place of Sparse 1.3, nothing else changed) took the same time points to within
+  0.03 ps up to 412.08 ns, with every node within 0.5 mV, and went on through. So the circuit has a
+  solution at that instant, and Newton failed because the Sparse 1.3 factorization lost precision there,
+  and no step was small enough to recover it. Node vdd is named because the convergence test names the
+  first node in its list that fails, and vdd, the second node of the deck, comes before every node of the
+  cells. The same copy without the
+  board capacitors, or with 0.05 ohm supplies, also went through, but there the comparator took a
+  different decision a few cycles earlier, so those runs show nothing about the supply.
+  Fix: ``dc_transfer`` solves with KLU (``.options klu``), and ``scripts/dc_transfer.py`` no longer runs a
+  stopped run again: a run that stops fails the bench (``tests/test_dc_transfer.py``).
+  ``/usr/bin/time signoff sim signoff/saichop.toml dc_transfer --corner C`` with KLU, reltol 1e-3 and
+  steps of at most 2 ns (schematic, saichop_sc1 and saichop_ota1 extracted and merged):
+
+  ======  ==================================  ==========================  ======================
+  corner  x = -0.5, 0, +0.5 and power         reltol 3e-4 in CI at        ngspice CPU minutes a
+                                              63c9016                     run, no run repeated
+  ======  ==================================  ==========================  ======================
+  typ     -0.4916, 0, +0.4908 FS, 1.055 mW    -0.4916, 0, +0.4908 FS      11.9 to 12.1
+  slow    -0.4974, +0.0004, +0.4922 FS,       -0.4975, +0.0004,           14.1 to 14.4
+          0.619 mW                            +0.4922 FS
+  fast    -0.4899, 0, +0.4897 FS, 1.942 mW    -0.4899, 0, +0.4897 FS      12.2 to 12.7
+  ======  ==================================  ==========================  ======================
+
+  At slow, where two of the three runs had stopped with Sparse 1.3 and 2 ns steps, every run went through.
+  KLU costs no more here: a copy of the typ x = +0.5 run with Sparse 1.3, run beside the fast corner,
+  went through in 14.3 CPU-minutes against 12.0 with KLU. KLU is kept to the modulator decks, because with
+  it the operating point of a ``pole`` sample failed (singular matrix at ib2, then gmin and source stepping
+  failed), where Sparse 1.3 finds it.
+  Steps of at most 5 ns with KLU were tried at slow and not kept: every run went through, but the three
+  runs took 40.9 CPU-minutes against 42.7 with 2 ns, and x = -0.5 read -0.5011 FS against -0.4974, a
+  move of 0.37% FS for a saving of 4%.
+
 Layout
 ------
 

@@ -6,7 +6,6 @@ import re
 import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -31,11 +30,6 @@ RESET_CYCLES = 32
 VREFP, VREFN = 0.9, 0.3
 FULL_SCALE = 32768
 OUTPUT = 4
-# A run that stops on a time step is run once more with a shorter largest step. At reltol 1e-3 and 2 ns
-# steps some runs stop at node vdd within a few ns of a clock edge, and went through with 1 ns steps.
-STALL = re.compile(r"timestep too small", re.I)
-RETRY_MAX_STEP = "1n"
-POLL_SECONDS = 2
 SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                          r"unable to open|undefined parameter", re.I | re.M)
 
@@ -128,47 +122,14 @@ def start_ngspice(folder):
     return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
 
 
-def stalled_run(folder):
-    return bool(STALL.search((folder / "run.log").read_text(errors="replace")))
-
-
-def tighten(folder):
-    """Set the largest time step of the deck's tran line to the retry step, keeping the stalled log as
-    stalled.log."""
-    deck = folder / "run.sp"
-    text, count = re.subn(r"^(tran \S+ \S+ \S+) \S+$", rf"\1 {RETRY_MAX_STEP}", deck.read_text(), flags=re.M)
-    if count != 1:
-        raise MeasureError(f"{folder.name}: no single tran line with a largest step to tighten")
-    deck.write_text(text)
-    (folder / "run.log").rename(folder / "stalled.log")
-
-
 def run_ngspice(folders):
-    """Run the deck of each folder in parallel, and a run that stops on a time step once more with shorter
-    steps as soon as it stops; returns the exit code by name."""
+    """Run the deck of each folder in parallel; returns the exit code by name."""
     runs = {name: start_ngspice(folder) for name, folder in folders.items()}
-    retried = set()
     codes = {}
-    while runs:
-        for name, (process, log) in list(runs.items()):
-            code = process.poll()
-            if code is None:
-                continue
-            log.close()
-            del runs[name]
-            print(f"dc_transfer: run {name} finished with exit code {code}", flush=True)
-
-            # rerun a stalled run at once with shorter steps
-            if code != 0 and name not in retried and stalled_run(folders[name]):
-                tighten(folders[name])
-                retried.add(name)
-                print(f"dc_transfer: {name} stopped on a time step, run again with steps of at most "
-                      f"{RETRY_MAX_STEP}s", flush=True)
-                runs[name] = start_ngspice(folders[name])
-            else:
-                codes[name] = code
-        if runs:
-            time.sleep(POLL_SECONDS)
+    for name, (process, log) in runs.items():
+        codes[name] = process.wait()
+        log.close()
+        print(f"dc_transfer: run {name} finished with exit code {codes[name]}", flush=True)
     return codes
 
 

@@ -95,6 +95,7 @@ def test_deck_copy_sets_the_parameters_and_the_stop_time(tmp_path, monkeypatch):
     deck = (tmp_path / "run.sp").read_text()
     assert ".param xin=-0.5\n" in deck and ".param vicm=0.45\n" in deck and ".param resetcycles=64\n" in deck
     assert "tran 1n 19350n 0 2n" in deck
+    assert f"shell python3 {dc_transfer.ROOT}/scripts/process_cpu.py" in deck
     assert ".include /header.spice" in deck
     assert "bench_sources.inc" in deck and "../" not in deck
 
@@ -133,37 +134,36 @@ def test_a_failing_ngspice_run_fails(tmp_path, monkeypatch):
         dc_transfer.run_cases({"a": (0.5, 0.6)})
 
 
-def test_a_stalled_run_is_run_once_more_with_shorter_steps(tmp_path, monkeypatch):
-    print("dc_transfer: a stall, then a failing retry")
+def test_a_stalled_run_fails_and_is_not_rerun(tmp_path, monkeypatch):
+    print("dc_transfer: a run that stops on a time step fails the bench at once")
     fake_ngspice(
         tmp_path, monkeypatch,
-        "if grep -q '^tran 1n [0-9]*n 0 1n$' run.sp; then echo retried > retried.txt; echo 'fatal'; exit 1; fi\n"
-        "echo 'doAnalyses: TRAN:  Timestep too small; time = 4.01e-06'; exit 1\n")
+        "echo run >> count.txt; echo 'doAnalyses: TRAN:  Timestep too small; time = 4.01e-06'; exit 1\n")
     with pytest.raises(MeasureError, match="exit code 1 in dc_a"):
         dc_transfer.run_cases({"a": (0.5, 0.6)})
     folder = tmp_path / "runs" / "dc_a"
-    assert (folder / "retried.txt").is_file()
-    assert "Timestep too small" in (folder / "stalled.log").read_text()
+    assert (folder / "count.txt").read_text() == "run\n"
+    assert not (folder / "stalled.log").exists()
     deck = (folder / "run.sp").read_text()
-    assert "tran 1n 16150n 0 1n" in deck
-    assert ".options reltol=1e-3 trtol=20" in deck
+    assert "tran 1n 16150n 0 2n" in deck
+    assert ".options klu reltol=1e-3 trtol=20" in deck
+    assert "$ROOT" not in deck
 
 
-def test_a_failure_other_than_a_stall_is_not_retried(tmp_path, monkeypatch):
+def test_any_failing_run_is_started_once(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "echo run >> count.txt; echo 'Error: unable to open'; exit 1\n")
     with pytest.raises(MeasureError, match="exit code 1"):
         dc_transfer.run_cases({"a": (0.5, 0.6)})
     assert (tmp_path / "runs" / "dc_a" / "count.txt").read_text() == "run\n"
 
 
-def test_a_stalled_run_is_rerun_while_the_others_still_run(tmp_path, monkeypatch):
-    print("dc_transfer: run a stalls at once, run b waits for a's rerun")
+def test_runs_go_in_parallel(tmp_path, monkeypatch):
+    print("dc_transfer: run b waits for run a, which must already be running")
     fake_ngspice(
         tmp_path, monkeypatch,
         "case $(pwd) in\n"
-        "*dc_a) if grep -q ' 0 1n$' run.sp; then touch rerun.txt; exit 0; fi\n"
-        "       echo 'doAnalyses: TRAN:  Timestep too small; time = 4.01e-06'; exit 1 ;;\n"
-        "*) for step in $(seq 100); do [ -f ../dc_a/rerun.txt ] && exit 0; sleep 0.1; done; exit 3 ;;\n"
+        "*dc_a) touch started.txt; for step in $(seq 100); do [ -f ../dc_b/seen.txt ] && exit 0; sleep 0.1; done; exit 3 ;;\n"
+        "*) for step in $(seq 100); do [ -f ../dc_a/started.txt ] && touch seen.txt && exit 0; sleep 0.1; done; exit 3 ;;\n"
         "esac\n")
     folders = {}
     for name in ("a", "b"):
