@@ -775,7 +775,8 @@ CPU time read from the processes
 cm_restore moved to stage 2 alone
   Seen: ``cm_restore`` ran the whole modulator for two 3.12 us runs a corner.
   ``/usr/bin/time signoff sim signoff/saichop.toml cm_restore --corner slow`` took 11.8 CPU-minutes on the
-  loaded development machine (26.4 mV, extracted stage 1).
+  loaded development machine (26.4 mV, extracted stage 1), and at typ its ngspice took 9.1 CPU-minutes
+  (28.9 mV).
   Fix: the bench holds stage 2 alone, on the gate phases of ``benches/stage_phases.inc``, with its inputs at
   the 0.54 V output CM of stage 1 through 200 ohm, its bias from ``saichop_bias`` (a diode in place of OTA1
   on the first output), the decision held at 1 so that Cdb takes both references in every transfer, and the
@@ -813,8 +814,8 @@ Planted fault on the stage 2 CM restore
   Both starts end at the same CM with the fault too, so the row misses at every corner by at least 14 mV.
 
 clock_order moved to the clock generator alone
-  Seen: ``clock_order`` ran the whole modulator for 810 ns a corner, 3.2 CPU-minutes at typ (earlier
-  entry), although its rows read only the clock generator's outputs.
+  Seen: ``clock_order`` ran the whole modulator for 810 ns a corner, although its rows read only the
+  clock generator's outputs. Its ngspice took 3.6 CPU-minutes at typ (1.8589 ns strobe margin).
   Fix: the bench holds the clock generator alone. clk and rst come from ``benches/bench_sources.inc``
   (50 ohm, 200 ps edges), and q and qb from bench sources through 50 ohm that return to zero as the
   StrongARM's outputs do, with the decisions 1, 0, 0, 1, 0 after release. Every output is loaded with the
