@@ -1046,6 +1046,161 @@ Operating point lost in some runs
   still undefined at t = 0, because giving them an ``.ic`` would tie the benches to the inner nets of those
   cells.
 
+CPU time read from the processes
+  Seen: in one CI run the ``rusage time`` figures of the decks added up to 386 minutes, against 319
+  CPU-minutes of user and system time for the whole ``.ci/run`` by ``times``.
+  Cause: ngspice's "Total analysis time" follows wall time on this machine. A small RC deck pinned to one
+  core beside a busy loop printed 29.7 s of analysis time, while ``/usr/bin/time`` gave 14.8 s of user and
+  0.3 s of system time, so every figure grew with the load.
+  Fix: every deck ends its ``.control`` block with ``shell python3 $ROOT/scripts/process_cpu.py``, which
+  prints the user and system time of the ngspice process above it from ``/proc/PID/stat``. On the same
+  pinned deck it printed 14.76 s, and on an unpinned stall copy of ``cm_restore`` at slow 38.49 s against
+  38.75 s by ``/usr/bin/time`` (the rest is start-up before the netlist is read). ``scripts/dc_transfer.py``
+  prints the CPU time of itself and of every child that it waited for (``RUSAGE_CHILDREN``), which holds
+  its ngspice runs, their reruns and the decimator replays. ``scripts/bench_times.py`` adds these figures
+  up by bench and corner, prints the longest ngspice run and every run over 8 CPU-minutes, and fails when a
+  log has no figure, two figures or a garbled one (``tests/test_bench_times.py``). The budget itself is
+  still held to the ``times`` line of ``.ci/run``, which also counts ``signoff``, the builds and the post
+  scripts. ``signoff sim`` adds about 4.5 CPU-seconds of its own to every run (5.5 s for a ``ron_sweep``
+  whose ngspice took 1.0 s).
+
+cm_restore moved to stage 2 alone
+  Seen: ``cm_restore`` ran the whole modulator for two 3.12 us runs a corner.
+  ``/usr/bin/time signoff sim signoff/saichop.toml cm_restore --corner slow`` took 11.8 CPU-minutes on the
+  loaded development machine (26.4 mV, extracted stage 1), and at typ its ngspice took 9.1 CPU-minutes
+  (28.9 mV).
+  Fix: the bench holds stage 2 alone, on the gate phases of ``benches/stage_phases.inc``, with its inputs at
+  the 0.54 V output CM of stage 1 through 200 ohm, its bias from ``saichop_bias`` (a diode in place of OTA1
+  on the first output), the decision held at 1 so that Cdb takes both references in every transfer, and the
+  comparator as its load, strobed from the first sample phase after release. The row and its two starts
+  are unchanged. The same command at each corner (schematic, reltol 1e-3 and 5 ns steps):
+
+  ======  =========================  ==========================
+  corner  stage2_sum_cm_error_v      ngspice CPU seconds
+  ======  =========================  ==========================
+  typ     6.2 mV                     45.3
+  slow    8.6 mV                     45.7
+  fast    4.8 mV                     40.3
+  ======  =========================  ==========================
+
+  Both starts end within 0.03 mV of each other at every corner, so the CM has been restored and what
+  remains is the offset of the stage. The block bench leaves out the decisions of the running loop and
+  the edges of the clock generator, and the modulator read 26 to 28 mV at the same row (earlier entry),
+  so the figure shows the restore and not the CM of the running modulator.
+
+Planted fault on the stage 2 CM restore
+  The patch ``tests/faults/sc2_cdb_on_vrefp.patch`` labels the inputs of the two Cdb transmission gates
+  that close in S with vrefp in place of vcm in ``xschem/saichop_sc2.sch``, a slip that a designer could
+  make in the pin labels. Cdb then samples 0.9 V in S and the references (CM 0.6 V) in T, which pulls the
+  summing-node CM of stage 2 down every cycle. ``signoff sim signoff/saichop.toml cm_restore --corner C``
+  in a patched copy after ``make netlists layout`` (schematic):
+
+  ======  ===============  ==========  ===========================
+  corner  without          with        CM after 30 cycles, with
+  ======  ===============  ==========  ===========================
+  typ     6.2 mV           84.7 mV     0.8153 V
+  slow    8.6 mV           94.7 mV     0.8053 V
+  fast    4.8 mV           64.0 mV     0.8360 V
+  ======  ===============  ==========  ===========================
+
+  Both starts end at the same CM with the fault too, so the row misses at every corner by at least 14 mV.
+
+clock_order moved to the clock generator alone
+  Seen: ``clock_order`` ran the whole modulator for 810 ns a corner, although its rows read only the
+  clock generator's outputs. Its ngspice took 3.6 CPU-minutes at typ (1.8589 ns strobe margin).
+  Fix: the bench holds the clock generator alone. clk and rst come from ``benches/bench_sources.inc``
+  (50 ohm, 200 ps edges), and q and qb from bench sources through 50 ohm that return to zero as the
+  StrongARM's outputs do, with the decisions 1, 0, 0, 1, 0 after release. Every output is loaded with the
+  gate charge of the switches that it drives in the modulator, counted per net in the schematic netlists
+  of saichop_frontend, saichop_sc1, saichop_sc2, saichop_ota1 and saichop_ota2, and for the strobe the
+  comparator's clock devices. A scratch deck at typ and 27 C swung each gate size from 0 to 1.2 V with its
+  channel ends at 0.6 V and integrated the gate current. The deck lists each net's gates and capacitance
+  (for example 397 fF on S and T, 415 fF on their complements, 272 fF on Sd, 126 fF on Td, 92 fF on the
+  DAC gates). The extracted wiring of the array is left out, which makes the edges slightly faster.
+  ``/usr/bin/time signoff sim signoff/saichop.toml clock_order --corner C`` (schematic) gave, against the
+  clean-clone CI run at 63c9016 on the whole modulator:
+
+  ======  ==================================  ==================================  ===========
+  corner  block bench (S/T, Sd/Td, chop,      whole modulator in CI               ngspice CPU
+          strobe, ns)                                                             seconds
+  ======  ==================================  ==================================  ===========
+  typ     1.680, 1.114, 0.367, 1.876          1.68, 1.11, 0.35, 1.86              73.9
+  slow    2.884, 1.972, 0.675, 3.362          2.86, 1.95, 0.69, 3.32              65.0
+  fast    1.224, 0.798, 0.237, 1.291          1.22, 0.78, 0.22, 1.27              61.0
+  ======  ==================================  ==================================  ===========
+
+  Every figure is within 0.04 ns of the modulator's, and every row keeps its margin.
+
+Pole ring fitted while OTA1's output CM settled
+  Seen: the pole bench releases reset after one cycle, and the operating point leaves OTA1's CMFB hold
+  node cmc far below its running level (0.150, 0.196 and 0.210 V at typ, slow and fast), so stage 1's
+  output CM was still 0.647 to 0.684 V at the injected step against 0.54 V by design, and the fit
+  residual was 0.03 to 0.07%.
+  Cause: cmc is reached only through capacitors and switches, so the operating point leaves it at a gmin
+  level, and the CMFB loop needs about 20 cycles to pull it in.
+  Fix: the bench starts cmc with ``.ic`` at the level that the same deck reaches after 25 reset cycles.
+  Scratch copies of the typ, slow and fast run folders with 25 reset cycles read 0.3187, 0.3382 and
+  0.3003 V at the end of T in cycle 25 (0.3191, 0.3388 and 0.3005 V in cycle 20). No single level serves
+  every corner, because they lie 38 mV apart, but they fall linearly with the corners' supplies, so the deck
+  takes the level as 0.319 - 0.158 (vdd - 1.2) V. ``signoff sim signoff/saichop.toml pole --corner C
+  --samples 0`` (no mismatch, extracted stage 1) gave:
+
+  ======  ====================================  ====================================
+  corner  before: stage 1, CM at step,          after: stage 1, CM at step,
+          residual                              residual
+  ======  ====================================  ====================================
+  typ     0.938%, 0.684 V, 0.044%               0.900%, 0.526 V, 0.0017%
+  slow    0.686%, 0.647 V, 0.070%               0.702%, 0.522 V, 0.015%
+  fast    1.109%, 0.642 V, 0.030%               1.098%, 0.536 V, 0.0033%
+  ======  ====================================  ====================================
+
+  Stage 2 moved by at most 0.004%. The run time did not change (about 42 CPU-seconds a sample at typ).
+  ``signoff sim signoff/saichop.toml pole --corner typ --samples 30 -j 1`` then gave a mean plus 3 sigma
+  of 1.164% for stage 1 and 0.642% for stage 2, against 1.24% and 0.64% in the clean-clone CI at 63c9016,
+  in 16.4 CPU-minutes of ngspice for the 30 samples. The mismatch samples at slow and fast were not rerun.
+
+Stalls at vdd were failures of the linear solver
+  Seen: whole-modulator runs at reltol 1e-3 stopped with 'Timestep too small ... trouble with node "vdd"'
+  at instants that moved with any change of the deck, and a stopped run was run again with 1 ns steps. A
+  scratch copy of the whole-modulator ``cm_restore`` run at slow, set back to reltol 1e-3 with steps of at
+  most 2 ns as in the clean-clone CI at f8fab2b (which stopped at 0.41 us), stopped at 412.08 ns every
+  time, also with every node saved. ngspice cut the step twelve times, from 75 ps to 2.5e-21 s, and spent 1212
+  Newton iterations on that point.
+  Cause: the saved nodes show a clock rise in progress (Td falling, the strobe at 0.94 V, the StrongARM's xp
+  falling by 0.54 V in the last 75 ps step), but no current that jumps: the vdd and vddd supply currents
+  stay between 0.42 and 0.58 mA and vdd at 1.0798 V over the last eight points. The same copy with
+  ``.options klu`` (KLU in place of Sparse 1.3, nothing else changed) took the same time points to within
+  0.03 ps up to 412.08 ns, with every node within 0.5 mV, and went on through. So the circuit has a
+  solution at that instant, and Newton failed because the Sparse 1.3 factorization lost precision there,
+  and no step was small enough to recover it. Node vdd is named because the convergence test names the
+  first node in its list that fails, and vdd, the second node of the deck, comes before every node of the
+  cells. The same copy without the
+  board capacitors, or with 0.05 ohm supplies, also went through, but there the comparator took a
+  different decision a few cycles earlier, so those runs show nothing about the supply.
+  Fix: ``dc_transfer`` solves with KLU (``.options klu``), and ``scripts/dc_transfer.py`` no longer runs a
+  stopped run again: a run that stops fails the bench (``tests/test_dc_transfer.py``).
+  ``/usr/bin/time signoff sim signoff/saichop.toml dc_transfer --corner C`` with KLU, reltol 1e-3 and
+  steps of at most 2 ns (schematic, saichop_sc1 and saichop_ota1 extracted and merged):
+
+  ======  ==================================  ==========================  ======================
+  corner  x = -0.5, 0, +0.5 and power         reltol 3e-4 in CI at        ngspice CPU minutes a
+                                              63c9016                     run, no run repeated
+  ======  ==================================  ==========================  ======================
+  typ     -0.4916, 0, +0.4908 FS, 1.055 mW    -0.4916, 0, +0.4908 FS      11.9 to 12.1
+  slow    -0.4974, +0.0004, +0.4922 FS,       -0.4975, +0.0004,           14.1 to 14.4
+          0.619 mW                            +0.4922 FS
+  fast    -0.4899, 0, +0.4897 FS, 1.942 mW    -0.4899, 0, +0.4897 FS      12.2 to 12.7
+  ======  ==================================  ==========================  ======================
+
+  At slow, where two of the three runs had stopped with Sparse 1.3 and 2 ns steps, every run went through.
+  KLU costs no more here: a copy of the typ x = +0.5 run with Sparse 1.3, run beside the fast corner,
+  went through in 14.3 CPU-minutes against 12.0 with KLU. KLU is kept to the modulator decks, because with
+  it the operating point of a ``pole`` sample failed (singular matrix at ib2, then gmin and source stepping
+  failed), where Sparse 1.3 finds it.
+  Steps of at most 5 ns with KLU were tried at slow and not kept: every run went through, but the three
+  runs took 40.9 CPU-minutes against 42.7 with 2 ns, and x = -0.5 read -0.5011 FS against -0.4974, a
+  move of 0.37% FS for a saving of 4%.
+
 Layout
 ------
 
