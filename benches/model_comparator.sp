@@ -34,6 +34,6 @@ save v(strobe) v(inp) v(inn) v(q)
 tran 0.1n 8000n 0 1n
 set wr_singlescale
 wrdata trips.txt v(strobe) v(inp,inn) v(q)
-rusage time
+shell python3 $ROOT/scripts/process_cpu.py
 .endc
 .end

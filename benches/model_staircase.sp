@@ -61,6 +61,6 @@ save v(clk) v(rst) v(y1p) v(y1n) v(sum1p) v(sum1n) v(y2p) v(y2n) v(sum2p) v(sum2
 tran 0.1n 1035n 0 2n
 set wr_singlescale
 wrdata staircase.txt v(clk) v(rst) v(y1p,y1n) v(sum1p,sum1n) v(y2p,y2n) v(sum2p,sum2n)
-rusage time
+shell python3 $ROOT/scripts/process_cpu.py
 .endc
 .end

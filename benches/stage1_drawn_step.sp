@@ -61,6 +61,6 @@ save v(clk) v(rst) v(y1p) v(y1n)
 tran 0.05n 660n 0 0.2n
 set wr_singlescale
 wrdata step.txt v(clk) v(rst) v(y1p,y1n)
-rusage time
+shell python3 $ROOT/scripts/process_cpu.py
 .endc
 .end

@@ -90,14 +90,14 @@ def main():
     # print each bench at each corner, then by bench
     bench_cpu = defaultdict(float)
     bench_elapsed = defaultdict(float)
-    print(f"{'bench':<14} {'corner':<24} {'CPU minutes':>12} {'elapsed run-minutes':>20}")
+    print(f"{'bench':<16} {'corner':<24} {'CPU minutes':>12} {'elapsed run-minutes':>20}")
     for (bench, corner), seconds in sorted(cpu.items()):
         bench_cpu[bench] += seconds
         bench_elapsed[bench] += elapsed[bench, corner]
-        print(f"{bench:<14} {corner:<24} {seconds / 60:12.2f} {elapsed[bench, corner] / 60:20.2f}")
+        print(f"{bench:<16} {corner:<24} {seconds / 60:12.2f} {elapsed[bench, corner] / 60:20.2f}")
     for bench, seconds in sorted(bench_cpu.items()):
-        print(f"{bench:<14} {'all corners':<24} {seconds / 60:12.2f} {bench_elapsed[bench] / 60:20.2f}")
-    print(f"{'all benches':<14} {'':<24} {sum(bench_cpu.values()) / 60:12.2f} "
+        print(f"{bench:<16} {'all corners':<24} {seconds / 60:12.2f} {bench_elapsed[bench] / 60:20.2f}")
+    print(f"{'all benches':<16} {'':<24} {sum(bench_cpu.values()) / 60:12.2f} "
           f"{sum(bench_elapsed.values()) / 60:20.2f}")
 
     # flag ngspice runs over their own limit

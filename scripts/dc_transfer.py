@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -11,8 +10,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import (MeasureError, average_power, crossings, fail, read_columns, run_folder,  # noqa: E402
-                     sample_logic)
+from measure import (MeasureError, average_power, crossings, fail, read_columns, report_cpu,  # noqa: E402
+                     run_folder, sample_logic)
 import model_agreement  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -198,16 +197,6 @@ def main():
         print(f"agreement_pct_fs = {model_agreement.agreement_pct_fs(values, model_values):.4f}")
     else:
         print("dc_transfer: no agreement figure, because the model counts from reset release", flush=True)
-
-
-def report_cpu():
-    """Print the CPU time of this command and of every child that it waited for, as bench_times reads it."""
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children_seconds = children.ru_utime + children.ru_stime
-    own_seconds = own.ru_utime + own.ru_stime
-    print(f"command CPU seconds: {children_seconds + own_seconds:.2f} (children {children_seconds:.2f}, "
-          f"own {own_seconds:.2f})", flush=True)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """saichop measurements on ngspice output"""
 
 import math
+import resource
 import os
 import sys
 from pathlib import Path
@@ -179,3 +180,13 @@ def edge_margin(time, guard, events, vdd):
     if not margins:
         raise MeasureError("the guard never switches near the events")
     return float(min(margins))
+
+
+def report_cpu():
+    """Print the CPU time of this command and of every child that it waited for, as bench_times reads it."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children_seconds = children.ru_utime + children.ru_stime
+    own_seconds = own.ru_utime + own.ru_stime
+    print(f"command CPU seconds: {children_seconds + own_seconds:.2f} (children {children_seconds:.2f}, "
+          f"own {own_seconds:.2f})", flush=True)

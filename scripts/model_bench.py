@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, fail, run_folder  # noqa: E402
+from measure import MeasureError, fail, report_cpu, run_folder  # noqa: E402
 import model_extract  # noqa: E402
 import model_sim  # noqa: E402
 import spectrum  # noqa: E402
@@ -115,4 +115,6 @@ if __name__ == "__main__":
     try:
         main()
     except (MeasureError, OSError, KeyError, ValueError) as error:
+        report_cpu()
         fail(str(error))
+    report_cpu()

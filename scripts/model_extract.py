@@ -53,7 +53,8 @@ def corner_header(folder):
 
 
 def write_deck(folder, deck, replace=None):
-    """A block deck with the corner header and the cells, its includes made absolute."""
+    """A block deck with the corner header and the cells, its includes made absolute and $ROOT, which signoff
+    gives only to its own runs, filled in."""
     folder.mkdir(parents=True, exist_ok=True)
     header = corner_header(folder)
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -63,7 +64,7 @@ def write_deck(folder, deck, replace=None):
     for line in lines[1:]:
         if line.startswith(".include "):
             line = f".include {(deck.parent / line.split()[1]).resolve()}"
-        body.append(line)
+        body.append(line.replace("$ROOT", str(ROOT)))
     text = "\n".join(body) + "\n"
     if replace:
         if text.count(replace[0]) != 1:
