@@ -19,7 +19,7 @@ MODEL := model/saichop_model.sv
 CROSSINGS := slow_hot fast_cold fast_hot_low fast_wcs_passives slow_bcs_passives
 CROSSING_BENCHES := ron_sweep startup clock_order stage1_step loops
 
-.PHONY: all netlists layout plots sim signoff test crossings model-sweep clean decimator_bench decimator_reset \
+.PHONY: all netlists layout plots datasheet-plots sim signoff test crossings model-sweep clean decimator_bench decimator_reset \
         decimator_flow
 
 all: netlists layout
@@ -77,6 +77,19 @@ build/xschem/%.svg: xschem/%.sch
 
 doc/%_schematic.png: build/xschem/%.svg scripts/schematic_png.py
 	$(PYTHON_EXE) scripts/schematic_png.py $< $@
+
+# plots of the datasheet, committed with this rule as their generator: the model's -6 dBFS spectrum and SNDR
+# against amplitude from make model-sweep, and stage 1's step at typ with both cells extracted
+datasheet-plots: model-sweep
+	signoff sim signoff/saichop_stage1.toml stage1_step --corner typ --out build/plots/stage1_step \
+	    > build/model_sweep/stage1_step.log 2>&1 || { tail -n 5 build/model_sweep/stage1_step.log; exit 1; }
+	python3 scripts/datasheet_plots.py --out doc \
+	    --step build/plots/stage1_step/spec/stage1_step/typ/step.txt \
+	    --step-caption "stage 1 step at typ, saichop_sc1 and saichop_ota1 extracted (make datasheet-plots)" \
+	    --spectrum build/model_sweep/spectrum_m6dbfs.txt \
+	    --spectrum-caption "model, -6 dBFS at 15 kHz, typ parameters, Hann window (make datasheet-plots)" \
+	    --sweep build/model_sweep/sndr_vs_amplitude.txt \
+	    --sweep-caption "model SNDR at 15 kHz, typ parameters, 65536 samples (make datasheet-plots)"
 
 # one bench at one corner
 sim: netlists layout

@@ -22,15 +22,17 @@ part is not built yet (those items stand in ``signoff/pending``).
      - The pairs from stage 1 to stage 2 and from stage 2 to the comparator are crossed
        (``spice/saichop_modulator.spice``).
      - ``pole`` checks the sign of the injected charge of each stage (it fails on the wrong sign), and
-       ``dc_transfer`` runs DC -0.5 and +0.5. The check of that sign against the model waits for the model.
+       ``dc_transfer`` runs DC -0.5 and +0.5. ``tests/test_model.py`` gives the model the pole bench's
+       injection and requires the sign that the pole bench expects.
    * - DR-2
      - Stage 2 has no capacitor that brings CM charge to its summing nodes when only paired shorting
        switches are used, so the summing-node CM drifts and OTA2's tail is starved.
      - serious
      - Cdb's left plates sit on an on-chip vcm node (0.6 V, rppd divider between the references,
        MIM-decoupled) in S, so Cdb restores the summing-node CM every cycle.
-     - ``cm_restore`` at every corner in CI: both summing nodes started at 0.5 V and both at 1.0 V, the row
-       ``stage2_cm_restore`` taking the worse.
+     - ``cm_restore`` at every corner in CI (stage 2 alone on bench phases): both summing nodes started at
+       0.5 V and both at 1.0 V, the row ``stage2_cm_restore`` taking the worse. The planted fault that puts
+       Cdb's left plates on vrefp in S fails that row at every corner.
    * - DR-3
      - The first noise budget left room to 54.0 dB, not to the 54.5 dB target, and an ideal loop with that
        noise gives 53.3 to 55.0 dB over tones and seeds.
@@ -81,17 +83,20 @@ part is not built yet (those items stand in ``signoff/pending``).
        decimator sampled chop, so one plausible clock generator read +0.5 as -0.5.
      - moderate
      - bit and chop launch at the clk rise and hold to the next rise. The decimator samples both at the fall.
-     - ``dc_transfer`` at +0.5 and -0.5. The decimator bench case with chop moving 0.3 ns after the sampling
-       edge is not built yet.
+     - ``dc_transfer`` at +0.5 and -0.5, and ``decimator_bench``, whose last case starts with chop low and
+       moves chop 0.3 ns after the sampling edge. The planted fault that pairs each bit with the chop state
+       of the cycle before fails that bench.
    * - DR-10
      - The first CI estimate was 125 to 170 CPU-minutes, with dc_transfer in two waves and a 15-minute
        serial mismatch chain.
      - moderate
      - No bench may take more than 8 CPU-minutes at any corner. The pole bench holds nine states of its
-       ring, the whole-modulator benches run at reltol 1e-3 with steps of at most 2 ns, and decks save only
-       the nodes that their measures read. The budget is still exceeded (``signoff/pending``).
-     - Every deck prints ngspice's analysis CPU time, and CI prints each bench's CPU minutes and their sum
-       beside the elapsed time, then the CPU time of the whole run and its wall time.
+       ring, ``dc_transfer`` solves with KLU at reltol 1e-3 with steps of at most 2 ns and reruns nothing,
+       ``cm_restore`` and ``clock_order`` are block benches, and decks save only the nodes that their
+       measures read. Each ``dc_transfer`` run still takes more than 8 CPU-minutes (``signoff/pending``).
+     - Every deck prints its own ngspice process's CPU time, read from /proc, and each command bench its own
+       and its children's. CI prints each bench's CPU-minutes and their sum beside the elapsed time, then
+       the user and system time of the whole run by ``times``, which the budget is held to.
 
 A second reading of the plan found two more cases. They were checked with the shortest simulation that
 shows them.
@@ -243,8 +248,11 @@ reran one pole sample with 25 reset cycles, and ran a clean-clone CI. It found f
      - serious
      - Each planted fault aims at a short row that passes at every corner without it. The CMFB-unit patch
        stays in ``tests/faults/`` and in ``signoff/pending`` until the gain row is met.
-     - The [[fault]] entries of ``signoff/saichop.toml``, each run at every corner in a patched copy before
-       it was entered (``doc/design_notes.rst``, Planted faults).
+     - The [[fault]] entries: Cdb on vrefp aimed at ``stage2_cm_restore`` (84.7, 94.7 and 64.0 mV at typ,
+       slow and fast in a patched copy, against 6.2, 8.6 and 4.8 mV), the late chop pairing aimed at
+       ``decimator_bench`` (146 of 176 outputs wrong), and the array's C1n top plates on the wrong bus
+       aimed at LVS. The fault that moves a model figure is not entered while ``model_sndr`` misses at
+       slow (``signoff/pending``).
    * - DR-25
      - Stage 1 is extracted a cell at a time and joined in ``spice/saichop_stage1.spice`` by ideal nets, and
        OTA1's drawn netlist drops the schematic's wire estimates (15 fF on each summing node, 35 fF on each
@@ -258,7 +266,9 @@ reran one pole sample with 25 reset cycles, and ran a clean-clone CI. It found f
        0.73 V at typ against 0.54 V) while the ring was fitted. One typ sample read 0.983% with a fit
        residual of 0.048%, and 0.917% with 0.006% after 25 reset cycles.
      - moderate
-     - The pole bench starts OTA1's CMFB hold node at its settled level.
+     - The pole bench starts OTA1's CMFB hold node (cmc) at the level that 25 reset cycles reach, 0.338,
+       0.319 and 0.300 V at slow, typ and fast, as a function of the supply. The output CM at the step is
+       then 0.52 to 0.54 V and the fit residual 0.002 to 0.015%.
      - ``pole`` at every corner, with the fit residual printed.
    * - DR-27
      - The plain folded cascode cannot hold OTA1's gain hot. Seven recorded attempts give 48.7 to 55.0 dB
