@@ -1201,6 +1201,39 @@ Stalls at vdd were failures of the linear solver
   runs took 40.9 CPU-minutes against 42.7 with 2 ns, and x = -0.5 read -0.5011 FS against -0.4974, a
   move of 0.37% FS for a saving of 4%.
 
+Sign-off over its CPU budget with the whole specification built
+  Attempt 6 at the sign-off's CPU time. The clean-clone ``.ci/run`` at 091e23a (empty HOME, 8 cores, no
+  other work on the machine) exited 0 in 1980 s and took 235.1 CPU-minutes by ``times``, against 184.9 at
+  63c9016. The benches' own process figures add up to 223.7 CPU-minutes in ``signoff/saichop.toml`` and 4.4
+  in ``signoff/saichop_stage1.toml``:
+
+  ==================  ============  ===============================================================
+  bench               CPU-minutes   what changed since 63c9016
+  ==================  ============  ===============================================================
+  dc_transfer         119.0         KLU, no rerun, and the model's own extraction (about 2.4 a corner)
+  pole                55.5          OTA1's CMFB hold node started at its settled level
+  ota1_gain           15.8
+  model               9.2           new
+  decimator_flow      7.8           new
+  stage1_step         5.4
+  clock_order         3.6           the clock generator alone, from 12.6 minutes of analysis time
+  noise               3.3
+  cm_restore          2.1           stage 2 alone, from 29.7 minutes of analysis time
+  loops               1.7
+  others              0.3
+  ==================  ============  ===============================================================
+
+  Seen: each of the nine ``dc_transfer`` runs took 11.5 to 13.3 CPU-minutes, against the 8 allowed a run,
+  and the modulator's benches hold over half the total. The 184.9 CPU-minutes at 63c9016 came before the
+  model, the flow and two of the faults, and the decks' own analysis times then (233.4 minutes) were not
+  CPU time.
+  Cause: the whole modulator with both stage 1 cells extracted and merged has 449 PSP instances, and most of
+  its time points fall within a few ns of a clock edge, where the clock generator switches.
+  Fix: none that fits in this attempt. A shorter reset preamble was looked at and not taken: the DR-8 runs
+  at typ (Reset preamble length) put 8 cycles within 0.1% FS of 32, which would save about 15% of each run,
+  but ``function_typical`` has 0.08% FS left at typ (0.92% against 1%), and only typ was run at 8 cycles.
+  The row stays in ``signoff/pending`` with this figure.
+
 Layout
 ------
 

@@ -19,27 +19,6 @@ plt.rcParams["path.simplify"] = False
 DPI = 100
 
 
-def read_table(path, columns):
-    """Columns of a whitespace table whose '#' lines are comments; every other line must hold them all."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        words = line.split()
-        if len(words) != columns:
-            raise MeasureError(f"{path}:{number}: expected {columns} columns, found {len(words)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two rows")
-    return np.array(rows).T
-
-
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
@@ -66,7 +45,7 @@ def stage1_step(source, path, caption):
 
 def spectrum(source, path, caption):
     """Output spectrum in dBFS against frequency, up to fs/2."""
-    frequency, level = read_table(source, 2)
+    frequency, level = read_columns(source, 2, comments=True)
     figure, axis = plt.subplots(figsize=SIZE)
     axis.semilogx(frequency[1:], level[1:], color="tab:blue", linewidth=0.6)
     axis.axvline(156.25e3, color="tab:red", linestyle="--", linewidth=0.8, label="band edge")
@@ -80,7 +59,7 @@ def spectrum(source, path, caption):
 
 def sndr_sweep(source, path, caption):
     """SNDR against input amplitude."""
-    amplitude, sndr, ideal = read_table(source, 3)
+    amplitude, sndr, ideal = read_columns(source, 3, comments=True)
     figure, axis = plt.subplots(figsize=SIZE)
     axis.plot(amplitude, sndr, marker="o", markersize=3, color="tab:blue", label="model")
     axis.plot(amplitude, ideal, marker="x", markersize=3, color="tab:gray", linestyle="--", label="ideal loop")

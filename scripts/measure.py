@@ -27,14 +27,15 @@ def run_folder():
     return Path(folder)
 
 
-def read_columns(path, columns):
-    """Read a wrdata file: every line must hold exactly `columns` numbers."""
+def read_columns(path, columns, comments=False):
+    """Read a wrdata file: every line must hold exactly `columns` numbers. With comments, lines that start
+    with '#' are skipped, as in a table that numpy wrote."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: missing (did the simulation run?)")
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
+        if not line.strip() or (comments and line.startswith("#")):
             continue
         words = line.split()
         if len(words) != columns:

@@ -167,3 +167,12 @@ def test_read_columns(tmp_path):
     nan.write_text("0.0 1.0\n1e-9 nan\n")
     with pytest.raises(MeasureError, match="nan"):
         measure.read_columns(nan, 2)
+
+
+def test_read_columns_skips_comments_only_when_asked(tmp_path):
+    table = tmp_path / "table.txt"
+    table.write_text("# level sndr\n-6 54.5\n0 35.8\n")
+    level, sndr = measure.read_columns(table, 2, comments=True)
+    assert list(level) == [-6.0, 0.0] and list(sndr) == [54.5, 35.8]
+    with pytest.raises(measure.MeasureError, match="columns"):
+        measure.read_columns(table, 2)

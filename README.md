@@ -20,47 +20,60 @@ translated title), Chapter 3.
 
 ## Results
 
-Every figure below is from one run of `.ci/run` (both `signoff run signoff/saichop.toml` and `signoff run
-signoff/saichop_stage1.toml`) in a clean clone with an empty HOME on the development machine, on
-2026-12-21 at commit 63c9016. It ended with exit 0 and SIGNOFF OPEN for both configurations: every failing
-row is on the pending list. Stage 1 (saichop_sc1 and saichop_ota1) is simulated from its extracted layout,
-with each device's fingers merged, and every other cell from its schematic, so the source column says
-"extracted stage 1" where a bench holds stage 1 and "schematic" where it does not. The limits are the
-specification's, and the rows marked as project rows are checks that the project added.
+Every figure below is from one run of `.ci/run` (`signoff run signoff/saichop.toml` and `signoff run
+signoff/saichop_stage1.toml`) in a clean clone with an empty HOME on the development machine, on 2026-12-21
+at commit 091e23a. It ended with exit 0, SIGNOFF OPEN for saichop (every failing row is on the pending list)
+and SIGNOFF PASS for saichop_stage1. Stage 1 (saichop_sc1 and saichop_ota1) is simulated from its extracted
+layout, with each device's fingers merged, and every other cell from its schematic, so the source column
+says "extracted stage 1" where a bench holds stage 1, "schematic" where it does not, and "model" for the
+real-number model, whose parameters come from block simulations with stage 1 extracted. The limits are the
+specification's, and the rows marked as project rows are checks that the project added. The datasheet
+(`doc/datasheet.rst`) gives the same figures as a user guide, with power by block and plots.
 
 | row | limit | typ | slow | fast | source | status |
 |---|---|---|---|---|---|---|
 | function_typical: sinc3 error at DC -0.5, 0, +0.5 | at most 1% FS at typ | 0.92% FS | | | extracted stage 1 | met |
 | function: the same at every corner | at most 2% FS | 0.92% FS | 0.78% FS | 1.03% FS | extracted stage 1 | met |
 | input CM ends: +-0.5 with vinn held at 0.6 V (project row) | at most 2% FS | 0.92% FS | 0.78% FS | 1.03% FS | extracted stage 1 | met |
+| sinc3 agreement, model against transistors | at most 2% FS | 0.10% FS | 0.47% FS | 0.20% FS | model, extracted stage 1 | met |
+| model SNDR, -6 dBFS at 15 kHz, 2^18 samples | at least 54 dB | 54.38 dB | 53.92 dB | 54.20 dB | model | open at slow |
+| model stable at DC 0.8 (stretch) | 1 | 0 | 0 | 0 | model | missed (stretch) |
 | power, references included | at most 1.2 mW at typ (stretch 0.8) | 1.05 mW | | | extracted stage 1 | met (stretch missed) |
 | OTA1 DC gain over +-0.3 V, -20 C / 110 C | at least 60 dB | 60.4 / 53.8 dB | 60.8 / 48.7 dB | 60.5 / 55.0 dB | extracted stage 1 | open at 110 C |
 | stage 1 settling after 0.4 V, -20 C / 110 C | at most 35 ns | 16.4 / 27.1 ns | 31.5 / 41.2 ns | 17.6 / 20.3 ns | extracted stage 1 | open at slow, 110 C |
-| stage 1 pole error, mean + 3 sigma of 30 samples | within +-1% | 1.24% | 1.19% | 1.32% | extracted stage 1 | open |
-| stage 2 pole error, mean + 3 sigma of 30 samples | within +-1% | 0.64% | 0.60% | 0.75% | extracted stage 1 | met |
+| stage 1 pole error, mean + 3 sigma of 30 samples | within +-1% | 1.16% | 1.07% | 1.28% | extracted stage 1 | open |
+| stage 2 pole error, mean + 3 sigma of 30 samples | within +-1% | 0.64% | 0.62% | 0.75% | extracted stage 1 | met |
 | in-band noise at 110 C (estimate from .noise and kT/C) | at most 150 uVrms | 133.3 uVrms | 129.4 uVrms | 141.1 uVrms | extracted stage 1 | met |
 | OTA1 / OTA2 differential phase margin | at least 60 deg | 83.2 / 82.6 deg | 85.7 / 84.1 deg | 80.5 / 81.8 deg | extracted stage 1 | met |
 | OTA1 / OTA2 CM phase margin | at least 45 deg | 108.9 / 82.7 deg | 110.9 / 84.2 deg | 108.6 / 81.8 deg | extracted stage 1 | met |
 | bias start-up, fast and slow ramps | at most 10 us | 0 us | 0 us | 0 us | schematic | met |
 | start-up device current after settling (project row) | at most 1% of the bias | 0.0016% | 0.000014% | 0.115% | schematic | met |
-| S/T non-overlap (project row) | at least 0.5 ns | 1.68 ns | 2.86 ns | 1.22 ns | extracted stage 1 | met |
-| Sd/Td gap (project row) | at least 0.2 ns | 1.11 ns | 1.95 ns | 0.78 ns | extracted stage 1 | met |
-| chop state margin to the input gates (project row) | at least 0.1 ns | 0.35 ns | 0.69 ns | 0.22 ns | extracted stage 1 | met |
-| strobe ahead of Sd (project row) | at least 0.5 ns | 1.86 ns | 3.32 ns | 1.27 ns | extracted stage 1 | met |
-| stage 2 summing-node CM after 30 cycles, worse start (project row) | within 50 mV of 0.9 V | 28.9 mV | 26.4 mV | 28.7 mV | extracted stage 1 | met |
-| stage 1 settling, saichop_stage1 at each corner's own temperature | at most 35 ns | 23.8 ns | 28.2 ns | 20.3 ns | stage 1 from Magic's extraction | met, open until the cells around stage 1 are drawn |
+| S/T non-overlap (project row) | at least 0.5 ns | 1.68 ns | 2.88 ns | 1.22 ns | schematic | met |
+| Sd/Td gap (project row) | at least 0.2 ns | 1.11 ns | 1.97 ns | 0.80 ns | schematic | met |
+| chop state margin to the input gates (project row) | at least 0.1 ns | 0.37 ns | 0.68 ns | 0.24 ns | schematic | met |
+| strobe ahead of Sd (project row) | at least 0.5 ns | 1.88 ns | 3.36 ns | 1.29 ns | schematic | met |
+| stage 2 summing-node CM after 30 cycles, worse start (project row) | within 50 mV of 0.9 V | 6.2 mV | 8.6 mV | 4.8 mV | schematic | met |
+| decimator bench: failures, outputs checked | 0, at least 64 | 0, 176 | | | RTL around the model | met |
+| decimator reset test: unknown outputs | 0 | 0 | | | RTL | met |
+| decimator flow: setup and hold slack (slow and fast, 5% derate), route violations | at least 0 ns, 0 | 23.14 ns, 0.17 ns, 0 | | | routed netlist | met |
+| stage 1 alone (saichop_stage1), settling at each corner's own temperature | at most 35 ns | 25.9 ns | 30.8 ns | 21.9 ns | stage 1 from Magic's extraction | met |
 | saichop_sc1 and saichop_ota1 DRC, LVS and the planted layout fault (saichop_stage1) | clean, caught | | | | layout | met |
-| model SNDR, agreement, decimator bench, reset and flow | | | | | | not built |
+| planted faults: Cdb on vrefp, late chop pairing (saichop) | caught | 84.7 mV | 94.7 mV | 64.0 mV | schematic, RTL | caught |
 
 The pole errors are over 30 of 30 mismatch samples at each corner. The first complete sinc3 outputs were
--0.4916, 0 and +0.4908 FS at typ, -0.4975, +0.0004 and +0.4922 FS at slow and -0.4899, 0 and +0.4897 FS at
-fast, at input CMs of 0.45, 0.6 and 0.75 V. The x = 0 run at slow and at fast stopped on a time step and
-was run again with steps of at most 1 ns. The noise bench integrates the voltages that the switches sample
-at the end of S and of T, with the white sources of the circuit cells only, because the chopper moves
-flicker noise out of the band. Crossings of the ranges beyond the three corners are in `doc/crossings.rst`.
+-0.4916, 0 and +0.4908 FS at typ, -0.4974, +0.0004 and +0.4922 FS at slow and -0.4899, 0 and +0.4898 FS at
+fast, at input CMs of 0.45, 0.6 and 0.75 V, and the model gave -0.4915, 0 and +0.4897, -0.4927, 0 and +0.4933,
+and -0.4896, 0 and +0.4877 FS. The +-0.5 outputs read about 1.7% low at typ, a gain error that the model
+reproduces from the stages' pole errors. No run stopped on a time step. The noise bench integrates the
+voltages that the switches sample at the end of S and of T, with the white sources of the circuit cells
+only, because the chopper moves flicker noise out of the band. The model's noise is sized from the same
+bench at each corner's own temperature. `cm_restore` and `clock_order` run stage 2 alone and the clock
+generator alone on bench sources, so they leave out the running loop's decisions. The late chop pairing
+made 146 of the bench's 176 outputs wrong. Crossings of the ranges beyond the three corners are in
+`doc/crossings.rst`.
 
-Rows not met, the planted OTA1 fault whose row still misses without it, and every part of the specification
-that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
+Rows not met, the faults that are not entered, and every part of the specification that is not built yet
+are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Input range
 
@@ -99,11 +112,12 @@ switched-capacitor CMFB.
 
 You need `signoff`, the project's sign-off command, which is installed on the design machines. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. The other tools are ngspice, xschem, Magic, Icarus
-Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest, and for `make plots` the
-KLayout Python module (`$PYTHON_EXE`).
+Verilog, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 PDK under
+`$PDK_ROOT`, Python 3 with NumPy and pytest, and for the pictures the KLayout Python module (`$PYTHON_EXE`)
+and Matplotlib.
 
 Run the modulator at typical. It prints the first complete sinc3 output at DC -0.5, 0 and +0.5 of the
-reference, the transfer error and the power:
+reference, the transfer error, the power and the model's agreement with the transistors:
 
 ```
 make sim BENCH=dc_transfer CORNER=typ
@@ -118,24 +132,33 @@ make test
 `make netlists` builds every leaf cell's netlist from its schematic, `make layout` draws the drawn cells into
 `build/layout/` with Magic, `make sim BENCH=NAME CORNER=CORNER` runs one bench at one corner, and `make
 signoff` runs the whole sign-off of `signoff/saichop.toml`. `signoff/saichop_stage1.toml` holds the drawn
-stage 1 cells to DRC, LVS and the settling row with the array extracted. `make crossings` runs each block's
-shortest bench at the crossings of the supply, temperature and process ranges (`benches/crossings.toml`),
-outside CI, and `make plots` redraws the pictures of the layout and the schematic in `doc/`. CI (`.ci/run`) builds, runs the tests
-and both sign-offs, and prints the CPU minutes and elapsed time of every bench with their sums (from the
-analysis time that each deck prints with `rusage time`), the pending list, and its own CPU and wall time.
+stage 1 cells to DRC, LVS and the settling row, on a bench that holds those two cells alone.
+
+The model bench (`make sim BENCH=model CORNER=typ`) extracts the model's parameters from block simulations
+at the corner and prints its SNDR at 15 kHz and at 1, 50 and 100 kHz, and the DC 0.8 verdict. `make
+decimator_bench`, `make decimator_reset` and `make decimator_flow` run the decimator's testbench around the
+model, its reset test in Icarus and its OpenROAD flow (in `build/flow`). `make model-sweep` sweeps the
+model's SNDR against amplitude and tone frequency at typ and records it in `doc/model_sweep.csv`, and `make
+datasheet-plots` redraws the datasheet's plots from that sweep and from a stage 1 run. `make crossings` runs
+each block's shortest bench at the crossings of the supply, temperature and process ranges
+(`benches/crossings.toml`), and `make plots` redraws the pictures of the layout and the schematic in `doc/`.
+These last four are not part of CI.
+
+CI (`.ci/run`) builds, runs the tests and both sign-offs, and prints the CPU minutes and elapsed time of
+every bench and their sums, the pending list, and its own CPU and wall time. Each deck prints the CPU time of
+its own ngspice process, and each command bench its own and its children's.
 
 ## Benchmark
 
-The clean-clone `.ci/run` at commit 63c9016 took 1879 s of wall time on this machine with 8 cores. The
-user and system time of `.ci/run` and its children came to 184.9 CPU-minutes. The analysis CPU times that
-the decks print add up to 233.4 CPU-minutes (230.8 in `signoff/saichop.toml`, 2.6 in
-`signoff/saichop_stage1.toml`): 141.3 in `dc_transfer`, 30.0 in `pole`, 29.7 in `cm_restore`, 12.6 in
-`clock_order`, 9.2 in `ota1_gain` and 10.6 in the rest. The two totals disagree, and the cause was not
-found. Either is over the 180 CPU-minutes that a 2-core machine allows, which stands in `signoff/pending`
-under `bench_cpu_budget`. A `dc_transfer` run of the whole modulator takes 8 to 10 CPU-minutes alone on
-the machine and up to 14 while CI loads every core. The previous clean-clone run, at f8fab2b, took 1677 s
-and 158.8 CPU-minutes by `times` (186.4 by the decks), and stopped with an error in `cm_restore` at slow,
-since mended. These are records, not timed tests.
+The clean-clone `.ci/run` at commit 091e23a took 1980 s of wall time on this machine with 8 cores, with
+nothing else running. The user and system time of `.ci/run` and its children, by `times`, came to 235.1
+CPU-minutes, which is the figure the budget is held to. The benches' own CPU figures add up to 223.7
+CPU-minutes in `signoff/saichop.toml` and 4.4 in `signoff/saichop_stage1.toml`: 119.0 in `dc_transfer` (its
+model extraction included), 55.5 in `pole`, 15.8 in `ota1_gain`, 9.2 in `model`, 7.8 in `decimator_flow`
+and 16.4 in the rest. Each of the nine `dc_transfer` runs took 11.5 to 13.3 CPU-minutes. The total is over
+the 180 CPU-minutes that a 2-core machine allows, which stands in `signoff/pending` under
+`bench_cpu_budget`. The previous clean-clone run, at 63c9016, took 184.9 CPU-minutes by `times` without the
+model, the flow and two of the faults. These are records, not timed tests.
 
 ## Layout of the repository
 
@@ -143,10 +166,12 @@ since mended. These are records, not timed tests.
 |---|---|
 | `xschem/` | leaf cells, one block a file |
 | `spice/` | stage 1, stage 2 and the modulator |
-| `benches/` | ngspice decks, one a bench, and the decimator replay testbench |
+| `benches/` | ngspice decks, one a bench, and the SystemVerilog testbenches of the model and the decimator |
 | `scripts/` | measurement code that the benches call |
 | `layout/` | Magic scripts of the drawn cells and their shared helpers |
 | `tests/` | tests of the measurement code, and the planted faults in `tests/faults/` |
 | `rtl/` | the chop-back and sinc3 decimator |
+| `model/` | the real-number model of the loop |
+| `flow/` | the decimator's OpenROAD flow configuration and script |
 | `signoff/` | the configurations, the copy of the locked limits, and the pending list |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the datasheet and its plots, the design review table, the design notes and the model sweep |
