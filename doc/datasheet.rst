@@ -282,7 +282,7 @@ SNDR against tone frequency and amplitude
 
 ``make model-sweep`` runs the model at typ with 2^16 samples a point and records every point in
 ``doc/model_sweep.csv``. In the recorded sweep (the tree of the CI run above, with the model's parameters
-extracted at typ) the model reads 53.8 to 54.6 dB at -6 dBFS from 1 to 150 kHz, stays within 3 dB of the
+extracted at typ) the model reads 53.8 to 54.6 dB at -6 dBFS from 1 to 150 kHz, stays within 3.2 dB of the
 ideal loop from -60 to -6 dBFS, and overloads at 0 dBFS (35.8 dB). A 2^16-sample point scatters by about
 1 dB with the tone and the seed. The -6 dBFS spectrum below shows the tone at 15 kHz, the flat in-band floor
 and the second-order shaping that rises towards fs/2.
