@@ -171,7 +171,7 @@ error.
 Performance
 -----------
 
-Every figure below is from the clean-clone CI run at commit 091e23a (``.ci/run``, 2026-12-21), at the three
+Every figure below is from the clean-clone CI run at commit c1b7bdd (``.ci/run``, 2026-12-21), at the three
 signoff corners. "Extracted" means that stage 1 (saichop_sc1 and saichop_ota1) is simulated from its
 Magic extraction and the other cells from their schematics, "schematic" that the bench holds no drawn
 cell, and "model" that the figure comes from the real-number model, whose parameters are extracted at the

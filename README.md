@@ -21,14 +21,16 @@ translated title), Chapter 3.
 ## Results
 
 Every figure below is from one run of `.ci/run` (`signoff run signoff/saichop.toml` and `signoff run
-signoff/saichop_stage1.toml`) in a clean clone with an empty HOME on the development machine, on 2026-12-21
-at commit 091e23a. It ended with exit 0, SIGNOFF OPEN for saichop (every failing row is on the pending list)
-and SIGNOFF PASS for saichop_stage1. Stage 1 (saichop_sc1 and saichop_ota1) is simulated from its extracted
-layout, with each device's fingers merged, and every other cell from its schematic, so the source column
-says "extracted stage 1" where a bench holds stage 1, "schematic" where it does not, and "model" for the
-real-number model, whose parameters come from block simulations with stage 1 extracted. The limits are the
-specification's, and the rows marked as project rows are checks that the project added. The datasheet
-(`doc/datasheet.rst`) gives the same figures as a user guide, with power by block and plots.
+signoff/saichop_stage1.toml`) in a clean clone with an empty HOME and the shared lock beside it, on the
+development machine on 2026-12-21 at commit c1b7bdd. It ended with exit 0, SIGNOFF OPEN for saichop (every
+failing row is on the pending list, and the lock compares equal) and SIGNOFF PASS for saichop_stage1. An
+earlier clean-clone run at 091e23a, without the shared lock beside it, gave the same figure in every row.
+Stage 1 (saichop_sc1 and saichop_ota1) is simulated from its extracted layout, with each device's fingers
+merged, and every other cell from its schematic, so the source column says "extracted stage 1" where a bench
+holds stage 1, "schematic" where it does not, and "model" for the real-number model, whose parameters come
+from block simulations with stage 1 extracted. The limits are the specification's, and the rows marked as
+project rows are checks that the project added. The datasheet (`doc/datasheet.rst`) gives the same figures as
+a user guide, with power by block and plots.
 
 | row | limit | typ | slow | fast | source | status |
 |---|---|---|---|---|---|---|
@@ -150,15 +152,17 @@ its own ngspice process, and each command bench its own and its children's.
 
 ## Benchmark
 
-The clean-clone `.ci/run` at commit 091e23a took 1980 s of wall time on this machine with 8 cores, with
-nothing else running. The user and system time of `.ci/run` and its children, by `times`, came to 235.1
-CPU-minutes, which is the figure the budget is held to. The benches' own CPU figures add up to 223.7
-CPU-minutes in `signoff/saichop.toml` and 4.4 in `signoff/saichop_stage1.toml`: 119.0 in `dc_transfer` (its
-model extraction included), 55.5 in `pole`, 15.8 in `ota1_gain`, 9.2 in `model`, 7.8 in `decimator_flow`
-and 16.4 in the rest. Each of the nine `dc_transfer` runs took 11.5 to 13.3 CPU-minutes. The total is over
-the 180 CPU-minutes that a 2-core machine allows, which stands in `signoff/pending` under
-`bench_cpu_budget`. The previous clean-clone run, at 63c9016, took 184.9 CPU-minutes by `times` without the
-model, the flow and two of the faults. These are records, not timed tests.
+The clean-clone `.ci/run` at commit c1b7bdd took 2119 s of wall time on this machine with 8 cores, with
+nothing else running. The user and system time of `.ci/run` and its children, by `times`, came to 251.5
+CPU-minutes, which is the figure the budget is held to. The benches' own CPU figures add up to 240.1
+CPU-minutes in `signoff/saichop.toml` and 4.6 in `signoff/saichop_stage1.toml`: 132.2 in `dc_transfer` (its
+model extraction included), 56.9 in `pole`, 15.7 in `ota1_gain`, 10.5 in `model`, 8.1 in `decimator_flow`
+and 16.8 in the rest. Each of the nine `dc_transfer` runs took 13.0 to 14.7 CPU-minutes. The run at 091e23a,
+with the same benches and figures, took 235.1 CPU-minutes by `times` in 1980 s (dc_transfer 119.0), so the
+figure moves by about 7% between runs. Either is over the 180 CPU-minutes that a 2-core machine allows,
+which stands in `signoff/pending` under `bench_cpu_budget`. The previous clean-clone run, at 63c9016, took
+184.9 CPU-minutes by `times` without the model, the flow and two of the faults. These are records, not
+timed tests.
 
 ## Layout of the repository
 
