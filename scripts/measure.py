@@ -1,8 +1,8 @@
 """saichop measurements on ngspice output"""
 
 import math
-import resource
 import os
+import resource
 import sys
 from pathlib import Path
 

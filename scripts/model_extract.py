@@ -1,5 +1,6 @@
 """Model parameters from short block simulations"""
 
+import functools
 import math
 import os
 import re
@@ -88,32 +89,43 @@ def start_run(folder):
     return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
 
 
-def run_decks(folders, limit=3, label="model"):
-    """Run the decks, at most limit at a time; fails on a non-zero exit or an error in a log. Returns the
-    children's CPU seconds."""
-    pending = list(folders.items())
-    runs = {}
-    errors = []
-    cpu = 0.0
-    while pending or runs:
-        while pending and len(runs) < limit:
-            name, folder = pending.pop(0)
-            runs[name] = start_run(folder)
-        for name, (process, log) in list(runs.items()):
+def run_pool(starters, limit, finished, poll=POLL_SECONDS):
+    """Start each run, at most limit at a time, and hand each to finished(name, exit code, CPU seconds) as it
+    ends. starters maps a name to a function that starts the run and returns its process and open log."""
+    pending = list(starters.items())
+    running = {}
+    while pending or running:
+        while pending and len(running) < limit:
+            name, start = pending.pop(0)
+            running[name] = start()
+        for name, (process, log) in list(running.items()):
             code, seconds = reap(process)
             if code is None:
                 continue
-            cpu += seconds
             log.close()
-            del runs[name]
-            print(f"{label}: block run {name} finished with exit code {code} in {seconds:.0f} CPU-seconds", flush=True)
-            text = (folders[name] / "run.log").read_text(errors="replace")
-            found = SPICE_ERROR.search(text)
-            if code != 0 or found:
-                detail = found.group(0).strip() if found else f"exit code {code}"
-                errors.append(f"{name}: {detail}; see {folders[name] / 'run.log'}")
-        if runs:
-            time.sleep(POLL_SECONDS)
+            del running[name]
+            finished(name, code, seconds)
+        if running:
+            time.sleep(poll)
+
+
+def run_decks(folders, limit=3, label="model"):
+    """Run the decks, at most limit at a time; fails on a non-zero exit or an error in a log. Returns the
+    children's CPU seconds."""
+    errors = []
+    cpu = 0.0
+
+    def finished(name, code, seconds):
+        nonlocal cpu
+        cpu += seconds
+        print(f"{label}: block run {name} finished with exit code {code} in {seconds:.0f} CPU-seconds", flush=True)
+        text = (folders[name] / "run.log").read_text(errors="replace")
+        found = SPICE_ERROR.search(text)
+        if code != 0 or found:
+            detail = found.group(0).strip() if found else f"exit code {code}"
+            errors.append(f"{name}: {detail}; see {folders[name] / 'run.log'}")
+
+    run_pool({name: functools.partial(start_run, folder) for name, folder in folders.items()}, limit, finished)
     if errors:
         raise MeasureError("block run failed: " + "; ".join(errors))
     return cpu

@@ -1,14 +1,14 @@
 """Runs of the real-number model in Icarus"""
 
+import functools
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError  # noqa: E402
-from model_extract import reap  # noqa: E402
+from model_extract import run_pool  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / "saichop_model.sv", ROOT / "rtl" / "saichop_decimator.sv", ROOT / "benches" / "model_tb.sv"]
@@ -55,38 +55,33 @@ def run_all(jobs, folder, limit=3, failures=None):
     Returns the parsed output by name and the runs' CPU seconds. A failed run raises, unless a failures
     dictionary is given, which then takes its message."""
     folder = Path(folder)
-    pending = list(jobs.items())
-    running = {}
     results = {}
     errors = []
     cpu = 0.0
-    while pending or running:
-        while pending and len(running) < limit:
-            name, words = pending.pop(0)
-            log = open(folder / f"{name}.log", "w")
-            running[name] = (subprocess.Popen(words, stdout=log, stderr=subprocess.STDOUT, cwd=folder), log)
-        for name, (process, log) in list(running.items()):
-            code, seconds = reap(process)
-            if code is None:
-                continue
-            cpu += seconds
-            log.close()
-            del running[name]
-            text = (folder / f"{name}.log").read_text(errors="replace")
-            if code != 0 or re.search(r"^FATAL|\bfatal\b", text, re.M | re.I):
-                last = text.strip().splitlines()[-1][:200] if text.strip() else f"exit code {code}"
-                errors.append(f"{name}: model run failed ({last}); see {folder / (name + '.log')}")
-                if failures is not None:
-                    failures[name] = errors.pop()
-                continue
-            try:
-                results[name] = parse(text, name)
-            except MeasureError as error:
-                if failures is None:
-                    raise
-                failures[name] = str(error)
-        if running:
-            time.sleep(POLL_SECONDS)
+
+    def start(name, words):
+        log = open(folder / f"{name}.log", "w")
+        return subprocess.Popen(words, stdout=log, stderr=subprocess.STDOUT, cwd=folder), log
+
+    def finished(name, code, seconds):
+        nonlocal cpu
+        cpu += seconds
+        text = (folder / f"{name}.log").read_text(errors="replace")
+        if code != 0 or re.search(r"^FATAL|\bfatal\b", text, re.M | re.I):
+            last = text.strip().splitlines()[-1][:200] if text.strip() else f"exit code {code}"
+            errors.append(f"{name}: model run failed ({last}); see {folder / (name + '.log')}")
+            if failures is not None:
+                failures[name] = errors.pop()
+            return
+        try:
+            results[name] = parse(text, name)
+        except MeasureError as error:
+            if failures is None:
+                raise
+            failures[name] = str(error)
+
+    run_pool({name: functools.partial(start, name, words) for name, words in jobs.items()}, limit, finished,
+             POLL_SECONDS)
     if errors:
         raise MeasureError("; ".join(errors))
     return results, cpu
