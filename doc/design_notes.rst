@@ -1231,7 +1231,9 @@ Sign-off over its CPU budget with the whole specification built
   its time points fall within a few ns of a clock edge, where the clock generator switches.
   The clean-clone run at c1b7bdd, with the same benches and the same figure in every row, took 251.5
   CPU-minutes by ``times`` in 2119 s (``dc_transfer`` 132.2, its runs 13.0 to 14.7 CPU-minutes each), so
-  the total moves by about 7% from one run to the next on the same machine.
+  the total moves by about 7% from one run to the next on the same machine. The run at 0c90b34, whose
+  only change to the benches is a shared process pool in the model scripts, gave the same figures and took
+  259.3 CPU-minutes in 2188 s (``dc_transfer`` 138.8).
   Fix: none that fits in this attempt. A shorter reset preamble was looked at and not taken: the DR-8 runs
   at typ (Reset preamble length) put 8 cycles within 0.1% FS of 32, which would save about 15% of each run,
   but ``function_typical`` has 0.08% FS left at typ (0.92% against 1%), and only typ was run at 8 cycles.

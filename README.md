@@ -24,7 +24,9 @@ Every figure below is from one run of `.ci/run` (`signoff run signoff/saichop.to
 signoff/saichop_stage1.toml`) in a clean clone with an empty HOME and the shared lock beside it, on the
 development machine on 2026-12-21 at commit c1b7bdd. It ended with exit 0, SIGNOFF OPEN for saichop (every
 failing row is on the pending list, and the lock compares equal) and SIGNOFF PASS for saichop_stage1. An
-earlier clean-clone run at 091e23a, without the shared lock beside it, gave the same figure in every row.
+earlier clean-clone run at 091e23a, without the shared lock beside it, gave the same figure in every row. A later
+clean-clone run at 0c90b34, after the model scripts came to share one process pool, gave the same figure in
+every row as well.
 Stage 1 (saichop_sc1 and saichop_ota1) is simulated from its extracted layout, with each device's fingers
 merged, and every other cell from its schematic, so the source column says "extracted stage 1" where a bench
 holds stage 1, "schematic" where it does not, and "model" for the real-number model, whose parameters come
@@ -158,8 +160,8 @@ CPU-minutes, which is the figure the budget is held to. The benches' own CPU fig
 CPU-minutes in `signoff/saichop.toml` and 4.6 in `signoff/saichop_stage1.toml`: 132.2 in `dc_transfer` (its
 model extraction included), 56.9 in `pole`, 15.7 in `ota1_gain`, 10.5 in `model`, 8.1 in `decimator_flow`
 and 16.8 in the rest. Each of the nine `dc_transfer` runs took 13.0 to 14.7 CPU-minutes. The run at 091e23a,
-with the same benches and figures, took 235.1 CPU-minutes by `times` in 1980 s (dc_transfer 119.0), so the
-figure moves by about 7% between runs. Either is over the 180 CPU-minutes that a 2-core machine allows,
+with the same benches and figures, took 235.1 CPU-minutes by `times` in 1980 s (dc_transfer 119.0), and the
+run at 0c90b34 took 259.3 in 2188 s (dc_transfer 138.8), so the figure moves by about 10% between runs. Each is over the 180 CPU-minutes that a 2-core machine allows,
 which stands in `signoff/pending` under `bench_cpu_budget`. The previous clean-clone run, at 63c9016, took
 184.9 CPU-minutes by `times` without the model, the flow and two of the faults. These are records, not
 timed tests.
