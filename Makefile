@@ -18,6 +18,8 @@ MODEL := model/saichop_model.sv
 
 CROSSINGS := slow_hot fast_cold fast_hot_low fast_wcs_passives slow_bcs_passives
 CROSSING_BENCHES := ron_sweep startup clock_order stage1_step loops
+# the whole modulator and OTA1's gain where the input pair has least headroom: 1.08 V and 110 C
+HOT_LOW_CROSSINGS := fast_hot_low slow_hot
 
 .PHONY: all netlists layout plots datasheet-plots sim signoff test crossings model-sweep clean decimator_bench decimator_reset \
         decimator_flow
@@ -115,6 +117,12 @@ crossings: netlists layout
 	@signoff sim benches/crossings.toml pole --corner slow_hot --samples 5 --out build/crossings/pole-slow_hot \
 	    > build/crossings/pole-slow_hot.log 2>&1 || echo "crossing slow_hot: pole failed"
 	@grep -E '^(row |pole )' build/crossings/pole-slow_hot.log || true
+	@for corner in $(HOT_LOW_CROSSINGS); do for bench in dc_transfer ota1_gain; do \
+	    echo "crossing $$corner: $$bench"; \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner \
+	        > build/crossings/$$bench-$$corner.log 2>&1 || echo "crossing $$corner: $$bench failed"; \
+	    grep -E "^(row |$$bench |dc_transfer: x)" build/crossings/$$bench-$$corner.log || true; \
+	done; done
 
 # decimator testbench around the model, and its reset test, in Icarus
 decimator_bench:

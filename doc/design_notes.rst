@@ -161,7 +161,7 @@ OTA1 gain collapses when hot
   53.2 dB at 110 C in the same bench and settled more slowly than the first cut at slow and fast (last
   entry of this section), so the schematic was returned to the first cut. The rebiased schematic is kept
   in the history of ``xschem/saichop_ota1.sch``. The next two entries were met while it was sized.
-  Attempts 3 to 7 under Open limits came after it, and attempt 7 is the schematic now.
+  Attempts 3 to 8 under Open limits came after it, and attempt 8 is the schematic now.
 
 Cascode replica with one wide finger
   Seen: a DC sweep of OTA1 alone with an ideal bias current (a scratch deck, not a project bench) at
@@ -183,11 +183,30 @@ Sink bias drop grew faster than Vdsat
 
 Summing-node CM range of OTA1
   The summing-node CM follows 1.5 V minus the input CM, so it moves from 0.75 V to 1.05 V when one input
-  line moves alone from 0.3 to 0.9 V. A DC sweep of the rebiased OTA1 alone (scratch deck) holds the tail, the
-  cascodes and more than 59 dB of gain at 0.75 V at every corner. At 1.05 V and slow, 110 C, the pair's
-  Vds falls 57 mV below Vdsat and the gain to 51.7 dB, because the tail rises with the input while the
-  folding node cannot rise above vdd less the source's Vsd. The range therefore needs a CM cancellation
-  on C1 in the frontend, which is not built.
+  line moves alone from 0.3 to 0.9 V. The tail rises with it, while the folding node cannot rise above vdd
+  less the source's Vsd, so the top of the range sets how much of the stack fits above the pair's drains
+  at 1.08 V (see the next entry). No CM cancellation on C1 is built.
+
+Input pair in triode at 1.08 V and 110 C
+  Seen: ``signoff sim benches/crossings.toml dc_transfer --corner fast_hot_low`` on the OTA1 of attempt 7
+  (Open limits) gave first complete sinc3 outputs of -0.4117 and +0.4674 FS at x = -0.5 and +0.5, an
+  error of 8.83% FS against 2%, and ``--corner slow_hot`` gave -0.4787 and +0.4875 FS, 2.13% FS. The same
+  bench with ``ota1_gain`` gave 34.7 dB at ``fast_hot_low`` and 48.7 dB at ``slow_hot``, at 110 C. A DC
+  sweep of OTA1 alone (scratch deck: schematic, bias current of the corner, output CM held at 0.54 V by a
+  servo on cmc, lowest incremental gain over +-0.3 V) gave 35.4 and 28.8 dB at ff, 1.08 V, 110 C with the
+  summing nodes at 0.9 and 1.05 V, and 50.9 and 37.9 dB at ss, 1.08 V, 110 C.
+  Cause: the input cascode's gate must sit a Vgs above the pair's drains, and at a 1.05 V summing-node CM
+  that is above a 1.08 V supply. vci stayed just under vdd, so the pair and its cascode were both in
+  triode, 92 to 197 mV under Vdsat at ff. The three corners of the sign-off never reach 1.08 V and 110 C
+  together, and ``stage1_step`` holds the input CM at 0.6 V, so no bench of CI saw it.
+  Fix: the input cascode and its vci stack are removed, so the pair's drains sit on the folding nodes.
+  The pair runs at L 0.3 um, whose higher threshold lets the drains sit lower at a 1.05 V CM. MBP4 at
+  6 um raises the folding nodes to 0.85 V at ff, 1.08 V, 110 C, where the pair is within 25 mV of Vdsat
+  at the 1.05 V CM, and the folding-source fingers are 24 um wide (with the vbp diode and the replica legs)
+  so that MPS keeps close to saturation there. MPC at 100/1 um wins back 2.6 dB of the folding-node
+  resistance that the pair's drains now load. Attempt 8 under Open limits gives the steps and the figures
+  of each bench. The function row then holds at both crossings (1.86% FS at ``fast_hot_low``, 1.18% FS at
+  ``slow_hot``), but the stage settles more slowly at slow (40.1 ns at -20 C against 31.5 ns before).
 
 Stage 1 does not settle at slow with the rebiased OTA1
   Seen: ``signoff sim signoff/saichop.toml stage1_step --corner slow -j 2``. At -20 C the operating point
@@ -1159,6 +1178,11 @@ Pole ring fitted while OTA1's output CM settled
   of 1.164% for stage 1 and 0.642% for stage 2, against 1.24% and 0.64% in the clean-clone CI at 63c9016,
   in 16.4 CPU-minutes of ngspice for the 30 samples. The mismatch samples at slow and fast were not rerun.
 
+  The OTA1 of attempt 8 (Open limits) settles lower: the same scratch copies read 0.2934, 0.3147 and
+  0.2715 V at typ, slow and fast after 25 cycles, and the same to 0.1 mV after 40 and 80 cycles, so the deck
+  now takes 0.293 - 0.180 (vdd - 1.2) V. ``signoff sim signoff/saichop.toml pole --corner typ --samples 0``
+  then gives stage 1 0.970% with an output CM of 0.522 V at the step and a fit residual of 0.0078%.
+
 Stalls at vdd were failures of the linear solver
   Seen: whole-modulator runs at reltol 1e-3 stopped with 'Timestep too small ... trouble with node "vdd"'
   at instants that moved with any change of the deck, and a stopped run was run again with 1 ns steps. A
@@ -1762,7 +1786,7 @@ OTA1 DC gain (row 1, at least 60 dB over +-0.3 V)
   cascode branch, as before) and the CMFB replica at 1/28. Only ``stage1_step`` at slow was run.
 
   Attempt 7: attempt 4 with the currents of attempt 6 and the input cascode at 80/1 um (see "Input
-  cascode gate held under vdd at slow" under OTAs). This is the schematic now in
+  cascode gate held under vdd at slow" under OTAs). It was the schematic in
   ``xschem/saichop_ota1.sch``. OTA1 takes about 0.61 mA at typ by its unit count, 109 uA more than the
   first cut in a DC operating point at typ and 27 C (scratch deck), so the modulator's power is
   expected near 1.03 mW. ``dc_transfer`` was not run, so that figure is not measured.
@@ -1799,6 +1823,52 @@ OTA1 DC gain (row 1, at least 60 dB over +-0.3 V)
   because the pair's gate is on VCMI, and the folding sources and sinks run near 0.2 V of Vdsat each.
   Options not tried are a lower VCMI, a pair with a higher threshold, and wider folding sources and
   sinks at a lower current density.
+
+  Attempt 8: the input cascode is removed (see "Input pair in triode at 1.08 V and 110 C" under OTAs),
+  because at 1.08 V and 110 C its gate would have to sit above vdd. The steps were taken one at a time in
+  a DC sweep of OTA1 alone (scratch deck, schematic, the corner's bias current, output CM held at 0.54 V),
+  which gives the lowest incremental gain over +-0.3 V with the summing nodes at 0.9 V / 1.05 V:
+
+  .. list-table:: DC sweep of OTA1 alone, lowest gain at a 0.9 V / 1.05 V summing-node CM
+     :header-rows: 1
+
+     * - Step
+       - ff, 1.08 V, 110 C
+       - ss, 1.08 V, 110 C
+       - typ, -20 C
+     * - attempt 7
+       - 35.4 / 28.8 dB
+       - 50.9 / 37.9 dB
+       - 61.0 / 63.8 dB
+     * - input cascode removed
+       - 39.9 / 31.1 dB
+       - 47.2 / 45.5 dB
+       - 58.8 / 59.6 dB
+     * - and MPS at 24 um fingers, MBP4 at 6 um
+       - 46.6 / 41.8 dB
+       - 51.2 / 51.2 dB
+       - 58.4 / 59.7 dB
+     * - and the pair at 160/0.5 um (not kept)
+       - 47.4 / 36.1 dB
+       - 52.2 / 51.1 dB
+       - 60.3 / 61.2 dB
+     * - and the pair at 80/0.3 um
+       - 46.2 / 42.9 dB
+       - 50.6 / 50.5 dB
+       - 58.2 / 59.2 dB
+     * - and MPC at 100/1 um (kept)
+       - 48.1 / 45.4 dB
+       - 53.4 / 53.4 dB
+       - 60.8 / 62.1 dB
+
+  A wider pair lowers its Vdsat, but its tail rises by as much, and its drains still have to sit above the
+  summing-node CM less its threshold, so it loses at the 1.05 V CM. NMOS cascodes at 152/2 um in place of
+  the MPC change gave 45.3 dB at ff, 1.08 V, 110 C, and were not kept. With the last step,
+  ``signoff sim signoff/saichop.toml ota1_gain --corner typ`` on the extracted OTA1 gives 60.5 dB at -20 C
+  and 52.8 dB at 110 C. The gain at 110 C still misses the row, because with the pair's drains on the
+  folding nodes the folding-node resistance falls with the pair's output conductance, and the folding
+  node cannot move up further at 1.08 V without taking MPS out of saturation. The gain-boosted OTA1 of
+  the plan is the next step.
 
 Stage 1 settling (row 2, at most 35 ns after a 0.4 V step, slow and fast at -20 and 110 C)
   Attempt 1: the first-cut OTA1 gives 41.9 ns at slow and -20 C, no settling at slow and 110 C, and 21.3
@@ -1847,6 +1917,51 @@ Stage 1 settling (row 2, at most 35 ns after a 0.4 V step, slow and fast at -20 
   110 C by 6.9 ns. At that crossing the output error still holds 76 mV 15 ns after the clock falls and then
   decays with a time constant of about 5.2 ns, and the pair and input cascode sit 50 mV and 2 mV under Vdsat
   in a DC sweep (scratch deck), so the remaining lever is the same headroom as in the gain row.
+
+  Attempt 8: the OTA1 of attempt 8 under the gain row, on its extraction. ``signoff sim
+  benches/crossings.toml stage1_step --corner fast_hot_low`` gives 20.8 and 21.7 ns at -20 and 110 C, but
+  at slow the stage settles in 40.1 and 41.4 ns, against 31.5 and 41.2 ns for attempt 7. The pair's drains
+  now load the folding nodes directly. Variants run with the same command at slow, each from attempt 8
+  with one change, in ns at -20 C / 110 C:
+
+  .. list-table:: ``stage1_step`` at slow, variants of attempt 8
+     :header-rows: 1
+
+     * - Variant
+       - settle_ns
+       - ``dc_transfer`` at ``fast_hot_low``
+     * - attempt 8 (MBP4 6 um, kept)
+       - 40.1 / 41.4
+       - 1.86% FS
+     * - MBP4 5 um
+       - 38.2 / 39.5
+       - 2.13% FS
+     * - MBP4 4 um
+       - 36.6 / 38.1
+       - 3.02% FS
+     * - MBP4 4 um, MPS at 16 um fingers
+       - 39.2 / 39.9
+       - not run
+     * - MBP4 4 um, MPS at 16 um fingers, MPC 50/0.5 um
+       - 41.5 / 40.7
+       - not run
+     * - MT at 44 units (6 units in the cascode branch)
+       - 39.5 / 38.4
+       - not run
+     * - MPC 75/0.75 um
+       - 41.0 / 40.8
+       - not run
+     * - MT at 44 units and MPC 75/0.75 um
+       - 40.2 / 38.5
+       - not run
+     * - the pair at L 0.5 um
+       - 41.4 / 42.4
+       - not run
+
+  A lower folding node (MBP4 narrower) settles faster at slow, where it keeps MPS saturated, but leaves
+  the pair in triode at ff, 1.08 V, 110 C and a 1.05 V CM, where the function row then fails. No variant
+  meets 35 ns at slow while the function row holds at ``fast_hot_low``. A folding-node level that follows
+  the summing-node CM, or the plan's boosted cascodes, would free the two corners from each other.
 
 OTA2 DC gain for the stage 2 pole error (row 3, within +-1%)
   The gain term of stage 2's pole error is about (1 + (C1b+Cdb+C2b+C3b+Cp)/C2b)/A = 4.7/A, so OTA2 needs
