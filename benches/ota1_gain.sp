@@ -45,6 +45,8 @@ save v(clk) v(rst) v(y1p) v(y1n) v(xstage1.sump) v(xstage1.sumn)
 * Vds and Vdsat of OTA1's signal path
 save @n.xstage1.xota.xmi1.nsg13_lv_nmos[vds] @n.xstage1.xota.xmi1.nsg13_lv_nmos[vdss]
 save @n.xstage1.xota.xmi2.nsg13_lv_nmos[vds] @n.xstage1.xota.xmi2.nsg13_lv_nmos[vdss]
+save @n.xstage1.xota.xmic1.nsg13_lv_nmos[vds] @n.xstage1.xota.xmic1.nsg13_lv_nmos[vdss]
+save @n.xstage1.xota.xmic2.nsg13_lv_nmos[vds] @n.xstage1.xota.xmic2.nsg13_lv_nmos[vdss]
 save @n.xstage1.xota.xmt.nsg13_lv_nmos[vds] @n.xstage1.xota.xmt.nsg13_lv_nmos[vdss]
 save @n.xstage1.xota.xmps1.nsg13_lv_pmos[vds] @n.xstage1.xota.xmps1.nsg13_lv_pmos[vdss]
 save @n.xstage1.xota.xmps2.nsg13_lv_pmos[vds] @n.xstage1.xota.xmps2.nsg13_lv_pmos[vdss]
@@ -63,6 +65,8 @@ wrdata staircase.txt v(clk) v(rst) v(y1p,y1n) v(xstage1.sump,xstage1.sumn)
 * saturation margin of OTA1's signal path, PMOS values taken by magnitude
 let margin_mi1 = abs(@n.xstage1.xota.xmi1.nsg13_lv_nmos[vds]) - abs(@n.xstage1.xota.xmi1.nsg13_lv_nmos[vdss])
 let margin_mi2 = abs(@n.xstage1.xota.xmi2.nsg13_lv_nmos[vds]) - abs(@n.xstage1.xota.xmi2.nsg13_lv_nmos[vdss])
+let margin_mic1 = abs(@n.xstage1.xota.xmic1.nsg13_lv_nmos[vds]) - abs(@n.xstage1.xota.xmic1.nsg13_lv_nmos[vdss])
+let margin_mic2 = abs(@n.xstage1.xota.xmic2.nsg13_lv_nmos[vds]) - abs(@n.xstage1.xota.xmic2.nsg13_lv_nmos[vdss])
 let margin_mt = abs(@n.xstage1.xota.xmt.nsg13_lv_nmos[vds]) - abs(@n.xstage1.xota.xmt.nsg13_lv_nmos[vdss])
 let margin_mps1 = abs(@n.xstage1.xota.xmps1.nsg13_lv_pmos[vds]) - abs(@n.xstage1.xota.xmps1.nsg13_lv_pmos[vdss])
 let margin_mps2 = abs(@n.xstage1.xota.xmps2.nsg13_lv_pmos[vds]) - abs(@n.xstage1.xota.xmps2.nsg13_lv_pmos[vdss])
@@ -75,7 +79,7 @@ let margin_mns2 = abs(@n.xstage1.xota.xmns2.nsg13_lv_nmos[vds]) - abs(@n.xstage1
 let margin_mnf1 = abs(@n.xstage1.xota.xmnf1.nsg13_lv_nmos[vds]) - abs(@n.xstage1.xota.xmnf1.nsg13_lv_nmos[vdss])
 let margin_mnf2 = abs(@n.xstage1.xota.xmnf2.nsg13_lv_nmos[vds]) - abs(@n.xstage1.xota.xmnf2.nsg13_lv_nmos[vdss])
 set wr_vecnames
-wrdata margins.txt margin_mi1 margin_mi2 margin_mt margin_mps1 margin_mps2 margin_mpc1 margin_mpc2 margin_mnc1 margin_mnc2 margin_mns1 margin_mns2 margin_mnf1 margin_mnf2
+wrdata margins.txt margin_mi1 margin_mi2 margin_mic1 margin_mic2 margin_mt margin_mps1 margin_mps2 margin_mpc1 margin_mpc2 margin_mnc1 margin_mnc2 margin_mns1 margin_mns2 margin_mnf1 margin_mnf2
 unset wr_vecnames
 shell python3 $ROOT/scripts/process_cpu.py
 .endc

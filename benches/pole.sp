@@ -54,10 +54,10 @@ xcomparator vddd 0 y2n y2p strobe qtest qbtest saichop_comparator
 * Start every output and summing node at its CM, so each CMFB hold capacitor starts with its settled charge
 * and the operating point has no floating node.
 .ic v(y1p)=0.54 v(y1n)=0.54 v(sum1p)=0.9 v(sum1n)=0.9
-* Start OTA1's CMFB hold node where 25 reset cycles of this bench leave it (0.315, 0.293 and 0.272 V at
+* Start OTA1's CMFB hold node where 25 reset cycles of this bench leave it (0.338, 0.319 and 0.300 V at
 * slow, typ and fast), so the ring is fitted with the output CM at 0.54 V. The level falls linearly with
 * the corners' supplies, which is all of the corner that the deck sees.
-.ic v(xota1.cmc)={0.293 - 0.180*(vdd - 1.2)}
+.ic v(xota1.cmc)={0.319 - 0.158*(vdd - 1.2)}
 .ic v(yl2p)=0.6 v(yl2n)=0.6 v(y2p)=0.6 v(y2n)=0.6 v(sum2p)=0.9 v(sum2n)=0.9
 
 .control

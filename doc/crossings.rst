@@ -76,15 +76,15 @@ say which run made which lines.
      - met
    * - ``slow_hot``
      - ``stage1_step``
-     - 0.40 V step in 40.1 ns at -20 C and 41.4 ns at 110 C (the -0.66 and -0.65 V steps in 47.7 and 44.9 ns)
-     - ``stage1_settling`` missed, as at slow
+     - 0.40 V step in 33.4 ns at -20 C and 40.6 ns at 110 C (the -0.65 V step in 36.9 and 44.4 ns)
+     - ``stage1_settling`` missed at 110 C, as at slow
    * - ``slow_hot``
      - ``dc_transfer``
-     - outputs -0.4902, +0.0001 and +0.4882 FS, 1.18% FS; model agreement 0.12% FS
-     - met
+     - outputs -0.4787, 0 and +0.4875 FS, 2.13% FS; model agreement 1.04% FS
+     - ``function`` missed
    * - ``slow_hot``
      - ``ota1_gain``
-     - 60.9 dB at -20 C and 51.6 dB at 110 C
+     - 60.8 dB at -20 C and 48.7 dB at 110 C
      - ``ota1_dc_gain`` missed at 110 C
    * - ``slow_hot``
      - ``loops``
@@ -124,16 +124,16 @@ say which run made which lines.
      - met
    * - ``fast_hot_low``
      - ``stage1_step``
-     - 0.40 V step in 20.8 ns at -20 C and 21.7 ns at 110 C (the -0.66 and -0.64 V steps in 28.0 and 34.4 ns)
+     - 0.40 V step in 19.3 ns at -20 C, 0.36 V step in 30.5 ns at 110 C (the largest steps, -0.66 and -0.58 V, in 25.3 and 28.6 ns)
      - met
    * - ``fast_hot_low``
      - ``dc_transfer``
-     - outputs -0.4814, 0 and +0.4824 FS, 1.86% FS; the bench then stops on the model's noise extraction
-     - met by the outputs, no row value (``signoff/pending``)
+     - outputs -0.4117, 0 and +0.4674 FS, 8.83% FS; the bench then stops on the model's noise extraction
+     - ``function`` missed (no row value)
    * - ``fast_hot_low``
      - ``ota1_gain``
-     - 58.7 dB at -20 C and 43.1 dB at 110 C
-     - ``ota1_dc_gain`` missed at both temperatures
+     - 60.2 dB at -20 C and 34.7 dB at 110 C
+     - ``ota1_dc_gain`` missed at 110 C
    * - ``fast_hot_low``
      - ``loops``
      - OTA1 86.5 deg differential and 102.8 deg CM, OTA2 84.4 and 82.3 deg, output CMs 0.540 and 0.600 V
@@ -172,8 +172,8 @@ say which run made which lines.
      - met
    * - ``slow_bcs_passives``
      - ``stage1_step``
-     - 0.40 V step in 26.3 ns at -20 C and 36.0 ns at 110 C (the -0.66 and -0.65 V steps in 33.6 and 36.7 ns)
-     - ``stage1_settling`` missed at 110 C
+     - 0.40 V step in 23.0 ns at -20 C and 34.7 ns at 110 C (the -0.66 and -0.65 V steps in 25.9 and 37.6 ns)
+     - met, 0.3 ns under the limit at 110 C
    * - ``slow_bcs_passives``
      - ``loops``
      - OTA1 84.5 deg differential and 108.0 deg CM, OTA2 82.6 and 83.4 deg, output CMs 0.540 and 0.600 V
@@ -194,28 +194,25 @@ benches/crossings.toml pole --corner slow_hot --samples 5 -j 2 --out build/cross
 2026-12-21. Stage 1 misses its row there as it does at typ, slow and fast (``signoff/pending``,
 ``stage1_pole_error``).
 
-The ``loops`` lines at every crossing and the ``stage1_step`` lines at ``fast_cold`` and
-``fast_wcs_passives`` come from the OTA1 of attempt 7 (Design notes, Open
-limits), which still had its input cascode, run on 2026-12-21 one at a time with ``signoff sim
-benches/crossings.toml BENCH --corner CROSSING -j 2 --out build/crossings/BENCH-CROSSING``. They were not
-run again on the OTA1 of attempt 8.
+The ``stage1_step`` and ``loops`` lines at every crossing come from the OTA1 of attempt 7 (Design notes,
+Open limits), run on 2026-12-21 one at a time with ``signoff sim benches/crossings.toml BENCH --corner
+CROSSING -j 2 --out build/crossings/BENCH-CROSSING``. They replace the ``slow_hot`` lines of the first
+run, which were made on the first-cut OTA1 (41.5 and 47.2 ns, and an OTA1 output CM of 0.500 V).
 
-The ``dc_transfer``, ``ota1_gain`` and ``stage1_step`` lines at ``fast_hot_low`` and ``slow_hot``, and
-the ``stage1_step`` line at ``slow_bcs_passives``, come from
-the OTA1 of attempt 8, without the input cascode, run on 2026-12-22 with ``signoff sim
-benches/crossings.toml BENCH --corner CROSSING``, stage 1 extracted. On the OTA1 of attempt 7 the same
-commands gave -0.4117 and +0.4674 FS (8.83% FS) at ``fast_hot_low`` and -0.4787 and +0.4875 FS (2.13%
-FS) at ``slow_hot``, and 60.2 / 34.7 dB and 60.8 / 48.7 dB for ``ota1_gain`` at -20 / 110 C, because the
-input pair was in triode (Design notes, Input pair in triode at 1.08 V and 110 C). At ``fast_hot_low``
-``dc_transfer`` prints its transistor outputs but exits with an error, before and after the change,
-because the model's noise extraction there finds the S-phase density of stage 1 3.6 times higher at
-1 kHz than at 1 MHz and refuses to sum it. The function row therefore has no value from the bench at
-that crossing, and ``signoff/pending`` lists it.
+The ``dc_transfer`` and ``ota1_gain`` lines come from ``signoff sim benches/crossings.toml BENCH --corner
+CROSSING`` on 2026-12-22, on the OTA1 of attempt 7 with stage 1 extracted. Both crossings miss the function
+row, because OTA1's input pair is in triode when the summing-node CM reaches 1.05 V at x = -0.5 (Design
+notes, Input pair in triode at 1.08 V and 110 C). At ``fast_hot_low`` ``dc_transfer`` prints its
+transistor outputs and then exits with an error, because the model's noise extraction there finds the
+S-phase density of stage 1 3.6 times higher at 1 kHz than at 1 MHz and refuses to sum it, so the row gets
+no value from the bench. The OTA1 of attempt 8, without the input cascode, gave 1.86% and 1.18% FS at the
+two crossings, but was not kept (Design notes, Open limits). Both cases are listed in ``signoff/pending``.
 
 The settling row names its two temperatures, so ``stage1_step`` runs at -20 and 110 C at every crossing
 and only the process, supply and passives of the crossing apply. Its figures at ``slow_hot`` and
-``fast_cold`` are therefore those of the slow and fast sign-off corners. At ``slow_hot`` it misses at both
-temperatures, 40.1 and 41.4 ns against 35 ns, with the cause of the miss at slow (Design notes, Open
-limits, stage 1 settling). ``slow_bcs_passives`` misses at 110 C by 1.0 ns on the OTA1 of attempt 8, where attempt 7 met it with
-0.3 ns to spare, and ``fast_hot_low`` meets it with 13 ns to spare.``loops`` meets both margins of both OTAs at every crossing on the OTA1 of attempt 7, and
-holds OTA1's output CM at 0.540 V.
+``fast_cold`` are therefore those of the slow and fast sign-off corners. The only miss is at ``slow_hot``
+and 110 C, 40.6 ns against 35 ns, with the cause of the miss at slow (Design notes, Open limits, stage 1
+settling). ``slow_bcs_passives`` meets the row with 0.3 ns to spare at 110 C, and its -0.65 V step,
+which the row does not judge, takes 37.6 ns there. At ``fast_hot_low`` and 110 C the step nearest 0.4 V
+is 0.36 V, inside the 0.05 V that the measurement accepts. ``loops`` meets both margins of both OTAs at
+every crossing, and holds OTA1's output CM at 0.540 V.

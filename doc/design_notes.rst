@@ -161,7 +161,7 @@ OTA1 gain collapses when hot
   53.2 dB at 110 C in the same bench and settled more slowly than the first cut at slow and fast (last
   entry of this section), so the schematic was returned to the first cut. The rebiased schematic is kept
   in the history of ``xschem/saichop_ota1.sch``. The next two entries were met while it was sized.
-  Attempts 3 to 8 under Open limits came after it, and attempt 8 is the schematic now.
+  Attempts 3 to 8 under Open limits came after it, and attempt 7 is the schematic now.
 
 Cascode replica with one wide finger
   Seen: a DC sweep of OTA1 alone with an ideal bias current (a scratch deck, not a project bench) at
@@ -185,7 +185,8 @@ Summing-node CM range of OTA1
   The summing-node CM follows 1.5 V minus the input CM, so it moves from 0.75 V to 1.05 V when one input
   line moves alone from 0.3 to 0.9 V. The tail rises with it, while the folding node cannot rise above vdd
   less the source's Vsd, so the top of the range sets how much of the stack fits above the pair's drains
-  at 1.08 V (see the next entry). No CM cancellation on C1 is built.
+  at 1.08 V (see the next entry). The range needs a CM cancellation on C1 in the frontend or an input
+  stage that fits it, and neither is built.
 
 Input pair in triode at 1.08 V and 110 C
   Seen: ``signoff sim benches/crossings.toml dc_transfer --corner fast_hot_low`` on the OTA1 of attempt 7
@@ -199,14 +200,16 @@ Input pair in triode at 1.08 V and 110 C
   that is above a 1.08 V supply. vci stayed just under vdd, so the pair and its cascode were both in
   triode, 92 to 197 mV under Vdsat at ff. The three corners of the sign-off never reach 1.08 V and 110 C
   together, and ``stage1_step`` holds the input CM at 0.6 V, so no bench of CI saw it.
-  Fix: the input cascode and its vci stack are removed, so the pair's drains sit on the folding nodes.
-  The pair runs at L 0.3 um, whose higher threshold lets the drains sit lower at a 1.05 V CM. MBP4 at
-  6 um raises the folding nodes to 0.85 V at ff, 1.08 V, 110 C, where the pair is within 25 mV of Vdsat
-  at the 1.05 V CM, and the folding-source fingers are 24 um wide (with the vbp diode and the replica legs)
-  so that MPS keeps close to saturation there. MPC at 100/1 um wins back 2.6 dB of the folding-node
-  resistance that the pair's drains now load. Attempt 8 under Open limits gives the steps and the figures
-  of each bench. The function row then holds at both crossings (1.86% FS at ``fast_hot_low``, 1.18% FS at
-  ``slow_hot``), but the stage settles more slowly at slow (40.1 ns at -20 C against 31.5 ns before).
+  Fix: not kept. Attempt 8 under Open limits removes the input cascode and its vci stack, so the pair's
+  drains sit on the folding nodes, runs the pair at L 0.3 um (a higher threshold lets the drains sit
+  lower), raises the folding nodes with MBP4 at 6 um and 24 um folding-source fingers, and wins back
+  folding-node resistance with MPC at 100/1 um. On the extracted stage 1 it holds the function row at both
+  crossings (1.86% FS at ``fast_hot_low``, 1.18% FS at ``slow_hot``) and settles in 21.7 ns at
+  ``fast_hot_low`` and 110 C, but at slow it settles in 40.1 ns at -20 C against 31.5 ns, and the model's
+  noise extraction inside ``dc_transfer`` at slow then stops on a 1.25 uA tie current, so the function
+  row at slow gets no value. The schematic stays at attempt 7, and the cases at 1.08 V and 110 C are
+  listed in ``signoff/pending``. A folding-node level that follows the summing-node CM, or the boosted
+  cascodes of the plan, is the next step.
 
 Stage 1 does not settle at slow with the rebiased OTA1
   Seen: ``signoff sim signoff/saichop.toml stage1_step --corner slow -j 2``. At -20 C the operating point
@@ -1178,11 +1181,6 @@ Pole ring fitted while OTA1's output CM settled
   of 1.164% for stage 1 and 0.642% for stage 2, against 1.24% and 0.64% in the clean-clone CI at 63c9016,
   in 16.4 CPU-minutes of ngspice for the 30 samples. The mismatch samples at slow and fast were not rerun.
 
-  The OTA1 of attempt 8 (Open limits) settles lower: the same scratch copies read 0.2934, 0.3147 and
-  0.2715 V at typ, slow and fast after 25 cycles, and the same to 0.1 mV after 40 and 80 cycles, so the deck
-  now takes 0.293 - 0.180 (vdd - 1.2) V. ``signoff sim signoff/saichop.toml pole --corner typ --samples 0``
-  then gives stage 1 0.970% with an output CM of 0.522 V at the step and a fit residual of 0.0078%.
-
 Stalls at vdd were failures of the linear solver
   Seen: whole-modulator runs at reltol 1e-3 stopped with 'Timestep too small ... trouble with node "vdd"'
   at instants that moved with any change of the deck, and a stopped run was run again with 1 ns steps. A
@@ -1786,7 +1784,7 @@ OTA1 DC gain (row 1, at least 60 dB over +-0.3 V)
   cascode branch, as before) and the CMFB replica at 1/28. Only ``stage1_step`` at slow was run.
 
   Attempt 7: attempt 4 with the currents of attempt 6 and the input cascode at 80/1 um (see "Input
-  cascode gate held under vdd at slow" under OTAs). It was the schematic in
+  cascode gate held under vdd at slow" under OTAs). This is the schematic now in
   ``xschem/saichop_ota1.sch``. OTA1 takes about 0.61 mA at typ by its unit count, 109 uA more than the
   first cut in a DC operating point at typ and 27 C (scratch deck), so the modulator's power is
   expected near 1.03 mW. ``dc_transfer`` was not run, so that figure is not measured.
@@ -1824,8 +1822,8 @@ OTA1 DC gain (row 1, at least 60 dB over +-0.3 V)
   Options not tried are a lower VCMI, a pair with a higher threshold, and wider folding sources and
   sinks at a lower current density.
 
-  Attempt 8: the input cascode is removed (see "Input pair in triode at 1.08 V and 110 C" under OTAs),
-  because at 1.08 V and 110 C its gate would have to sit above vdd. The steps were taken one at a time in
+  Attempt 8 (not kept): the input cascode is removed (see "Input pair in triode at 1.08 V and 110 C"
+  under OTAs), because at 1.08 V and 110 C its gate would have to sit above vdd. The steps were taken one at a time in
   a DC sweep of OTA1 alone (scratch deck, schematic, the corner's bias current, output CM held at 0.54 V),
   which gives the lowest incremental gain over +-0.3 V with the summing nodes at 0.9 V / 1.05 V:
 
@@ -1856,7 +1854,7 @@ OTA1 DC gain (row 1, at least 60 dB over +-0.3 V)
        - 46.2 / 42.9 dB
        - 50.6 / 50.5 dB
        - 58.2 / 59.2 dB
-     * - and MPC at 100/1 um (kept)
+     * - and MPC at 100/1 um (attempt 8)
        - 48.1 / 45.4 dB
        - 53.4 / 53.4 dB
        - 60.8 / 62.1 dB
@@ -1864,11 +1862,17 @@ OTA1 DC gain (row 1, at least 60 dB over +-0.3 V)
   A wider pair lowers its Vdsat, but its tail rises by as much, and its drains still have to sit above the
   summing-node CM less its threshold, so it loses at the 1.05 V CM. NMOS cascodes at 152/2 um in place of
   the MPC change gave 45.3 dB at ff, 1.08 V, 110 C, and were not kept. With the last step,
-  ``signoff sim signoff/saichop.toml ota1_gain --corner typ`` on the extracted OTA1 gives 60.5 dB at -20 C
-  and 52.8 dB at 110 C. The gain at 110 C still misses the row, because with the pair's drains on the
-  folding nodes the folding-node resistance falls with the pair's output conductance, and the folding
-  node cannot move up further at 1.08 V without taking MPS out of saturation. The gain-boosted OTA1 of
-  the plan is the next step.
+  ``signoff sim signoff/saichop.toml ota1_gain --corner CORNER`` on the extracted OTA1 gives 60.50, 60.90
+  and 60.93 dB at -20 C and 52.80, 51.64 and 52.70 dB at 110 C at typ, slow and fast, and ``signoff sim
+  benches/crossings.toml ota1_gain`` gives 58.7 / 43.1 dB at ``fast_hot_low`` and 60.9 / 51.6 dB at
+  ``slow_hot`` (-20 / 110 C). With the pair's drains on the folding nodes the folding-node resistance
+  falls with the pair's output conductance, and the folding node cannot move up further at 1.08 V without
+  taking MPS out of saturation. Attempt 8 was not kept, because of the settling at slow (below) and the
+  model's noise extraction at slow (OTAs, Input pair in triode at 1.08 V and 110 C). Its ``dc_transfer``
+  figures were 0.96% FS at typ, 1.17% FS at slow (outputs -0.4883 and +0.4921 FS, no row value) and 1.19%
+  FS at fast, with 1.03 mW at typ, and ``noise`` at fast gave 135.6 uVrms. ``loops`` at fast gave 76.6 deg
+  differential and 104.3 deg CM for OTA1, and ``pole`` at typ without mismatch gave 0.970% for stage 1
+  with cmc started at 0.293 - 0.180 (vdd - 1.2) V, the level that 25 reset cycles of that OTA1 reach.
 
 Stage 1 settling (row 2, at most 35 ns after a 0.4 V step, slow and fast at -20 and 110 C)
   Attempt 1: the first-cut OTA1 gives 41.9 ns at slow and -20 C, no settling at slow and 110 C, and 21.3
@@ -1918,7 +1922,7 @@ Stage 1 settling (row 2, at most 35 ns after a 0.4 V step, slow and fast at -20 
   decays with a time constant of about 5.2 ns, and the pair and input cascode sit 50 mV and 2 mV under Vdsat
   in a DC sweep (scratch deck), so the remaining lever is the same headroom as in the gain row.
 
-  Attempt 8: the OTA1 of attempt 8 under the gain row, on its extraction. ``signoff sim
+  Attempt 8 (not kept): the OTA1 of attempt 8 under the gain row, on its extraction. ``signoff sim
   benches/crossings.toml stage1_step --corner fast_hot_low`` gives 20.8 and 21.7 ns at -20 and 110 C, but
   at slow the stage settles in 40.1 and 41.4 ns, against 31.5 and 41.2 ns for attempt 7. The pair's drains
   now load the folding nodes directly. Variants run with the same command at slow, each from attempt 8
@@ -1930,7 +1934,7 @@ Stage 1 settling (row 2, at most 35 ns after a 0.4 V step, slow and fast at -20 
      * - Variant
        - settle_ns
        - ``dc_transfer`` at ``fast_hot_low``
-     * - attempt 8 (MBP4 6 um, kept)
+     * - attempt 8 (MBP4 6 um)
        - 40.1 / 41.4
        - 1.86% FS
      * - MBP4 5 um

@@ -266,8 +266,8 @@ reran one pole sample with 25 reset cycles, and ran a clean-clone CI. It found f
        0.73 V at typ against 0.54 V) while the ring was fitted. One typ sample read 0.983% with a fit
        residual of 0.048%, and 0.917% with 0.006% after 25 reset cycles.
      - moderate
-     - The pole bench starts OTA1's CMFB hold node (cmc) at the level that 25 reset cycles reach, 0.315,
-       0.293 and 0.272 V at slow, typ and fast, as a function of the supply. The output CM at the step is
+     - The pole bench starts OTA1's CMFB hold node (cmc) at the level that 25 reset cycles reach, 0.338,
+       0.319 and 0.300 V at slow, typ and fast, as a function of the supply. The output CM at the step is
        then 0.52 to 0.54 V and the fit residual 0.002 to 0.015%.
      - ``pole`` at every corner, with the fit residual printed.
    * - DR-27
@@ -284,5 +284,5 @@ reran one pole sample with 25 reset cycles, and ran a clean-clone CI. It found f
      - At ff, 1.08 V, 110 C the input cascode's gate would exceed vdd, so the pair sits in triode and the
        transfer errs 8.8% FS.
      - serious
-     - Input cascode removed, folding nodes raised.
-     - ``make crossings``: ``dc_transfer``, ``ota1_gain`` at ``fast_hot_low``, ``slow_hot``.
+     - Not built: dropping the input cascode slows stage 1 at slow.
+     - ``make crossings`` (``signoff/pending``).

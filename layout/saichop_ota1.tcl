@@ -263,8 +263,8 @@ proc capacitors {x_left caps} {
 
 # channel tracks, top to bottom: nets dropped from above, shared nets, nets dropped from below
 set tracks {
-    sump vss sumn tail ibias rtail rfold sinkp sinkn xcn rsink s t
-    vcn vbp foldp foldn vcp vbcm outp cmc outn vrefp vrefn
+    sump vss sumn dinp dinn tail ibias rtail rdin xci sinkp sinkn xcn rsink s t
+    vcn vbp vci rfold foldp vcp foldn vbcm outp cmc outn vrefp vrefn
     rp1 rp2 rp3 rp4 rp5 xp rn1 rn2 rn3 rn4 rn5 xn
     sb tb xcp vdd
 }
@@ -314,8 +314,17 @@ set x [group $x {
 
 # input pair, common centroid
 set x [group $x [pattern {A B B A A B B A A B B A A B B A A B B A} \
-    {MI1 nmos 8 0.3 1 foldp tail sump} {MI2 nmos 8 0.3 1 foldn tail sumn} {dummy nmos 8 0.3 1 vss vss vss}]]
+    {MI1 nmos 8 0.5 1 dinp tail sump} {MI2 nmos 8 0.5 1 dinn tail sumn} {dummy nmos 8 0.5 1 vss vss vss}]]
 
+# input cascodes
+set x [group $x [pattern {A B B A A B B A A B B A A B B A} \
+    {MIC1 nmos 10 1 1 foldp dinp vci} {MIC2 nmos 10 1 1 foldn dinn vci} {dummy nmos 10 1 1 vss vss vss}]]
+
+# cascode bias replicas
+set x [group $x {{MBI3 nmos 10 1 1 vci xci vci}}]
+set x [group $x {{MBI4 nmos 0.8 1 1 xci tail vci}}]
+set x [group $x {{MR7 nmos 2.86 1 1 rfold rdin vci}}]
+set x [group $x {{MR2 nmos 2.86 0.5 1 rdin rtail vrefp}}]
 
 # NMOS cascodes
 set x [group $x [pattern {A B B A A B B A A B B A A B B A} \
@@ -335,49 +344,37 @@ set x [group $x {{MBN3 nmos 9.5 1 1 vcn xcn vcn}}]
 set x [group $x {{MBN4 nmos 5 4 1 xcn vss vcn}}]
 set x [group $x {{MR5 nmos 2.71 1 1 vbcm rsink vcn}}]
 set x [group $x {{MR6 nmos 2.29 2 1 rsink vss vbcm}}]
-
-# pair replica of the CMFB bias, at the end of the row where its drops clear those from below
-set x [group $x {{MR2 nmos 2.86 0.3 1 rfold rtail vrefp}}]
 set above_end $x
 
 # PMOS below the channel
 beside below
 set x 0
-set x [group $x {{MBP3 pmos 20 1 1 vcp xcp vcp}}]
-set x [group $x {{MBP4 pmos 6 2 1 xcp vdd vcp}}]
-set x [group $x {{MR4 pmos 3.58 1 1 vbcm rfold vcp}}]
+set x [group $x {{MBP3 pmos 10 0.5 1 vcp xcp vcp}}]
+set x [group $x {{MBP4 pmos 4 2 1 xcp vdd vcp}}]
+set x [group $x {{MR4 pmos 1.79 0.5 1 vbcm rfold vcp}}]
 
 # vbp mirror legs, one folding-source finger each
 set x [group $x {
-    {dummy pmos 24 2 1 vdd vdd vdd}
-    {MB2 pmos 24 2 1 vbp vdd vbp}
-    {MB5 pmos 24 2 1 vcn vdd vbp}
-    {MR1 pmos 24 2 1 rfold vdd vbp}
-    {dummy pmos 24 2 1 vdd vdd vdd}
+    {dummy pmos 16 2 1 vdd vdd vdd}
+    {MB2 pmos 16 2 1 vbp vdd vbp}
+    {MB5 pmos 16 2 1 vcn vdd vbp}
+    {MBI1 pmos 16 2 2 vdd vci vbp}
+    {MR1 pmos 16 2 1 rfold vdd vbp}
+    {dummy pmos 16 2 1 vdd vdd vdd}
 }]
 
 # folding sources, common centroid
 set x [group $x [pattern {A B B A A B B A A B B A A B B A A B B A A B B A A B B A} \
-    {MPS1 pmos 24 2 2 vdd foldp vbp} {MPS2 pmos 24 2 2 vdd foldn vbp} {dummy pmos 24 2 1 vdd vdd vdd}]]
+    {MPS1 pmos 16 2 2 vdd foldp vbp} {MPS2 pmos 16 2 2 vdd foldn vbp} {dummy pmos 16 2 1 vdd vdd vdd}]]
 
 # PMOS cascodes
 set x [group $x [pattern {A B A B A B A B A B} \
-    {MPC1 pmos 20 1 1 foldp outp vcp} {MPC2 pmos 20 1 1 foldn outn vcp} {dummy pmos 20 1 1 vdd vdd vdd}]]
+    {MPC1 pmos 10 0.5 1 foldp outp vcp} {MPC2 pmos 10 0.5 1 foldn outn vcp} {dummy pmos 10 0.5 1 vdd vdd vdd}]]
 set below_end $x
 
-# CMFB capacitors below the channel, under the sinks, top plate first as the schematic gives them
-beside below
-set caps {{CS1 14.1 cmc outp} {CS2 14.1 cmc outn}}
-foreach half {p n} {
-    foreach unit {1 2 3 4 5} {
-        lappend caps [list CR$half$unit 3.1 x$half r$half$unit]
-    }
-}
-set caps_end [capacitors $below_end $caps]
-
-# CMFB switches at the right end, clear of the capacitors, the NMOS of each switch above its PMOS so
-# that both drop onto the same tracks at the same places: each reference unit to the output in S and
-# to its reference in T, and each side's xp or xn to cmc in S and to vbcm in T
+# CMFB switches at the right end, the NMOS of each switch above its PMOS so that both drop onto the
+# same tracks at the same places: each reference unit to the output in S and to its reference in T,
+# and each side's xp or xn to cmc in S and to vbcm in T
 set switches {}
 foreach half {p n} {
     foreach unit {1 2 3 4 5} reference {vrefp vrefp vrefn vrefn vrefn} {
@@ -396,8 +393,18 @@ foreach model {nmos pmos} where {above below} {
             lappend row [list MP$name pmos 1 0.13 1 $a $b $p_gate]
         }
     }
-    group [expr {max($above_end, $caps_end)}] $row
+    group [expr {max($above_end, $below_end)}] $row
 }
+
+# CMFB capacitors below the channel, under the sinks, top plate first as the schematic gives them
+beside below
+set caps {{CS1 14.1 cmc outp} {CS2 14.1 cmc outn}}
+foreach half {p n} {
+    foreach unit {1 2 3 4 5} {
+        lappend caps [list CR$half$unit 3.1 x$half r$half$unit]
+    }
+}
+capacitors $below_end $caps
 
 # channel tracks over the span of their drops, ports labelled at their left ends
 foreach net $tracks {

@@ -174,13 +174,14 @@ N -240 480 -120 480 {lab=rp3}
 N -240 880 -240 910 {lab=rn3}
 N -240 880 -120 880 {lab=rn3}
 N -200 -800 -200 -730 {lab=foldp}
-N -200 -670 -200 -630 {lab=foldp}
-N -200 -630 -200 -590 {lab=foldp}
+N -200 -670 -200 -630 {lab=dinp}
+N -200 -630 -200 -590 {lab=dinp}
 N -200 -530 -200 -460 {lab=tail}
 N -200 -460 -100 -460 {lab=tail}
 N -180 -400 -180 -330 {lab=sinkp}
 N -180 -270 -180 -160 {lab=vss}
 N -180 -160 0 -160 {lab=vss}
+N -160 -700 -60 -700 {lab=vci}
 N -120 480 -120 510 {lab=rp3}
 N -120 570 -120 600 {lab=vss}
 N -120 880 -120 910 {lab=rn3}
@@ -188,7 +189,19 @@ N -120 970 -120 1000 {lab=vss}
 N -100 -460 0 -460 {lab=tail}
 N -100 360 280 360 {lab=xp}
 N -100 760 280 760 {lab=xn}
+N -60 -700 -60 -640 {lab=vci}
+N -60 -700 0 -700 {lab=vci}
+N -60 -640 -60 -530 {lab=vci}
+N -60 -640 -40 -640 {lab=vci}
+N -60 -530 -40 -530 {lab=vci}
+N 0 -1000 0 -910 {lab=vdd}
 N 0 -1000 400 -1000 {lab=vdd}
+N 0 -850 0 -700 {lab=vci}
+N 0 -700 0 -670 {lab=vci}
+N 0 -700 60 -700 {lab=vci}
+N 0 -610 0 -585 {lab=xci}
+N 0 -585 0 -560 {lab=xci}
+N 0 -500 0 -460 {lab=tail}
 N 0 -460 0 -330 {lab=tail}
 N 0 -460 100 -460 {lab=tail}
 N 0 -270 0 -160 {lab=vss}
@@ -201,7 +214,9 @@ N 40 880 40 910 {lab=rn4}
 N 40 880 180 880 {lab=rn4}
 N 40 970 40 1010 {lab=outn}
 N 40 970 180 970 {lab=outn}
+N 60 -700 110 -700 {lab=vci}
 N 100 -460 200 -460 {lab=tail}
+N 110 -700 160 -700 {lab=vci}
 N 180 -400 180 -330 {lab=sinkn}
 N 180 -400 290 -400 {lab=sinkn}
 N 180 -270 180 -160 {lab=vss}
@@ -212,8 +227,8 @@ N 180 880 180 910 {lab=rn4}
 N 180 880 230 880 {lab=rn4}
 N 200 -800 200 -730 {lab=foldn}
 N 200 -800 300 -800 {lab=foldn}
-N 200 -670 200 -630 {lab=foldn}
-N 200 -630 200 -590 {lab=foldn}
+N 200 -670 200 -630 {lab=dinn}
+N 200 -630 200 -590 {lab=dinn}
 N 200 -530 200 -460 {lab=tail}
 N 230 480 280 480 {lab=rp4}
 N 230 880 280 880 {lab=rn4}
@@ -300,8 +315,8 @@ N 1040 1240 1040 1270 {lab=outp}
 N 1040 1330 1040 1360 {lab=vss}
 N 1040 1360 1180 1360 {lab=vss}
 N 1120 -800 1120 -730 {lab=rfold}
-N 1120 -670 1120 -630 {lab=rfold}
-N 1120 -630 1120 -590 {lab=rfold}
+N 1120 -670 1120 -630 {lab=rdin}
+N 1120 -630 1120 -590 {lab=rdin}
 N 1120 -530 1120 -430 {lab=rtail}
 N 1120 -430 1120 -330 {lab=rtail}
 N 1120 -270 1120 -160 {lab=vss}
@@ -378,31 +393,32 @@ N 2160 1330 2160 1360 {lab=vss}
 N 2160 1360 2300 1360 {lab=vss}
 N 2300 1240 2300 1270 {lab=cmc}
 N 2300 1330 2300 1360 {lab=vss}
-N -200 -730 -200 -670 {lab=foldp}
-N 200 -730 200 -670 {lab=foldn}
-N 1120 -730 1120 -670 {lab=rfold}
 T {saichop OTA1} -2300 -1300 0 0 0.5 0.5 {}
 T {folded cascode} -560 -1110 0 0 0.3 0.3 {}
-T {MPS1, MPS2: 28 units, 5 above half the pair current; 24 um fingers keep Vdsat under the fold level at 1.08 V and 110 C} -1330 -905 0 0 0.15 0.15 {}
-T {MPC1, MPC2: 50 uA; L 1 um, since the pair's drains load the folding nodes directly} -1330 -745 0 0 0.15 0.15 {}
-T {MI1, MI2: 230 uA a side at typ; drains on the folding nodes, L 0.3 um for a high threshold at a 1.05 V summing-node CM} -1330 -585 0 0 0.15 0.15 {}
+T {MPS1, MPS2: 28 units, 6 above half the pair current; L 2 um for output resistance} -1330 -905 0 0 0.15 0.15 {}
+T {MBI1: two folding-source units feed the vci stack} -1330 -875 0 0 0.15 0.15 {}
+T {MPC1, MPC2: 70 uA at gm/Id 12; L 0.5 um keeps the folding pole far above unity gain} -1330 -745 0 0 0.15 0.15 {}
+T {MIC1, MIC2: L 1 um for a low threshold, so vci stays under vdd at slow and -20 C} -1330 -715 0 0 0.15 0.15 {}
+T {MBI3: vci replica, one MIC finger at its density} -1330 -655 0 0 0.15 0.15 {}
+T {MI1, MI2: 220 uA a side at typ for settling at slow and -20 C; L 0.5 um for output resistance} -1330 -585 0 0 0.15 0.15 {}
+T {MBI4: triode on the tail, sets the pair's Vds so vci follows the summing-node CM} -1330 -555 0 0 0.15 0.15 {}
 T {MNC1, MNC2: gm/Id 18, so they stay saturated down to a 0.35 V output} -1330 -515 0 0 0.15 0.15 {}
 T {MNS1, MNS2: fixed half of the sink, on the replica level vbcm} -1330 -335 0 0 0.15 0.15 {}
 T {MNF1, MNF2: CMFB half of the sink, on cmc} -1330 -310 0 0 0.15 0.15 {}
-T {MT: 46 fingers of the ibias unit, 460 uA in the pair at typ} -1330 -285 0 0 0.15 0.15 {}
+T {MT: 46 fingers of the ibias unit, 440 uA in the pair and 20 uA from the vci stack} -1330 -285 0 0 0.15 0.15 {}
 T {bias from ibias} -2300 -1110 0 0 0.3 0.3 {}
 T {MB0: ibias diode, the 10 uA unit in one 2/1 um finger} -2300 -110 0 0 0.15 0.15 {}
 T {MB1, MB3: one ibias unit each, 10 uA into the vbp diode and the vcp stack} -2300 -85 0 0 0.15 0.15 {}
-T {MB2: PMOS 10 uA unit diode, one 24/2 um finger of the folding source} -2300 -60 0 0 0.15 0.15 {}
+T {MB2: PMOS 10 uA unit diode, one finger of the folding source} -2300 -60 0 0 0.15 0.15 {}
 T {MB5: one folding-source finger, 10 uA into the vcn stack} -2300 -35 0 0 0.15 0.15 {}
-T {MBP3: vcp replica, one MPC finger at its density} -2300 -10 0 0 0.15 0.15 {}
-T {MBP4: triode, holds the folding nodes near vdd less the Vdsat of MPS, 0.85 V at ff, 1.08 V and 110 C} -2300 15 0 0 0.15 0.15 {}
+T {MBP3: vcp replica, one MPC finger near its density} -2300 -10 0 0 0.15 0.15 {}
+T {MBP4: triode, leaves MPS 15 to 45 mV over Vdsat at the +-0.3 V edges at every corner} -2300 15 0 0 0.15 0.15 {}
 T {MBN3: vcn replica, one MNC finger near its density} -2300 40 0 0 0.15 0.15 {}
 T {MBN4: triode, sets the sink Vds; W balances the sink and MNC margins at 110 C} -2300 65 0 0 0.15 0.15 {}
 T {CMFB bias replica} 760 -1110 0 0 0.3 0.3 {}
-T {MR1 to MR6: half circuit at 1/28, sets vbcm, the sink gate level} 760 -110 0 0 0.15 0.15 {}
+T {MR1 to MR7: half circuit at 1/28, sets vbcm, the sink gate level} 760 -110 0 0 0.15 0.15 {}
 T {at which the output CM equals the CMFB reference} 760 -85 0 0 0.15 0.15 {}
-T {MR1, MR4, MR5, MR2: MPS1, MPC1, MNC1 and MI1 at 1/28} 760 -60 0 0 0.15 0.15 {}
+T {MR1, MR4, MR5, MR7, MR2: MPS1, MPC1, MNC1, MIC1 and MI1 at 1/28} 760 -60 0 0 0.15 0.15 {}
 T {MR6: both sink halves at 1/28} 760 -35 0 0 0.15 0.15 {}
 T {MR3: 8% over the pair current at 1/28, as in the first cut} 760 -10 0 0 0.15 0.15 {}
 T {switched-capacitor CMFB} -2300 230 0 0 0.3 0.3 {}
@@ -434,11 +450,13 @@ C {lab_pin.sym} -440 -300 0 0 {name=l7 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} -400 -300 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -140 -300 0 1 {name=l9 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} -180 -300 0 0 {name=l10 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -200 -700 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -240 -560 0 0 {name=l12 sig_type=std_logic lab=sump}
 C {lab_pin.sym} -200 -560 0 1 {name=l13 sig_type=std_logic lab=vss}
 C {lab_wire.sym} -300 -800 0 0 {name=l14 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} -520 -600 0 0 {name=l15 sig_type=std_logic lab=outp}
 C {lab_wire.sym} -290 -400 0 0 {name=l16 sig_type=std_logic lab=sinkp}
+C {lab_wire.sym} -200 -630 0 0 {name=l17 sig_type=std_logic lab=dinp}
 C {lab_pin.sym} 440 -880 0 1 {name=l18 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 400 -880 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 -720 0 1 {name=l20 sig_type=std_logic lab=vcp}
@@ -449,12 +467,20 @@ C {lab_pin.sym} 440 -300 0 1 {name=l24 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 400 -300 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 140 -300 0 0 {name=l26 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 180 -300 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 200 -700 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 -560 0 1 {name=l29 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 200 -560 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 300 -800 0 0 {name=l31 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 520 -600 0 1 {name=l32 sig_type=std_logic lab=outn}
 C {lab_wire.sym} 290 -400 0 0 {name=l33 sig_type=std_logic lab=sinkn}
+C {lab_wire.sym} 200 -630 0 0 {name=l34 sig_type=std_logic lab=dinn}
 C {lab_wire.sym} -100 -460 0 0 {name=l35 sig_type=std_logic lab=tail}
+C {lab_wire.sym} 110 -700 0 0 {name=l36 sig_type=std_logic lab=vci}
+C {lab_pin.sym} -40 -880 0 0 {name=l37 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 0 -880 0 1 {name=l38 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 -640 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 -530 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 0 -585 0 0 {name=l41 sig_type=std_logic lab=xci}
 C {lab_pin.sym} -40 -300 0 0 {name=l42 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 0 -300 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -2200 -300 0 1 {name=l44 sig_type=std_logic lab=vss}
@@ -482,6 +508,8 @@ C {lab_pin.sym} 900 -720 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 -500 0 0 {name=l66 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 900 -500 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 900 -300 0 0 {name=l68 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1080 -700 0 0 {name=l69 sig_type=std_logic lab=vci}
+C {lab_pin.sym} 1120 -700 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1080 -560 0 0 {name=l71 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 1120 -560 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1080 -300 0 0 {name=l73 sig_type=std_logic lab=ibias}
@@ -489,6 +517,7 @@ C {lab_pin.sym} 1120 -300 0 1 {name=l74 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 1010 -800 0 0 {name=l75 sig_type=std_logic lab=rfold}
 C {lab_wire.sym} 970 -600 0 0 {name=l76 sig_type=std_logic lab=vbcm}
 C {lab_wire.sym} 900 -400 0 0 {name=l77 sig_type=std_logic lab=rsink}
+C {lab_wire.sym} 1120 -630 0 0 {name=l78 sig_type=std_logic lab=rdin}
 C {lab_wire.sym} 1120 -430 0 0 {name=l79 sig_type=std_logic lab=rtail}
 C {lab_pin.sym} -2300 -1000 0 0 {name=l80 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -2300 -160 0 0 {name=l81 sig_type=std_logic lab=vss}
@@ -648,13 +677,15 @@ C {lab_pin.sym} 2020 1240 0 0 {name=l234 sig_type=std_logic lab=t}
 C {lab_pin.sym} 2160 1240 0 0 {name=l235 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 2300 1240 0 0 {name=l236 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 840 1360 0 0 {name=l237 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 -560 0 0 {name=MI1 l=0.3u w=80u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 -560 0 1 {name=MI2 l=0.3u w=80u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 -560 0 0 {name=MI1 l=0.5u w=80u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 -560 0 1 {name=MI2 l=0.5u w=80u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 -700 0 1 {name=MIC1 l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 -700 0 0 {name=MIC2 l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -300 0 0 {name=MT l=1u w=92u ng=46 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -420 -880 0 0 {name=MPS1 l=2u w=672u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -880 0 1 {name=MPS2 l=2u w=672u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -420 -720 0 0 {name=MPC1 l=1u w=100u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -720 0 1 {name=MPC2 l=1u w=100u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -420 -880 0 0 {name=MPS1 l=2u w=448u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -880 0 1 {name=MPS2 l=2u w=448u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -420 -720 0 0 {name=MPC1 l=0.5u w=50u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -720 0 1 {name=MPC2 l=0.5u w=50u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -420 -500 0 0 {name=MNC1 l=1u w=76u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 -500 0 1 {name=MNC2 l=1u w=76u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -420 -300 0 0 {name=MNS1 l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -663,17 +694,21 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -160 -300 0 1 {name=MNF1 l=2u w=32u ng=8 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 -300 0 0 {name=MNF2 l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -2220 -300 0 0 {name=MB0 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -2040 -300 0 0 {name=MB1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -2040 -880 0 0 {name=MB2 l=2u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2040 -880 0 0 {name=MB2 l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1860 -300 0 0 {name=MB3 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1680 -880 0 0 {name=MB5 l=2u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1860 -720 0 0 {name=MBP3 l=1u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1860 -880 0 0 {name=MBP4 l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1680 -880 0 0 {name=MB5 l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1860 -720 0 0 {name=MBP3 l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1860 -880 0 0 {name=MBP4 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1680 -500 0 0 {name=MBN3 l=1u w=9.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1680 -300 0 0 {name=MBN4 l=4u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 -880 0 0 {name=MR1 l=2u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -560 0 0 {name=MR2 l=0.3u w=2.86u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -880 0 0 {name=MBI1 l=2u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -640 0 0 {name=MBI3 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -530 0 0 {name=MBI4 l=1u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -880 0 0 {name=MR1 l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -700 0 0 {name=MR7 l=1u w=2.86u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -560 0 0 {name=MR2 l=0.5u w=2.86u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -300 0 0 {name=MR3 l=1u w=1.70u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 -720 0 0 {name=MR4 l=1u w=3.58u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -720 0 0 {name=MR4 l=0.5u w=1.79u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 -500 0 0 {name=MR5 l=1u w=2.71u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 -300 0 1 {name=MR6 l=2u w=2.29u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1560 640 0 0 {name=CS1 model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}

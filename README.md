@@ -93,10 +93,9 @@ and rppd. The stages and the modulator are SPICE in `spice/`, and the decimator 
 Stage 1 is drawn in Magic. Its capacitor array and switches (saichop_sc1, `layout/saichop_sc1.tcl`) are 66
 units of 250 fF in common centroid inside a ring of dummies, with the switches below them. OTA1
 (saichop_ota1, `layout/saichop_ota1.tcl`) is laid out along one channel of metal3 tracks, with its NMOS above
-the channel and its PMOS below, each group of devices in its own guard ring. The input pair, whose drains sit
-on the folding nodes, the NMOS cascodes, the folding sources and the sinks are in common centroid (the PMOS
-cascodes interdigitated), with a dummy at each end, and the CMFB capacitors and then their switches sit at the
-right. The cparasitic wire loads of OTA1's
+the channel and its PMOS below, each group of devices in its own guard ring. The input pair, the input and
+NMOS cascodes, the folding sources and the sinks are in common centroid (the PMOS cascodes interdigitated),
+with a dummy at each end, and the CMFB switches and capacitors sit at the right. The cparasitic wire loads of OTA1's
 schematic are not drawn, so LVS and the benches on its extraction take the schematic without them
 (`build/xschem/drawn/`). `make layout` also extracts both cells and merges each device's fingers into one
 device with its schematic name (`scripts/merge_fingers.py`), and the benches of `signoff/saichop.toml`
