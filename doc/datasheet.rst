@@ -140,7 +140,7 @@ typ (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -20 C, worst-case passives) and fast (
 passives). The crossings of these ranges are recorded in ``doc/crossings.rst``.
 
 The DC transfer holds its 2% FS only where the low supply and the high temperature do not meet. At 1.08 V
-and 110 C it fails: the first complete sinc3 output at x = -0.5 and +0.5 reads -0.4117 and +0.4674 FS with
+and 110 C it fails: the fourth sinc3 output at x = -0.5 and +0.5 reads -0.4117 and +0.4674 FS with
 fast transistors (8.8% FS) and -0.4787 and +0.4875 FS with slow ones (2.1% FS), because OTA1's input pair
 leaves saturation when the input CM is at 0.45 V. Run at 110 C only with vdd at 1.32 V, the fast corner,
 where the transfer is signed off. The supply between 1.08 and 1.32 V at 110 C has not been measured.
@@ -162,9 +162,9 @@ same cycles. The bias is within 5% of its final current by the end of a 1 us or 
 sinc3 outputs within 0.1% FS of each other at typ (design notes, Reset preamble length). rst shorts each stage's outputs together and its summing nodes together, so the
 resonator states clear without moving any CM, and it sets the chop state.
 
-Release rst and rst_n together. The decimator gives an output every 32 cycles from the release. The first
-complete sinc3 output, which weighs 94 decisions, is the fourth, 128 cycles after the release. Earlier
-outputs are partial sums and must be discarded.
+Release rst and rst_n together. The decimator gives an output every 32 cycles from the release. The third
+output, 96 cycles after the release, is the first that weighs all 94 decisions. The first two are partial
+sums and must be discarded.
 
 Gain error
 ----------
@@ -193,7 +193,7 @@ listed in ``signoff/pending``.
      - slow
      - fast
      - Source
-   * - DC transfer error at x = -0.5, 0, +0.5 (first complete sinc3 output)
+   * - DC transfer error at x = -0.5, 0, +0.5 (the fourth sinc3 output, 128 cycles after the release)
      - 1% FS at typ, 2% FS
      - 0.92% FS
      - 0.78% FS

@@ -190,7 +190,7 @@ Summing-node CM range of OTA1
 
 Input pair in triode at 1.08 V and 110 C
   Seen: ``signoff sim benches/crossings.toml dc_transfer --corner fast_hot_low`` on the OTA1 of attempt 7
-  (Open limits) gave first complete sinc3 outputs of -0.4117 and +0.4674 FS at x = -0.5 and +0.5, an
+  (Open limits) gave fourth sinc3 outputs of -0.4117 and +0.4674 FS at x = -0.5 and +0.5, an
   error of 8.83% FS against 2%, and ``--corner slow_hot`` gave -0.4787 and +0.4875 FS, 2.13% FS. The same
   bench with ``ota1_gain`` gave 34.7 dB at ``fast_hot_low`` and 48.7 dB at ``slow_hot``, at 110 C. A DC
   sweep of OTA1 alone (scratch deck: schematic, bias current of the corner, output CM held at 0.54 V by a
@@ -727,10 +727,10 @@ The transistor DC transfer reads -0.4916 and +0.4908 at x = -0.5 and +0.5 at typ
 about -1.7%. The chopped input sits at fs/2, at the resonators' poles, so a pole error lowers the loop
 gain there: the ideal loop with a stage 1 pole error near 1% and a stage 2 pole error near 0.6% gives
 -2.1%. The model with the typ parameters above (0.94% and 0.27%) gives -0.4915, 0 and +0.4908 over the
-first complete sinc3 output, and -0.5000 and +0.5004 with both pole errors set to zero (scratch runs of
+fourth sinc3 output, and -0.5000 and +0.5004 with both pole errors set to zero (scratch runs of
 ``benches/model_tb.sv``, 128 cycles after reset release).
 
-``dc_transfer`` compares its three first complete outputs with the model's, fed the same inputs with the
+``dc_transfer`` compares its fourth sinc3 output at each of the three inputs with the model's, fed the same inputs with the
 same reset preamble, and prints the worst difference as ``agreement_pct_fs``. The model's own extraction
 (``scripts/model_agreement.py``) runs one deck at a time in a thread beside the three modulator runs, so
 the bench holds four simulators while the extraction runs. ``signoff sim signoff/saichop.toml dc_transfer
@@ -1396,8 +1396,9 @@ The decimator (``rtl/saichop_decimator.sv``) chops the bitstream back and filter
 Hogenauer form: three integrators at the input rate and three combs at the output rate. A bit that equals
 chop is read as +1 and any other bit as -1. Every register is 17 bits wide and wraps, which is exact
 because each sinc3 output of a +-1 stream lies within +-32768 and a 17-bit two's complement word holds it.
-The fourth output after reset is the first complete one. It weighs samples 35 to 128, and it is the one
-that ``dc_transfer`` reads.
+The third output after reset, 96 cycles after the release, is the first that weighs all 94 decisions
+(samples 3 to 96). ``dc_transfer`` reads the fourth, which weighs samples 35 to 128, as the function rows
+ask.
 
 .. list-table::
    :header-rows: 1

@@ -70,7 +70,7 @@ part is not built yet (those items stand in ``signoff/pending``).
      - OTA1's budget counts both samples.
      - ``noise`` runs .noise of the S and the T network of each stage and weights them.
    * - DR-8
-     - ``dc_transfer`` had no defined start. The first complete sinc3 output weighs cycles 35 to 128 while
+     - ``dc_transfer`` had no defined start. The fourth sinc3 output weighs cycles 35 to 128 while
        bias, CMFB hold capacitors and the chop divider may still settle, and one chop slip moved +0.5 to 0.395.
      - serious
      - A rst pin clears both resonators differentially, sets the chop state and holds the decimator in reset.
@@ -286,3 +286,10 @@ reran one pole sample with 25 reset cycles, and ran a clean-clone CI. It found f
      - serious
      - Not built: dropping the input cascode slows stage 1 at slow.
      - ``make crossings`` (``signoff/pending``).
+   * - DR-40
+     - The datasheet named the fourth sinc3 output the first complete one, but the third already weighs
+       all 94 decisions after the release.
+     - minor
+     - The datasheet names the third.
+     - ``decimator_bench`` compares every output, the third included, with a direct 94-tap sinc3 from zero
+       state.

@@ -1,4 +1,4 @@
-"""First complete sinc3 output of the model beside the transistor runs"""
+"""Fourth sinc3 output of the model, 128 cycles after the release, beside the transistor runs"""
 
 import os
 import sys

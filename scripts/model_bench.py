@@ -20,7 +20,7 @@ LOCKED_TONE = 15e3
 SIDE_TONES = (1e3, 50e3, 100e3)
 DC_INPUT = 0.8
 DC_TOLERANCE = 0.01
-# the first complete sinc3 output, after the decimator's three stages have filled
+# the fourth sinc3 output, 128 cycles after the release, which the function rows read
 FIRST_COMPLETE = 3
 
 

@@ -63,7 +63,7 @@ def test_dc_input_reads_back(binary, tmp_path):
     for dc in (0.5, -0.5):
         _, _, outputs, _ = run(binary, tmp_path, "dc", 128, dc=dc)
         value = outputs[3] / model_sim.FULL_SCALE
-        print(f"DC {dc:+.1f}: first complete sinc3 output {value:+.4f}")
+        print(f"DC {dc:+.1f}: fourth sinc3 output {value:+.4f}")
         assert abs(value - dc) < 0.01
 
 

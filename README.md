@@ -64,8 +64,8 @@ a user guide, with power by block and plots.
 | saichop_sc1 and saichop_ota1 DRC, LVS and the planted layout fault (saichop_stage1) | clean, caught | | | | layout | met |
 | planted faults: Cdb on vrefp, late chop pairing (saichop) | caught | 84.7 mV | 94.7 mV | 64.0 mV | schematic, RTL | caught |
 
-The pole errors are over 30 of 30 mismatch samples at each corner. The first complete sinc3 outputs were
--0.4916, 0 and +0.4908 FS at typ, -0.4974, +0.0004 and +0.4922 FS at slow and -0.4899, 0 and +0.4898 FS at
+The pole errors are over 30 of 30 mismatch samples at each corner. The fourth sinc3 outputs, 128 cycles after
+the release, were -0.4916, 0 and +0.4908 FS at typ, -0.4974, +0.0004 and +0.4922 FS at slow and -0.4899, 0 and +0.4898 FS at
 fast, at input CMs of 0.45, 0.6 and 0.75 V, and the model gave -0.4915, 0 and +0.4897, -0.4927, 0 and +0.4933,
 and -0.4896, 0 and +0.4877 FS. The +-0.5 outputs read about 1.7% low at typ, a gain error that the model
 reproduces from the stages' pole errors. No run stopped on a time step. The noise bench integrates the
@@ -120,8 +120,8 @@ Verilog, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, t
 `$PDK_ROOT`, Python 3 with NumPy and pytest, and for the pictures the KLayout Python module (`$PYTHON_EXE`)
 and Matplotlib.
 
-Run the modulator at typical. It prints the first complete sinc3 output at DC -0.5, 0 and +0.5 of the
-reference, the transfer error, the power and the model's agreement with the transistors:
+Run the modulator at typical. It prints the fourth sinc3 output, 128 cycles after the release, at DC -0.5, 0
+and +0.5 of the reference, the transfer error, the power and the model's agreement with the transistors:
 
 ```
 make sim BENCH=dc_transfer CORNER=typ
