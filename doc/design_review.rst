@@ -291,5 +291,4 @@ reran one pole sample with 25 reset cycles, and ran a clean-clone CI. It found f
        all 94 decisions after the release.
      - minor
      - The datasheet names the third.
-     - ``decimator_bench`` compares every output, the third included, with a direct 94-tap sinc3 from zero
-       state.
+     - ``decimator_bench`` checks every output, the third included, against a direct 94-tap sinc3.
