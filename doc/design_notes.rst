@@ -1968,6 +1968,26 @@ Stage 1 settling (row 2, at most 35 ns after a 0.4 V step, slow and fast at -20 
   meets 35 ns at slow while the function row holds at ``fast_hot_low``. A folding-node level that follows
   the summing-node CM, or the plan's boosted cascodes, would free the two corners from each other.
 
+Function at 1.08 V and 110 C (the function row at the crossings ``fast_hot_low`` and ``slow_hot``)
+  With the OTA1 of attempt 7 the fourth sinc3 output misses by 8.83% FS at ``fast_hot_low`` and 2.13% FS
+  at ``slow_hot`` (OTAs, Input pair in triode at 1.08 V and 110 C). Each attempt below is the OTA1 of
+  attempt 8 under the gain row, run with ``signoff sim benches/crossings.toml dc_transfer --corner
+  CROSSING`` and ``signoff sim signoff/saichop.toml stage1_step --corner slow`` on its extraction.
+
+  Attempt 1: MBP4 at 6 um. 1.86% FS at ``fast_hot_low`` and 1.18% FS at ``slow_hot``, but 40.1 ns at slow
+  and -20 C, and ``dc_transfer`` at slow gets no value because the model's noise extraction stops on a
+  1.25 uA tie current at the end of T (1.1 to 1.3 uA also with 1 ns or 0.2 ns steps, reltol 1e-5 or 8 and
+  12 cycles before the levels are read, so it is not the transient's accuracy or the CMFB's settling).
+
+  Attempt 2: MBP4 at 5 um. 2.13% FS at ``fast_hot_low``, 38.2 ns at slow and -20 C.
+
+  Attempt 3: MBP4 at 4 um. 3.02% FS at ``fast_hot_low``, 36.6 ns at slow and -20 C.
+
+  None keeps the slow corner while the function holds at ``fast_hot_low``, so the schematic stays at
+  attempt 7 and both crossings are listed in ``signoff/pending``. The folding-node level has to rise with
+  the summing-node CM at ff and stay low at ss and -20 C, which a fixed replica of the folding source
+  cannot do.
+
 OTA2 DC gain for the stage 2 pole error (row 3, within +-1%)
   The gain term of stage 2's pole error is about (1 + (C1b+Cdb+C2b+C3b+Cp)/C2b)/A = 4.7/A, so OTA2 needs
   about 64 dB over its +-0.31 V output swing at every corner and both temperature ends. The figures are the

@@ -26,7 +26,7 @@ development machine on 2026-12-21 at commit c1b7bdd. It ended with exit 0, SIGNO
 failing row is on the pending list, and the lock compares equal) and SIGNOFF PASS for saichop_stage1. An
 earlier clean-clone run at 091e23a, without the shared lock beside it, gave the same figure in every row. A later
 clean-clone run at 0c90b34, after the model scripts came to share one process pool, gave the same figure in
-every row as well.
+every row as well, and so did the clean-clone run at 2bfb601 on 2026-12-22, with the shared lock beside it.
 Stage 1 (saichop_sc1 and saichop_ota1) is simulated from its extracted layout, with each device's fingers
 merged, and every other cell from its schematic, so the source column says "extracted stage 1" where a bench
 holds stage 1, "schematic" where it does not, and "model" for the real-number model, whose parameters come
@@ -161,7 +161,9 @@ CPU-minutes in `signoff/saichop.toml` and 4.6 in `signoff/saichop_stage1.toml`: 
 model extraction included), 56.9 in `pole`, 15.7 in `ota1_gain`, 10.5 in `model`, 8.1 in `decimator_flow`
 and 16.8 in the rest. Each of the nine `dc_transfer` runs took 13.0 to 14.7 CPU-minutes. The run at 091e23a,
 with the same benches and figures, took 235.1 CPU-minutes by `times` in 1980 s (dc_transfer 119.0), and the
-run at 0c90b34 took 259.3 in 2188 s (dc_transfer 138.8), so the figure moves by about 10% between runs. Each is over the 180 CPU-minutes that a 2-core machine allows,
+run at 0c90b34 took 259.3 in 2188 s (dc_transfer 138.8). The run at 2bfb601, with the same benches, took 286.9
+CPU-minutes by `times` in 2416 s (dc_transfer 149.8, pole 64.6), so the figure moves by 10 to 20% between
+runs. Each is over the 180 CPU-minutes that a 2-core machine allows,
 which stands in `signoff/pending` under `bench_cpu_budget`. The previous clean-clone run, at 63c9016, took
 184.9 CPU-minutes by `times` without the model, the flow and two of the faults. These are records, not
 timed tests.
