@@ -103,26 +103,26 @@ signoff: netlists layout
 test:
 	python3 -m pytest -q tests
 
-# each block's shortest bench at the crossings of the ranges, outside CI
-# A failing bench is reported and the sweep goes on, so every crossing gets its figures.
-crossings: netlists layout
-	@mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	    echo "crossing $$corner: $$bench"; \
-	    signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner \
-	        > build/crossings/$$bench-$$corner.log 2>&1 || echo "crossing $$corner: $$bench failed"; \
-	    grep -E "^(row |$$bench )" build/crossings/$$bench-$$corner.log || true; \
-	done; done
-	@echo "crossing slow_hot: pole, 5 samples"
-	@signoff sim benches/crossings.toml pole --corner slow_hot --samples 5 --out build/crossings/pole-slow_hot \
-	    > build/crossings/pole-slow_hot.log 2>&1 || echo "crossing slow_hot: pole failed"
-	@grep -E '^(row |pole )' build/crossings/pole-slow_hot.log || true
-	@for corner in $(HOT_LOW_CROSSINGS); do for bench in dc_transfer ota1_gain; do \
+# run benches $(2) at crossings $(1), and print their rows and figures
+define crossing_runs
+	@for corner in $(1); do for bench in $(2); do \
 	    echo "crossing $$corner: $$bench"; \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner \
 	        > build/crossings/$$bench-$$corner.log 2>&1 || echo "crossing $$corner: $$bench failed"; \
 	    grep -E "^(row |$$bench |dc_transfer: x)" build/crossings/$$bench-$$corner.log || true; \
 	done; done
+endef
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+# A failing bench is reported and the sweep goes on, so every crossing gets its figures.
+crossings: netlists layout
+	@mkdir -p build/crossings
+	$(call crossing_runs,$(CROSSINGS),$(CROSSING_BENCHES))
+	@echo "crossing slow_hot: pole, 5 samples"
+	@signoff sim benches/crossings.toml pole --corner slow_hot --samples 5 --out build/crossings/pole-slow_hot \
+	    > build/crossings/pole-slow_hot.log 2>&1 || echo "crossing slow_hot: pole failed"
+	@grep -E '^(row |pole )' build/crossings/pole-slow_hot.log || true
+	$(call crossing_runs,$(HOT_LOW_CROSSINGS),dc_transfer ota1_gain)
 
 # decimator testbench around the model, and its reset test, in Icarus
 decimator_bench:

@@ -192,7 +192,7 @@ Input pair in triode at 1.08 V and 110 C
   Seen: ``signoff sim benches/crossings.toml dc_transfer --corner fast_hot_low`` on the OTA1 of attempt 7
   (Open limits) gave fourth sinc3 outputs of -0.4117 and +0.4674 FS at x = -0.5 and +0.5, an
   error of 8.83% FS against 2%, and ``--corner slow_hot`` gave -0.4787 and +0.4875 FS, 2.13% FS. The same
-  bench with ``ota1_gain`` gave 34.7 dB at ``fast_hot_low`` and 48.7 dB at ``slow_hot``, at 110 C. A DC
+  command with ``ota1_gain`` gave 34.7 dB at ``fast_hot_low`` and 48.7 dB at ``slow_hot``, at 110 C. A DC
   sweep of OTA1 alone (scratch deck: schematic, bias current of the corner, output CM held at 0.54 V by a
   servo on cmc, lowest incremental gain over +-0.3 V) gave 35.4 and 28.8 dB at ff, 1.08 V, 110 C with the
   summing nodes at 0.9 and 1.05 V, and 50.9 and 37.9 dB at ss, 1.08 V, 110 C.
@@ -730,8 +730,8 @@ gain there: the ideal loop with a stage 1 pole error near 1% and a stage 2 pole 
 fourth sinc3 output, and -0.5000 and +0.5004 with both pole errors set to zero (scratch runs of
 ``benches/model_tb.sv``, 128 cycles after reset release).
 
-``dc_transfer`` compares its fourth sinc3 output at each of the three inputs with the model's, fed the same inputs with the
-same reset preamble, and prints the worst difference as ``agreement_pct_fs``. The model's own extraction
+``dc_transfer`` compares its fourth sinc3 output at each of the three inputs with the model's, fed the
+same inputs with the same reset preamble, and prints the worst difference as ``agreement_pct_fs``. The model's own extraction
 (``scripts/model_agreement.py``) runs one deck at a time in a thread beside the three modulator runs, so
 the bench holds four simulators while the extraction runs. ``signoff sim signoff/saichop.toml dc_transfer
 --corner typ`` (stage 1 extracted) gave:
@@ -1824,8 +1824,8 @@ OTA1 DC gain (row 1, at least 60 dB over +-0.3 V)
   sinks at a lower current density.
 
   Attempt 8 (not kept): the input cascode is removed (see "Input pair in triode at 1.08 V and 110 C"
-  under OTAs), because at 1.08 V and 110 C its gate would have to sit above vdd. The steps were taken one at a time in
-  a DC sweep of OTA1 alone (scratch deck, schematic, the corner's bias current, output CM held at 0.54 V),
+  under OTAs), because at 1.08 V and 110 C its gate would have to sit above vdd. The steps were taken one
+  at a time in a DC sweep of OTA1 alone (scratch deck, schematic, the corner's bias current, output CM held at 0.54 V),
   which gives the lowest incremental gain over +-0.3 V with the summing nodes at 0.9 V / 1.05 V:
 
   .. list-table:: DC sweep of OTA1 alone, lowest gain at a 0.9 V / 1.05 V summing-node CM

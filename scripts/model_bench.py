@@ -20,8 +20,8 @@ LOCKED_TONE = 15e3
 SIDE_TONES = (1e3, 50e3, 100e3)
 DC_INPUT = 0.8
 DC_TOLERANCE = 0.01
-# the fourth sinc3 output, 128 cycles after the release, which the function rows read
-FIRST_COMPLETE = 3
+# outputs from the fourth on, 128 cycles after the release, as the function rows count them
+FIRST_COUNTED = 3
 
 
 def tone_jobs(binary, folder, parameters):
@@ -36,9 +36,9 @@ def tone_jobs(binary, folder, parameters):
 
 
 def dc_verdict(outputs, largest, clips, target=DC_INPUT):
-    """(1 or 0, worst sinc3 error in FS) of a DC run: both states below their rails, and every complete
-    sinc3 output within DC_TOLERANCE of the input."""
-    complete = outputs[FIRST_COMPLETE:]
+    """(1 or 0, worst sinc3 error in FS) of a DC run: both states below their rails, and every sinc3 output
+    from the fourth on within DC_TOLERANCE of the input."""
+    complete = outputs[FIRST_COUNTED:]
     if len(complete) < 8:
         raise MeasureError(f"the DC run gave {len(outputs)} sinc3 outputs, too few")
     error = float(np.max(np.abs(np.array(complete) / model_sim.FULL_SCALE - target)))

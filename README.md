@@ -65,8 +65,8 @@ a user guide, with power by block and plots.
 | planted faults: Cdb on vrefp, late chop pairing (saichop) | caught | 84.7 mV | 94.7 mV | 64.0 mV | schematic, RTL | caught |
 
 The pole errors are over 30 of 30 mismatch samples at each corner. The fourth sinc3 outputs, 128 cycles after
-the release, were -0.4916, 0 and +0.4908 FS at typ, -0.4974, +0.0004 and +0.4922 FS at slow and -0.4899, 0 and +0.4898 FS at
-fast, at input CMs of 0.45, 0.6 and 0.75 V, and the model gave -0.4915, 0 and +0.4897, -0.4927, 0 and +0.4933,
+the release, were -0.4916, 0 and +0.4908 FS at typ, -0.4974, +0.0004 and +0.4922 FS at slow and -0.4899, 0
+and +0.4898 FS at fast, at input CMs of 0.45, 0.6 and 0.75 V, and the model gave -0.4915, 0 and +0.4897, -0.4927, 0 and +0.4933,
 and -0.4896, 0 and +0.4877 FS. The +-0.5 outputs read about 1.7% low at typ, a gain error that the model
 reproduces from the stages' pole errors. No run stopped on a time step. The noise bench integrates the
 voltages that the switches sample at the end of S and of T, with the white sources of the circuit cells
