@@ -141,8 +141,10 @@ passives). The crossings of these ranges are recorded in ``doc/crossings.rst``.
 
 The DC transfer holds its 2% FS only where the low supply and the high temperature do not meet. At 1.08 V
 and 110 C it fails: the fourth sinc3 output at x = -0.5 and +0.5 reads -0.4117 and +0.4674 FS with
-fast transistors (8.8% FS) and -0.4787 and +0.4875 FS with slow ones (2.1% FS), because OTA1's input pair
-leaves saturation when the input CM is at 0.45 V. Run at 110 C only with vdd at 1.32 V, the fast corner,
+fast transistors (8.8% FS) and -0.4787 and +0.4875 FS with slow ones (2.1% FS), with stage 1 extracted
+(``dc_transfer`` at the ``fast_hot_low`` and ``slow_hot`` crossings of ``make crossings``, run on 2026-12-22
+at the circuit of commit 2bfb601), because OTA1's input pair leaves saturation when the input CM is at
+0.45 V. Run at 110 C only with vdd at 1.32 V, the fast corner,
 where the transfer is signed off. The supply between 1.08 and 1.32 V at 110 C has not been measured.
 
 Input range
