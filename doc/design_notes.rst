@@ -1312,14 +1312,21 @@ NWell notch between OTA1's PMOS groups
 Spacing and area errors in the first OTA1 drawing
   Seen: the kit's two KLayout decks, run flat on a scratch build of the first script: M1.e between each end
   dummy's metal1 tie and its ring, M3.b and M2.b where via pads stood out of the gate lanes and tabs, and
-  M2.d on the far gate bar of every 0.5 um CMFB switch.
+  M2.d on the far gate bar of every 0.5 um CMFB switch. Stopping the ties 0.31 um from the ring cleared the
+  kit's deck, but a reading of M1.e that counts each dummy's gate bar as part of the wide tie that overlaps
+  it found 24 places, two on each of the 12 dummies, where the bar stood 0.185 um from the ring. The deck
+  finds the wide parts by sizing down and up by 0.15 um, which drops the bar's 0.125 um step.
   Cause: a wide metal1 tie 0.185 um from the ring needs 0.22 um, 0.5 and 0.6 um pads on 0.3 um lanes left
   notches, and a lone gate bar of a narrow device is 0.08 um2 against 0.144.
-  Fix: the ties stop 0.31 um from the ring, the gate lanes are 0.6 um wide at a 0.9 um pitch, and a narrow
-  device gets a metal2 patch on its far gate bar. When the source and drain lanes were later spread over
-  the bodies, ``signoff run signoff/saichop_stage1.toml --only drc,lvs`` found M2.b, M2.e and M3.b errors
-  at the outermost lanes, whose via pads came within 0.11 um of the gate bars. The outermost lane now
-  stays 0.435 um inside the body edge, and DRC passes.
+  Fix: each dummy's tie covers the dummy out to the ring on both sides and at its end, so no metal1 gap is
+  left between the tie, its gate bars and the ring. A scratch KLayout script of that reading of M1.e then
+  found none in ``build/layout/saichop_ota1.gds``, and the kit's full deck (``run_drc.py`` with its default
+  options) found only its density rules, which a lone cell can't meet. No check in CI makes that reading.
+  The gate lanes are 0.6 um wide at a 0.9 um pitch, and a narrow device gets a metal2 patch on its far
+  gate bar. When the source and drain lanes were later spread over the bodies, ``signoff run
+  signoff/saichop_stage1.toml --only drc,lvs`` found M2.b, M2.e and M3.b errors at the outermost lanes,
+  whose via pads came within 0.11 um of the gate bars. The outermost lane now stays 0.435 um inside the
+  body edge, and DRC passes.
 
 Probes of OTA1's devices lost on the extraction
   Seen: ``signoff sim signoff/saichop.toml ota1_gain --corner typ``, first run on the extracted OTA1:

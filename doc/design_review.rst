@@ -292,3 +292,11 @@ reran one pole sample with 25 reset cycles, and ran a clean-clone CI. It found f
      - minor
      - The datasheet names the third.
      - ``decimator_bench`` checks every output, the third included, against a direct 94-tap sinc3.
+   * - DR-41
+     - Each of OTA1's 12 end dummies had its gate bars 0.185 um from the guard ring, and the bars join the
+       wide metal1 tie, so rule M1.e asks for 0.22 um; the kit's deck drops the bars' 0.125 um step when it
+       finds the wide parts and passes them.
+     - minor
+     - Each dummy's tie reaches the ring on both sides and at its end (``layout/saichop_ota1.tcl``).
+     - Not in CI: a scratch KLayout script of that reading of M1.e finds none in the built layout; ``drc``
+       of ``signoff/saichop_stage1.toml`` runs the kit's deck.

@@ -127,13 +127,14 @@ proc group {x_left instances} {
     stack 1 4 $ring_left $y
     drop $ring_left $y $bulk
 
-    # dummies at the ends: metal1 over the whole device to the ring
+    # dummies at the ends: metal1 over the whole device, reaching the ring at its end and on both
+    # sides, so that no gap is left between the ring and the gate bars (the wide-line space of rule M1.e)
     foreach item $placed {
         lassign $item name w l nf a b gate x pitch
         if {![string match dummy* $name]} { continue }
         set half [expr {$nf / 2.0 * $pitch + 0.13}]
         set edge [expr {$x < ($ring_left + $ring_right) / 2.0 ? $ring_left : $ring_right}]
-        rect metal1 [expr {min($edge, $x - $half)}] [expr {$y - $w / 2.0 - 0.2}] [expr {max($edge, $x + $half)}] [expr {$y + $w / 2.0 + 0.2}]
+        rect metal1 [expr {min($edge, $x - $half)}] [expr {$y - $ring_height / 2.0}] [expr {max($edge, $x + $half)}] [expr {$y + $ring_height / 2.0}]
     }
 
     # source and drain: stubs to their own drops on narrow devices, lanes across wide ones
