@@ -179,7 +179,7 @@ error.
 Performance
 -----------
 
-Every figure below is from the clean-clone CI run at commit c1b7bdd (``.ci/run``, 2026-12-21), at the three
+Every figure below is from the clean-clone CI run at commit c5651d5 (``.ci/run``, 2026-12-24), at the three
 signoff corners. "Extracted" means that stage 1 (saichop_sc1 and saichop_ota1) is simulated from its
 Magic extraction and the other cells from their schematics, "schematic" that the bench holds no drawn
 cell, and "model" that the figure comes from the real-number model, whose parameters are extracted at the
@@ -209,15 +209,15 @@ listed in ``signoff/pending``.
      - model, extracted
    * - SNDR, -6 dBFS at 15 kHz, 2^18 samples
      - 54 dB
-     - 54.38 dB
-     - **53.92 dB**
-     - 54.20 dB
+     - 54.09 dB
+     - **53.84 dB**
+     - **53.83 dB**
      - model
    * - SNDR at 1 / 50 / 100 kHz, -6 dBFS, 2^16 samples
      -
-     - 53.8 / 53.8 / 54.3 dB
-     - 54.3 / 53.8 / 54.2 dB
-     - 54.2 / 53.4 / 54.1 dB
+     - 54.2 / 53.8 / 54.3 dB
+     - 53.8 / 53.5 / 54.1 dB
+     - 54.0 / 53.4 / 54.1 dB
      - model
    * - In-band input-referred thermal noise at 110 C
      - 150 uVrms

@@ -811,6 +811,15 @@ Model SNDR (row 4, at least 54 dB)
   The row misses at slow by 0.19 dB with three offsets held at 3 sigma together, which stays listed with
   this figure.
 
+  The clean-clone run at c5651d5 gives 54.09, 53.84 and 53.83 dB at typ, slow and fast, against 54.38,
+  53.92 and 54.20 dB at c1b7bdd. The only change between them that reaches a bench is the metal1 tie of
+  OTA1's end dummies, on the bulk nets. ``signoff sim signoff/saichop.toml model --corner typ`` in a clone
+  at c5651d5 and in one at its parent gave parameter files that differ by about 1e-7 of each value, with
+  the same noise draws, and the 15 kHz tone moved from 54.38 to 54.09 dB while the 1 kHz tone moved from
+  53.82 to 54.17 dB; at slow the 1 kHz tone went from 54.3 to 53.8 dB between the two CI runs. The 1-bit
+  loop's tone SNDR thus scatters by 0.3 to 0.5 dB with any change to the circuit, which is more than the
+  row's margin at every corner.
+
 Bias
 ----
 
@@ -1259,7 +1268,10 @@ Sign-off over its CPU budget with the whole specification built
   Fix: none that fits in this attempt. A shorter reset preamble was looked at and not taken: the DR-8 runs
   at typ (Reset preamble length) put 8 cycles within 0.1% FS of 32, which would save about 15% of each run,
   but ``function_typical`` has 0.08% FS left at typ (0.92% against 1%), and only typ was run at 8 cycles.
-  The row stays in ``signoff/pending`` with this figure.
+  On 2026-12-24 the clean-clone run at c5651d5, with the same benches and decks, took 121.2 CPU-minutes by
+  ``times`` in 1024 s, ``dc_transfer`` 62.9 and each of its runs 6.0 to 7.1 CPU-minutes: the machine ran
+  every bench 2.1 to 2.4 times as fast as in the runs above. The budget is met on that run, so it has no
+  row in ``signoff/pending``; on a machine as slow as that of the earlier runs it would be missed again.
 
 Layout
 ------

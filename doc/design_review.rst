@@ -252,7 +252,7 @@ reran one pole sample with 25 reset cycles, and ran a clean-clone CI. It found f
        slow and fast in a patched copy, against 6.2, 8.6 and 4.8 mV), the late chop pairing aimed at
        ``decimator_bench`` (146 of 176 outputs wrong), and the array's C1n top plates on the wrong bus
        aimed at LVS. The fault that moves a model figure is not entered while ``model_sndr`` misses at
-       slow (``signoff/pending``).
+       slow and fast (``signoff/pending``).
    * - DR-25
      - Stage 1 is extracted a cell at a time and joined in ``spice/saichop_stage1.spice`` by ideal nets, and
        OTA1's drawn netlist drops the schematic's wire estimates (15 fF on each summing node, 35 fF on each

@@ -22,11 +22,11 @@ translated title), Chapter 3.
 
 Every figure below is from one run of `.ci/run` (`signoff run signoff/saichop.toml` and `signoff run
 signoff/saichop_stage1.toml`) in a clean clone with an empty HOME and the shared lock beside it, on the
-development machine on 2026-12-21 at commit c1b7bdd. It ended with exit 0, SIGNOFF OPEN for saichop (every
-failing row is on the pending list, and the lock compares equal) and SIGNOFF PASS for saichop_stage1. An
-earlier clean-clone run at 091e23a, without the shared lock beside it, gave the same figure in every row. A later
-clean-clone run at 0c90b34, after the model scripts came to share one process pool, gave the same figure in
-every row as well, and so did the clean-clone run at 2bfb601 on 2026-12-22, with the shared lock beside it.
+development machine on 2026-12-24 at commit c5651d5. It ended with exit 0, SIGNOFF OPEN for saichop (every
+failing row is on the pending list, and the lock compares equal) and SIGNOFF PASS for saichop_stage1. The
+clean-clone run at c1b7bdd, before the metal1 ties of OTA1's end dummies reached the guard ring, gave the
+figures below in every row but the model SNDR, which read 54.38, 53.92 and 54.20 dB at typ, slow and fast
+(the design notes, Model SNDR, say why it moved); the run at 2bfb601 gave the same figures as c1b7bdd.
 Stage 1 (saichop_sc1 and saichop_ota1) is simulated from its extracted layout, with each device's fingers
 merged, and every other cell from its schematic, so the source column says "extracted stage 1" where a bench
 holds stage 1, "schematic" where it does not, and "model" for the real-number model, whose parameters come
@@ -40,7 +40,7 @@ a user guide, with power by block and plots.
 | function: the same at every corner | at most 2% FS | 0.92% FS | 0.78% FS | 1.03% FS | extracted stage 1 | met |
 | input CM ends: +-0.5 with vinn held at 0.6 V (project row) | at most 2% FS | 0.92% FS | 0.78% FS | 1.03% FS | extracted stage 1 | met |
 | sinc3 agreement, model against transistors | at most 2% FS | 0.10% FS | 0.47% FS | 0.20% FS | model, extracted stage 1 | met |
-| model SNDR, -6 dBFS at 15 kHz, 2^18 samples | at least 54 dB | 54.38 dB | 53.92 dB | 54.20 dB | model | open at slow |
+| model SNDR, -6 dBFS at 15 kHz, 2^18 samples | at least 54 dB | 54.09 dB | 53.84 dB | 53.83 dB | model | open at slow and fast |
 | model stable at DC 0.8 (stretch) | 1 | 0 | 0 | 0 | model | missed (stretch) |
 | power, references included | at most 1.2 mW at typ (stretch 0.8) | 1.05 mW | | | extracted stage 1 | met (stretch missed) |
 | OTA1 DC gain over +-0.3 V, -20 C / 110 C | at least 60 dB | 60.4 / 53.8 dB | 60.8 / 48.7 dB | 60.5 / 55.0 dB | extracted stage 1 | open at 110 C |
@@ -154,19 +154,19 @@ its own ngspice process, and each command bench its own and its children's.
 
 ## Benchmark
 
-The clean-clone `.ci/run` at commit c1b7bdd took 2119 s of wall time on this machine with 8 cores, with
-nothing else running. The user and system time of `.ci/run` and its children, by `times`, came to 251.5
-CPU-minutes, which is the figure the budget is held to. The benches' own CPU figures add up to 240.1
-CPU-minutes in `signoff/saichop.toml` and 4.6 in `signoff/saichop_stage1.toml`: 132.2 in `dc_transfer` (its
-model extraction included), 56.9 in `pole`, 15.7 in `ota1_gain`, 10.5 in `model`, 8.1 in `decimator_flow`
-and 16.8 in the rest. Each of the nine `dc_transfer` runs took 13.0 to 14.7 CPU-minutes. The run at 091e23a,
-with the same benches and figures, took 235.1 CPU-minutes by `times` in 1980 s (dc_transfer 119.0), and the
-run at 0c90b34 took 259.3 in 2188 s (dc_transfer 138.8). The run at 2bfb601, with the same benches, took 286.9
-CPU-minutes by `times` in 2416 s (dc_transfer 149.8, pole 64.6), so the figure moves by 10 to 20% between
-runs. Each is over the 180 CPU-minutes that a 2-core machine allows,
-which stands in `signoff/pending` under `bench_cpu_budget`. The previous clean-clone run, at 63c9016, took
-184.9 CPU-minutes by `times` without the model, the flow and two of the faults. These are records, not
-timed tests.
+The clean-clone `.ci/run` at commit c5651d5, on 2026-12-24, took 1024 s of wall time on this machine with 8
+cores, with nothing else running. The user and system time of `.ci/run` and its children, by `times`, came to
+121.2 CPU-minutes, which is the figure the budget of 180 is held to. The benches' own CPU figures add up to
+115.1 CPU-minutes in `signoff/saichop.toml` and 2.1 in `signoff/saichop_stage1.toml`: 62.9 in `dc_transfer`
+(its model extraction included), 26.1 in `pole`, 8.6 in `ota1_gain`, 5.3 in `model`, 3.7 in
+`decimator_flow` and 8.5 in the rest. Each of the nine `dc_transfer` ngspice runs took 6.0 to 7.1
+CPU-minutes, under the 8 allowed a run.
+
+The figure follows the machine. The clean-clone run at 2bfb601, two days earlier and with the same
+benches, took 286.9 CPU-minutes in 2416 s (`dc_transfer` 149.8, pole 64.6), and the runs at c1b7bdd, 091e23a
+and 0c90b34 took 251.5, 235.1 and 259.3 (at c1b7bdd each `dc_transfer` run took 13.0 to 14.7), so the
+benches ran 2.1 to 2.4 times as fast on 2026-12-24. On a machine as slow as the earlier one the sign-off
+would again exceed 180 CPU-minutes. These are records, not timed tests.
 
 ## Layout of the repository
 
