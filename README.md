@@ -160,7 +160,9 @@ cores, with nothing else running. The user and system time of `.ci/run` and its 
 115.1 CPU-minutes in `signoff/saichop.toml` and 2.1 in `signoff/saichop_stage1.toml`: 62.9 in `dc_transfer`
 (its model extraction included), 26.1 in `pole`, 8.6 in `ota1_gain`, 5.3 in `model`, 3.7 in
 `decimator_flow` and 8.5 in the rest. Each of the nine `dc_transfer` ngspice runs took 6.0 to 7.1
-CPU-minutes, under the 8 allowed a run.
+CPU-minutes, under the 8 allowed a run. The next clean-clone run, at 09760c5, which changed documents and
+the pending list only, gave the same figures and took 124.9 CPU-minutes in 1049 s, its longest ngspice run
+7.24 CPU-minutes.
 
 The figure follows the machine. The clean-clone run at 2bfb601, two days earlier and with the same
 benches, took 286.9 CPU-minutes in 2416 s (`dc_transfer` 149.8, pole 64.6), and the runs at c1b7bdd, 091e23a
