@@ -812,8 +812,8 @@ Model SNDR (row 4, at least 54 dB)
   this figure.
 
   The clean-clone run at c5651d5 gives 54.09, 53.84 and 53.83 dB at typ, slow and fast, against 54.38,
-  53.92 and 54.20 dB at c1b7bdd. The only change between them that reaches a bench is the metal1 tie of
-  OTA1's end dummies, on the bulk nets. ``signoff sim signoff/saichop.toml model --corner typ`` in a clone
+  53.92 and 54.20 dB at c1b7bdd; the run at 2bfb601 gave the same worst figure as c1b7bdd. c5651d5
+  changes only the metal1 tie of OTA1's end dummies, on the bulk nets. ``signoff sim signoff/saichop.toml model --corner typ`` in a clone
   at c5651d5 and in one at its parent gave parameter files that differ by about 1e-7 of each value, with
   the same noise draws, and the 15 kHz tone moved from 54.38 to 54.09 dB while the 1 kHz tone moved from
   53.82 to 54.17 dB; at slow the 1 kHz tone went from 54.3 to 53.8 dB between the two CI runs. The 1-bit

@@ -26,7 +26,7 @@ development machine on 2026-12-24 at commit c5651d5. It ended with exit 0, SIGNO
 failing row is on the pending list, and the lock compares equal) and SIGNOFF PASS for saichop_stage1. The
 clean-clone run at c1b7bdd, before the metal1 ties of OTA1's end dummies reached the guard ring, gave the
 figures below in every row but the model SNDR, which read 54.38, 53.92 and 54.20 dB at typ, slow and fast
-(the design notes, Model SNDR, say why it moved); the run at 2bfb601 gave the same figures as c1b7bdd.
+(the design notes, Model SNDR, say why it moved); the run at 2bfb601 gave the same worst figure in every row as c1b7bdd.
 Stage 1 (saichop_sc1 and saichop_ota1) is simulated from its extracted layout, with each device's fingers
 merged, and every other cell from its schematic, so the source column says "extracted stage 1" where a bench
 holds stage 1, "schematic" where it does not, and "model" for the real-number model, whose parameters come
